@@ -1,0 +1,55 @@
+* Bench fixture of the whole-channel benches (range, cal, frame, supply, drift): the supplies ramping
+* up, the references through their source impedance and decoupling, the 5 uA bias current, the
+* 10 MHz clock and the reset, the logic with its kit output cells (ctrl_io) and the next stage's load
+* on OUT. A deck adds the device under test, the start pulses and, with a pixel, the photodiode.
+*
+* Power-up (R3): AVDD and DVDD ramp from 0 over 1 us; rst_n stays low 3 us after they are good and
+* rises between clock edges; the calibration then runs on its own.
+.param tramp=1u trst=4.02u
+.param vref=0.9 vbias=1.35 vcds={(vref + vbias)/2} vstep=0.2 vpix=0.45 vdet=1.0
+
+* supplies: 1 ohm source, 1 nF decoupling; i(vavdd) is the analog supply current
+Vavdd avdd_s 0 PWL(0 0 {tramp} {vdd})
+Ravdd avdd_s avdd 1
+Cavdd avdd 0 1n
+Vdvdd dvdd_s 0 PWL(0 0 {tramp} {dvdd})
+Rdvdd dvdd_s dvdd 1
+Cdvdd dvdd 0 1n
+
+* references: each from a 100 ohm source with 100 pF of decoupling at the channel's pin
+Vvpix vpix_s 0 PWL(0 0 {tramp} {vpix})
+Rvpix vpix_s vpixc 100
+Cvpix vpixc 0 100p
+Vvcds vcds_s 0 PWL(0 0 {tramp} {vcds})
+Rvcds vcds_s vcdsc 100
+Cvcds vcdsc 0 100p
+Vvbias vbias_s 0 PWL(0 0 {tramp} {vbias})
+Rvbias vbias_s vbiasc 100
+Cvbias vbiasc 0 100p
+Vvref vref_s 0 PWL(0 0 {tramp} {vref})
+Rvref vref_s vrefc 100
+Cvref vrefc 0 100p
+Vvstep vstep_s 0 PWL(0 0 {tramp} {vstep})
+Rvstep vstep_s vstepc 100
+Cvstep vstepc 0 100p
+Vvdet vdet_s 0 PWL(0 0 {tramp} {vdet})
+Rvdet vdet_s detc 100
+Cvdet detc 0 100p
+
+* bias current: 5 uA into the channel's IBIAS pin, 100 Mohm output resistance
+Iibias avdd ibias PWL(0 0 {tramp} 5u)
+Ribias avdd ibias 100Meg
+
+* clock (10 MHz, 2 ns edges) and reset, each through 50 ohm
+Vclk clk_s 0 PULSE(0 {dvdd} 0 2n 2n 48n 100n)
+Rclk clk_s clk 50
+Vrst rst_s 0 PWL(0 0 {trst} 0 {trst + 2n} {dvdd})
+Rrst rst_s rst_n 50
+Rstart start_s start 50
+
+* the logic: d_cosim, its kit output cells on DVDD
+Xlogic clk rst_n start cmp rst_pix sel clamp s1 s2 s3 latch trim5 trim4 trim3 trim2 trim1 trim0
++ half cal_done cal_sat dvdd 0 ctrl_io
+
+* next stage on OUT
+Cnext out 0 1p

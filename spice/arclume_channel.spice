@@ -1,0 +1,99 @@
+* arclume_channel -- one self-calibrating column readout channel (SKY130, g5v0d10v5 on AVDD).
+*
+*   PD -> ctia_pixel -> column line (wire estimate) -> cds_clamp (B) -> charge_amp (+ trim_dac on SUM)
+*      -> OUT -> comparator (OUT vs VREF) -> down_shifter -> CMP (1.8 V decision)
+*
+* Every 1.8 V control from the logic enters through a level_shifter, which makes the AVDD-level true
+* and complement drives that the switches need. References (VPIX VCDS VBIAS VREF VSTEP) and the bias
+* current (IBIAS, 5 uA into the pin) come from outside through the bench's source impedance.
+*
+* Estimated wire loads (schematic only; they go when the blocks are drawn and extracted):
+*   column line  ~2 kohm, ~2 pF distributed: four RC sections of 500 ohm / 0.5 pF
+*   node B        50 fF  (Cc to C1 and the clamp switch across the column pitch)
+*   SUM           20 fF  (C1, C2, trim array and the OTA gate, all local)
+*   OUT          100 fF  (to the comparator and the channel's output pin)
+*   each switch control 20 fF (level shifter to the switch gates)
+* The next stage's 1 pF on OUT belongs to the bench.
+
+* Two levels: arclume_readout is the column's readout from the clamp to the comparator (what the
+* calibration trims, and what the `cal` bench simulates with the logic); arclume_channel adds the bias
+* bank, the pixel with its two control shifters and the column line.
+
+.subckt arclume_readout AVDD AVSS DVDD DVSS COL VCDS VBIAS VREF VSTEP VBN_COL VBN_OTA VBP_CMP
++ CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CMP OUT
+
+* --- control level shifters (1.8 V in, AVDD-level true and complement out)
+Xls_clamp CLAMP   clamp  clamp_b  DVDD DVSS AVDD AVSS level_shifter
+Xls_s1    S1      s1     s1_b     DVDD DVSS AVDD AVSS level_shifter
+Xls_s2    S2      s2     s2_b     DVDD DVSS AVDD AVSS level_shifter
+Xls_s3    S3      s3     s3_b     DVDD DVSS AVDD AVSS level_shifter
+Xls_latch LATCH   latch  latch_b  DVDD DVSS AVDD AVSS level_shifter
+Xls_t5    TRIM5   t5     t5_b     DVDD DVSS AVDD AVSS level_shifter
+Xls_t4    TRIM4   t4     t4_b     DVDD DVSS AVDD AVSS level_shifter
+Xls_t3    TRIM3   t3     t3_b     DVDD DVSS AVDD AVSS level_shifter
+Xls_t2    TRIM2   t2     t2_b     DVDD DVSS AVDD AVSS level_shifter
+Xls_t1    TRIM1   t1     t1_b     DVDD DVSS AVDD AVSS level_shifter
+Xls_t0    TRIM0   t0     t0_b     DVDD DVSS AVDD AVSS level_shifter
+Xls_half  HALF    h      h_b      DVDD DVSS AVDD AVSS level_shifter
+
+* wire estimate on each switch control (level shifter to the switch gates)
+Cw_cl    clamp   AVSS 20f
+Cw_clb   clamp_b AVSS 20f
+Cw_s1    s1      AVSS 20f
+Cw_s1b   s1_b    AVSS 20f
+Cw_s2    s2      AVSS 20f
+Cw_s2b   s2_b    AVSS 20f
+Cw_s3    s3      AVSS 20f
+Cw_s3b   s3_b    AVSS 20f
+Cw_la    latch   AVSS 20f
+Cw_lab   latch_b AVSS 20f
+
+* --- clamp CDS: Cc from the column to B, clamp to VCDS, column sink
+Xcds COL B VCDS clamp clamp_b VBN_COL AVDD AVSS cds_clamp
+Cw_b B AVSS 50f
+
+* --- charge amplifier (OTA, C1 = 2 C2, S1 S2 S3) and the trim DAC on its summing node
+Xamp B SUM OUT VBIAS VBN_OTA s1 s1_b s2 s2_b s3 s3_b AVDD AVSS charge_amp
+Xdac SUM VSTEP t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b t5 t5_b h h_b AVDD AVSS trim_dac
+Cw_sum SUM AVSS 20f
+Cw_out OUT AVSS 100f
+
+* --- decision: comparator (OUT vs VREF), back to 1.8 V
+Xcmp OUT VREF latch latch_b dec VBP_CMP AVDD AVSS comparator
+Xds dec CMP AVDD AVSS DVDD DVSS down_shifter
+
+.ends arclume_readout
+
+
+.subckt arclume_channel AVDD AVSS DVDD DVSS PD VPIX VCDS VBIAS VREF VSTEP IBIAS
++ RST_PIX SEL CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CMP OUT
+
+* --- bias bank: IBIAS 5 uA mirrored to the pixel load, column sink, OTA tail and preamp tail
+Xbias IBIAS VBP VBN_COL VBN_OTA VBP_CMP AVDD AVSS bias
+
+* --- the pixel's control shifters
+Xls_rst   RST_PIX rst    rst_b    DVDD DVSS AVDD AVSS level_shifter
+Xls_sel   SEL     sel    sel_b    DVDD DVSS AVDD AVSS level_shifter
+Cw_rst   rst     AVSS 20f
+Cw_rstb  rst_b   AVSS 20f
+Cw_sel   sel     AVSS 20f
+Cw_selb  sel_b   AVSS 20f
+
+* --- pixel: CTIA with Cint 60 fF, follower and row select onto the column
+Xpix PD colp VPIX VBP rst rst_b sel sel_b AVDD AVSS ctia_pixel
+
+* --- column line: ~2 kohm, ~2 pF, four sections (estimate)
+Rcol1 colp col1 500
+Ccol1 col1 AVSS 0.5p
+Rcol2 col1 col2 500
+Ccol2 col2 AVSS 0.5p
+Rcol3 col2 col3 500
+Ccol3 col3 AVSS 0.5p
+Rcol4 col3 COL 500
+Ccol4 COL AVSS 0.5p
+
+* --- readout: clamp, charge amplifier, trim DAC, comparator
+Xro AVDD AVSS DVDD DVSS COL VCDS VBIAS VREF VSTEP VBN_COL VBN_OTA VBP_CMP
++ CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CMP OUT arclume_readout
+
+.ends arclume_channel

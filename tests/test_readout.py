@@ -1,0 +1,132 @@
+"""Known answers of the whole-channel figures (arclume/measure/readout.py) on made-up waveforms."""
+
+import numpy as np
+import pytest
+
+from arclume.measure import readout
+from arclume.measure.waveform import WaveformError, read_wrdata
+
+DT = 1e-9
+T_RST, T_HALF, T_DONE = 4.02e-6, 6.52e-6, 8.42e-6
+
+
+def logic(t, up, down=None):
+    """A 1.8 V net that rises at `up` (and falls at `down`), with 2 ns edges."""
+    v = np.clip((t - up) / 2e-9, 0, 1)
+    if down is not None:
+        v = v * (1 - np.clip((t - down) / 2e-9, 0, 1))
+    return 1.8 * v
+
+
+def base(t_end=12e-6, pretrim=5e-3, residual=0.9e-3):
+    t = np.arange(0, t_end, DT)
+    w = {"time": t,
+         "v(clk)": 1.8 * ((t % 100e-9) < 50e-9),
+         "v(rst_n)": logic(t, T_RST),
+         "v(cal_done)": logic(t, T_DONE),
+         "v(half)": 1.8 - logic(t, T_HALF, T_DONE),
+         "v(vrefc)": np.full_like(t, 0.9),
+         "v(start)": np.zeros_like(t), "v(clamp)": np.zeros_like(t),
+         "v(s2)": np.zeros_like(t), "v(s3)": np.zeros_like(t),
+         "i(vphm)": np.zeros_like(t), "i(vavdd)": np.full_like(t, -90e-6)}
+    w["v(out)"] = np.where(t < T_DONE, 0.9 + pretrim, 0.9 + residual)
+    return w
+
+
+def add_frame(w, t0, current, out_level):
+    """A frame starting at t0: clamp open t0+2us, S3 open t0+12us, S2 closed t0+12.2us."""
+    t = w["time"]
+    w["v(start)"] = np.maximum(w["v(start)"], logic(t, t0, t0 + 100e-9))
+    w["v(clamp)"] = np.maximum(w["v(clamp)"], logic(t, t0, t0 + 2e-6))
+    w["v(s3)"] = np.maximum(w["v(s3)"], logic(t, t0, t0 + 12e-6))
+    w["v(s2)"] = np.maximum(w["v(s2)"], logic(t, t0 + 12.2e-6, t0 + 12.9e-6))
+    w["i(vphm)"] = np.where((t >= t0) & (t < t0 + 13e-6), current, w["i(vphm)"])
+    w["v(out)"] = np.where(t >= t0 + 12.3e-6, out_level, w["v(out)"])
+
+
+def write(tmp_path, w, name):
+    names = list(w)
+    data = np.column_stack([w[n] for n in names])
+    path = tmp_path / f"{name}.txt"
+    np.savetxt(path, data, header=" ".join(names), comments="")
+    return tmp_path
+
+
+def test_calibration_known_answer(tmp_path):
+    fig = readout.cal_figures(read_wrdata(write(tmp_path, base(), "cal") / "cal.txt"))
+    assert fig["pretrim_signed_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert fig["residual_signed_mv"] == pytest.approx(0.9, abs=1e-6)
+    assert fig["residual_offset_mv"] == pytest.approx(0.9, abs=1e-6)
+    assert fig["cal_cycles"] == 44        # clock edges at 4.1 .. 8.4 us
+
+
+def test_negative_offsets_print_their_size(tmp_path):
+    w = base(pretrim=-3e-3, residual=-1.5e-3)
+    fig = readout.cal_figures(read_wrdata(write(tmp_path, w, "cal") / "cal.txt"))
+    assert fig["residual_signed_mv"] == pytest.approx(-1.5, abs=1e-6)
+    assert fig["residual_offset_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert fig["pretrim_offset_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_frame_known_answer(tmp_path):
+    w = base(t_end=80e-6)
+    add_frame(w, 10e-6, 0.0, 0.902)
+    add_frame(w, 24e-6, 40e-12, 0.913)
+    add_frame(w, 38e-6, 4e-9, 2.002)
+    add_frame(w, 60e-6, 4e-9, 2.004)
+    fig = readout.frame_figures(read_wrdata(write(tmp_path, w, "frame") / "frame.txt"))
+    assert fig["weak_charge_fc"] == pytest.approx(0.4, rel=1e-3)      # 40 pA for 10 us
+    assert fig["strong_charge_fc"] == pytest.approx(40.0, rel=1e-3)
+    assert fig["weak_signal_mv"] == pytest.approx(11.0, abs=1e-6)
+    assert fig["signal_v"] == pytest.approx(1.100, abs=1e-9)
+    assert fig["dark_offset_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert fig["idle_frame_error_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_frame_with_a_missing_frame_fails(tmp_path):
+    w = base(t_end=60e-6)
+    add_frame(w, 10e-6, 0.0, 0.902)
+    add_frame(w, 24e-6, 40e-12, 0.913)
+    add_frame(w, 38e-6, 4e-9, 2.002)
+    with pytest.raises(WaveformError):
+        readout.frame_figures(read_wrdata(write(tmp_path, w, "frame") / "frame.txt"))
+
+
+def test_supply_mean_over_the_frame(tmp_path):
+    w = base(t_end=30e-6)
+    add_frame(w, 10e-6, 0.0, 0.9)
+    t = w["time"]
+    w["i(vavdd)"] = np.where((t >= 10e-6) & (t < 16e-6), -150e-6, -50e-6)   # 6 of 12.6 us high
+    fig = readout.supply_figures(read_wrdata(write(tmp_path, w, "supply") / "supply.txt"))
+    assert fig["frame_us"] == pytest.approx(12.6, abs=0.01)
+    assert fig["iavdd_ua"] == pytest.approx(50 + 100 * 6 / 12.6, rel=2e-3)
+
+
+def test_range_known_answer(tmp_path):
+    w = base(t_end=10e-6 + 12 * 14e-6)
+    levels = [0, 8, 16, 24, 32, 40, 46, 52, 58, 64, 70, 75]
+    for k, qfc in enumerate(levels):
+        add_frame(w, 10e-6 + 14e-6 * k, qfc * 1e-15 / 10e-6, 0.9 + 0.03 * qfc)   # 30 mV/fC, linear
+    fig = readout.range_figures(read_wrdata(write(tmp_path, w, "range") / "range.txt"))
+    assert fig["linear_range_v"] == pytest.approx(0.03 * 75, rel=1e-3)
+    assert fig["inl_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    assert readout.main(["cal", str(tmp_path)]) == 1
+
+
+def test_main_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "cal.txt").write_text("time v(out)\n0 0.9\n1e-9 garbage\n")
+    assert readout.main(["cal", str(tmp_path)]) == 1
+
+
+def test_main_fails_without_the_nets_it_needs(tmp_path):
+    (tmp_path / "cal.txt").write_text("time v(out)\n0 0.9\n1e-9 0.9\n")
+    assert readout.main(["cal", str(tmp_path)]) == 1
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    write(tmp_path, base(), "cal")
+    assert readout.main(["cal", str(tmp_path)]) == 0
+    assert "residual_offset_mv = 0.9" in capsys.readouterr().out
