@@ -4,7 +4,8 @@
 *      -> OUT -> comparator (OUT vs VREF) -> down_shifter -> CMP (1.8 V decision)
 *
 * Every 1.8 V control from the logic enters through a level_shifter, which makes the AVDD-level true
-* and complement drives that the switches need. References (VPIX VCDS VBIAS VREF VSTEP) and the bias
+* and complement drives that the switches need (nets <name>_a and <name>_ab; SPICE names are not
+* case-sensitive, so they must differ from the 1.8 V ports' names). References (VPIX VCDS VBIAS VREF VSTEP) and the bias
 * current (IBIAS, 5 uA into the pin) come from outside through the bench's source impedance.
 *
 * Estimated wire loads (schematic only; they go when the blocks are drawn and extracted):
@@ -23,43 +24,43 @@
 + CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CMP OUT
 
 * --- control level shifters (1.8 V in, AVDD-level true and complement out)
-Xls_clamp CLAMP   clamp  clamp_b  DVDD DVSS AVDD AVSS level_shifter
-Xls_s1    S1      s1     s1_b     DVDD DVSS AVDD AVSS level_shifter
-Xls_s2    S2      s2     s2_b     DVDD DVSS AVDD AVSS level_shifter
-Xls_s3    S3      s3     s3_b     DVDD DVSS AVDD AVSS level_shifter
-Xls_latch LATCH   latch  latch_b  DVDD DVSS AVDD AVSS level_shifter
-Xls_t5    TRIM5   t5     t5_b     DVDD DVSS AVDD AVSS level_shifter
-Xls_t4    TRIM4   t4     t4_b     DVDD DVSS AVDD AVSS level_shifter
-Xls_t3    TRIM3   t3     t3_b     DVDD DVSS AVDD AVSS level_shifter
-Xls_t2    TRIM2   t2     t2_b     DVDD DVSS AVDD AVSS level_shifter
-Xls_t1    TRIM1   t1     t1_b     DVDD DVSS AVDD AVSS level_shifter
-Xls_t0    TRIM0   t0     t0_b     DVDD DVSS AVDD AVSS level_shifter
-Xls_half  HALF    h      h_b      DVDD DVSS AVDD AVSS level_shifter
+Xls_clamp CLAMP   clamp_a  clamp_ab  DVDD DVSS AVDD AVSS level_shifter
+Xls_s1    S1      s1_a     s1_ab     DVDD DVSS AVDD AVSS level_shifter
+Xls_s2    S2      s2_a     s2_ab     DVDD DVSS AVDD AVSS level_shifter
+Xls_s3    S3      s3_a     s3_ab     DVDD DVSS AVDD AVSS level_shifter
+Xls_latch LATCH   latch_a  latch_ab  DVDD DVSS AVDD AVSS level_shifter
+Xls_t5    TRIM5   t5_a     t5_ab     DVDD DVSS AVDD AVSS level_shifter
+Xls_t4    TRIM4   t4_a     t4_ab     DVDD DVSS AVDD AVSS level_shifter
+Xls_t3    TRIM3   t3_a     t3_ab     DVDD DVSS AVDD AVSS level_shifter
+Xls_t2    TRIM2   t2_a     t2_ab     DVDD DVSS AVDD AVSS level_shifter
+Xls_t1    TRIM1   t1_a     t1_ab     DVDD DVSS AVDD AVSS level_shifter
+Xls_t0    TRIM0   t0_a     t0_ab     DVDD DVSS AVDD AVSS level_shifter
+Xls_half  HALF    h_a      h_ab      DVDD DVSS AVDD AVSS level_shifter
 
 * wire estimate on each switch control (level shifter to the switch gates)
-Cw_cl    clamp   AVSS 20f
-Cw_clb   clamp_b AVSS 20f
-Cw_s1    s1      AVSS 20f
-Cw_s1b   s1_b    AVSS 20f
-Cw_s2    s2      AVSS 20f
-Cw_s2b   s2_b    AVSS 20f
-Cw_s3    s3      AVSS 20f
-Cw_s3b   s3_b    AVSS 20f
-Cw_la    latch   AVSS 20f
-Cw_lab   latch_b AVSS 20f
+Cw_cl    clamp_a   AVSS 20f
+Cw_clb   clamp_ab AVSS 20f
+Cw_s1    s1_a      AVSS 20f
+Cw_s1b   s1_ab    AVSS 20f
+Cw_s2    s2_a      AVSS 20f
+Cw_s2b   s2_ab    AVSS 20f
+Cw_s3    s3_a      AVSS 20f
+Cw_s3b   s3_ab    AVSS 20f
+Cw_la    latch_a   AVSS 20f
+Cw_lab   latch_ab AVSS 20f
 
 * --- clamp CDS: Cc from the column to B, clamp to VCDS, column sink
-Xcds COL B VCDS clamp clamp_b VBN_COL AVDD AVSS cds_clamp
+Xcds COL B VCDS clamp_a clamp_ab VBN_COL AVDD AVSS cds_clamp
 Cw_b B AVSS 50f
 
 * --- charge amplifier (OTA, C1 = 2 C2, S1 S2 S3) and the trim DAC on its summing node
-Xamp B SUM OUT VBIAS VBN_OTA s1 s1_b s2 s2_b s3 s3_b AVDD AVSS charge_amp
-Xdac SUM VSTEP t0 t0_b t1 t1_b t2 t2_b t3 t3_b t4 t4_b t5 t5_b h h_b AVDD AVSS trim_dac
+Xamp B SUM OUT VBIAS VBN_OTA s1_a s1_ab s2_a s2_ab s3_a s3_ab AVDD AVSS charge_amp
+Xdac SUM VSTEP t0_a t0_ab t1_a t1_ab t2_a t2_ab t3_a t3_ab t4_a t4_ab t5_a t5_ab h_a h_ab AVDD AVSS trim_dac
 Cw_sum SUM AVSS 20f
 Cw_out OUT AVSS 100f
 
 * --- decision: comparator (OUT vs VREF), back to 1.8 V
-Xcmp OUT VREF latch latch_b dec VBP_CMP AVDD AVSS comparator
+Xcmp OUT VREF latch_a latch_ab dec VBP_CMP AVDD AVSS comparator
 Xds dec CMP AVDD AVSS DVDD DVSS down_shifter
 
 .ends arclume_readout
@@ -72,15 +73,15 @@ Xds dec CMP AVDD AVSS DVDD DVSS down_shifter
 Xbias IBIAS VBP VBN_COL VBN_OTA VBP_CMP AVDD AVSS bias
 
 * --- the pixel's control shifters
-Xls_rst   RST_PIX rst    rst_b    DVDD DVSS AVDD AVSS level_shifter
-Xls_sel   SEL     sel    sel_b    DVDD DVSS AVDD AVSS level_shifter
-Cw_rst   rst     AVSS 20f
-Cw_rstb  rst_b   AVSS 20f
-Cw_sel   sel     AVSS 20f
-Cw_selb  sel_b   AVSS 20f
+Xls_rst   RST_PIX rst_a    rst_ab    DVDD DVSS AVDD AVSS level_shifter
+Xls_sel   SEL     sel_a    sel_ab    DVDD DVSS AVDD AVSS level_shifter
+Cw_rst   rst_a     AVSS 20f
+Cw_rstb  rst_ab   AVSS 20f
+Cw_sel   sel_a     AVSS 20f
+Cw_selb  sel_ab   AVSS 20f
 
 * --- pixel: CTIA with Cint 60 fF, follower and row select onto the column
-Xpix PD colp VPIX VBP rst rst_b sel sel_b AVDD AVSS ctia_pixel
+Xpix PD colp VPIX VBP rst_a rst_ab sel_a sel_ab AVDD AVSS ctia_pixel
 
 * --- column line: ~2 kohm, ~2 pF, four sections (estimate)
 Rcol1 colp col1 500
