@@ -3,10 +3,10 @@
 * 10 MHz clock and the reset, the logic with its kit output cells (ctrl_io) and the next stage's load
 * on OUT. A deck adds the device under test, the start pulses and, with a pixel, the photodiode.
 *
-* Power-up (R3): AVDD and DVDD ramp from 0 over 1 us; rst_n stays low 3 us after they are good and
+* Power-up (R3): AVDD and DVDD ramp from 0 over 1 us; rst_n stays low 10 us after they are good and
 * rises between clock edges; the calibration then runs on its own.
-.param tramp=1u trst=4.02u
-.param vref=0.9 vbias=1.35 vcds={(vref + vbias)/2} vstep=0.2 vpix=0.45 vdet=1.0
+.param tramp=1u trst=11.02u
+.param vref=0.9 vbias=1.30 vcds=1.088 vstep=0.212 vpix=0.45 vdet=1.0
 
 * supplies: 1 ohm source, 1 nF decoupling; i(vavdd) is the analog supply current
 Vavdd avdd_s 0 PWL(0 0 {tramp} {vdd})

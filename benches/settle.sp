@@ -1,0 +1,88 @@
+* settle: charge amplifier output settling to 0.1 % of a 1 V step, from S2's closing edge
+*
+* Device: charge_amp (ota, C1 = 2 C2, S1-S3) with trim_dac on SUM at rest (code 32, half unit at
+* VSTEP), VBN_OTA from the bias block; schematic with estimated wiring (SUM 20 fF, OUT 100 fF,
+* B 50 fF, 20 fF on each switch control). OUT drives the next stage (1 pF) and the comparator's input
+* (0.7 pF).
+* Transfer: B holds V1 = VBIAS + 0.5 V (the clamp node: 8 pF of Cc, fed through the clamp gate's
+* ~1 kohm), so OUT steps by (C1/C2) x 0.5 V = 1 V, from its reset level (VBIAS + OTA offset) to
+* about VBIAS + 1 V = 2.3 V, the top of the linear range.
+* Sequence: reset (S1, S3 closed) to 1.0 us; S3 opens at 1.0 us (bottom-plate sampling), S1 at
+* 1.1 us, S2 closes at 1.2 us; the record ends at 2.4 us. Switch controls are AVDD-level PWL sources
+* through 1 kohm with 2 ns edges, standing in for the level shifters' outputs.
+* The post script (arclume.measure.settling) reads settle.txt and prints settling_ns, step_v and
+* out_final_v.
+
+.param avdd={vdd}
+.param vbias=1.30 vstep=0.212 v1={vbias + 0.5}
+.param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n tstop=2.4u
+
+Vavdd AVDD 0 {avdd}
+Vavss AVSS 0 0
+
+* references through 100 ohm and a decoupling capacitor
+Vvbias vbias_s 0 {vbias}
+Rvbias vbias_s VBIAS 100
+Cvbias VBIAS 0 100p
+Vvstep vstep_s 0 {vstep}
+Rvstep vstep_s VSTEP 100
+Cvstep VSTEP 0 100p
+
+* B: the clamp node at V1, through the clamp gate's ~1 kohm, Cc ~8 pF to the column
+Vvb vb_s 0 {v1}
+Rvb vb_s B 1k
+Ccc B 0 8p
+Cw_b B 0 50f
+
+* 5 uA bias current from a source with 20 Mohm output resistance
+Ib AVDD IBIAS 5u
+Rib AVDD IBIAS 20meg
+Xbias IBIAS VBP VBN_COL VBN_OTA VBP_CMP AVDD AVSS bias
+
+* switch controls: AVDD-level PWL through 1 kohm, 2 ns edges, 20 fF of wiring each
+Vs1 s1_s 0 PWL(0 {avdd} {ts1} {avdd} {ts1 + tr} 0)
+Rs1 s1_s S1 1k
+Cs1 S1 0 20f
+Vs1b s1b_s 0 PWL(0 0 {ts1} 0 {ts1 + tr} {avdd})
+Rs1b s1b_s S1_B 1k
+Cs1b S1_B 0 20f
+Vs2 s2_s 0 PWL(0 0 {ts2} 0 {ts2 + tr} {avdd})
+Rs2 s2_s S2 1k
+Cs2 S2 0 20f
+Vs2b s2b_s 0 PWL(0 {avdd} {ts2} {avdd} {ts2 + tr} 0)
+Rs2b s2b_s S2_B 1k
+Cs2b S2_B 0 20f
+Vs3 s3_s 0 PWL(0 {avdd} {ts3} {avdd} {ts3 + tr} 0)
+Rs3 s3_s S3 1k
+Cs3 S3 0 20f
+Vs3b s3b_s 0 PWL(0 0 {ts3} 0 {ts3 + tr} {avdd})
+Rs3b s3b_s S3_B 1k
+Cs3b S3_B 0 20f
+
+* trim code 32 at rest: T5 = 1, T4..T0 = 0, H = 1
+Vthi thi_s 0 dc {avdd}
+Rthi thi_s THI 1k
+Vtlo tlo_s 0 dc 0
+Rtlo tlo_s TLO 1k
+
+Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B AVDD AVSS charge_amp
+Xdac SUM VSTEP TLO THI TLO THI TLO THI TLO THI TLO THI THI TLO THI TLO AVDD AVSS trim_dac
+
+* loads: next stage 1 pF, comparator input 0.7 pF, wiring
+Cnext OUT 0 1p
+Ccmp OUT 0 0.7p
+Cw_out OUT 0 100f
+Cw_sum SUM 0 20f
+
+.options reltol=1e-4
+.control
+set noaskquit
+save v(out) v(s2) v(sum)
+tran 0.1n 2.4u 0 0.5n
+meas tran out_reset_v find v(out) at=1.19u
+meas tran sum_hold_v find v(sum) at=1.19u
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(out) v(s2)
+.endc
+.end
