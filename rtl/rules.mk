@@ -1,0 +1,33 @@
+# Logic rules, included by the Makefile.
+#   make logic        build/logic/arclume_ctrl.vvp, the controller compiled for d_cosim (ivlng), behind
+#                     the clock guard of tests/logic/arclume_ctrl_cosim.sv (same ports, same order)
+#   make test-logic   the self-checking Icarus bench (tests/logic), around the behavioural comparator
+#   make synth-logic  a check that the controller synthesises (yosys, read_slang)
+IVERILOG ?= iverilog
+VVP ?= vvp
+YOSYS ?= yosys
+LOGIC_SRC := rtl/arclume_ctrl.sv
+LOGIC_COSIM := tests/logic/arclume_ctrl_cosim.sv
+LOGIC_TB := tests/logic/cmp_model.sv tests/logic/tb_arclume_ctrl.sv
+
+.PHONY: logic test-logic synth-logic
+
+logic: build/logic/arclume_ctrl.vvp
+
+build/logic/arclume_ctrl.vvp: $(LOGIC_SRC) $(LOGIC_COSIM)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s arclume_ctrl_cosim $(LOGIC_SRC) $(LOGIC_COSIM)
+
+build/logic/tb_arclume_ctrl.vvp: $(LOGIC_SRC) $(LOGIC_TB)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s tb_arclume_ctrl $(LOGIC_SRC) $(LOGIC_TB)
+
+# The bench prints its checks and "N passed, M failed"; any failed check fails the target.
+test-logic: build/logic/tb_arclume_ctrl.vvp
+	$(VVP) -n $< | tee build/logic/tb_arclume_ctrl.log
+	@grep -Eq '^[0-9]+ passed, 0 failed$$' build/logic/tb_arclume_ctrl.log
+
+synth-logic: $(LOGIC_SRC)
+	@mkdir -p build/logic
+	TMPDIR=/tmp $(YOSYS) -q -l build/logic/synth.log -p 'read_slang $(LOGIC_SRC); synth -top arclume_ctrl'
+	@grep -E '^ +[0-9]+ +(cells|.*DFF.*)$$' build/logic/synth.log

@@ -1,0 +1,31 @@
+// Behavioural comparator and charge amplifier for the search logic's bench.
+//
+// While S2 holds OUT:  OUT = VREF + pre - 2 mV * (trim - 32) + (half ? 0 : 1 mV)
+// (a plate at VSTEP lowers OUT by one 2 mV step; the half unit dropped to AVSS raises it by
+// half a step). The comparator decides OUT > VREF on the rising edge of latch, after its
+// decision delay, and holds the decision until the next latch. Voltages are integer microvolts,
+// so that a residual on a boundary compares exactly.
+`timescale 1ns/1ps
+
+module cmp_model #(
+    parameter real T_DECIDE_NS = 30.0      // shifter plus latch delay, well inside one cycle
+) (
+    input  logic       s2,
+    input  logic [5:0] trim,
+    input  logic       half,
+    input  logic       latch,
+    input  integer     pre_uv,             // offset of OUT before trim (code 32, half at rest)
+    output logic       cmp
+);
+  localparam integer STEP_UV = 2000;
+
+  // OUT - VREF, in microvolts
+  function automatic integer out_uv(input integer pre, input logic [5:0] code, input logic h);
+    out_uv = pre - STEP_UV * (integer'(code) - 32) + (h ? 0 : STEP_UV / 2);
+  endfunction
+
+  initial cmp = 1'b0;
+  always @(posedge latch) begin
+    #(T_DECIDE_NS) cmp = s2 && (out_uv(pre_uv, trim, half) > 0);
+  end
+endmodule

@@ -1,0 +1,210 @@
+// Self-checking Icarus bench of arclume_ctrl around the behavioural comparator (cmp_model).
+//
+// Checks: the reset state (asynchronous, no unknown output); the calibration sequence; the known
+// answers of the half-unit rounding (+4.9 -> 34, -4.9 -> 30, +10.9 -> 37, +11.1 -> 38,
+// -10.9 -> 27 mV); a sweep of the pre-trim offset over -1.0 .. +3.0 mV in 0.1 mV steps with
+// |residual| <= 1 mV; both ends of the range (+-70 mV saturate, +-60 mV do not); cycles to
+// cal_done <= 64; a readout frame (timing, S3 before S1 before S2, the idle state after); start
+// ignored during calibration and during a frame. Prints one line per check, then "N passed, M failed".
+`timescale 1ns/1ps
+
+module tb_arclume_ctrl;
+  localparam real TCLK = 100.0;
+
+  logic clk = 1'b0, rst_n, start = 1'b0;   // rst_n starts unknown and falls at 0.1 ns
+  logic rst_pix, sel, clamp, s1, s2, s3, latch, half, cal_done, cal_sat, cmp;
+  logic [5:0] trim;
+  integer pre_uv = 0;
+  integer passed = 0, failed = 0;
+
+  always #(TCLK / 2) clk = ~clk;
+
+  arclume_ctrl dut (.clk, .rst_n, .start, .cmp, .rst_pix, .sel, .clamp, .s1, .s2, .s3, .latch,
+                    .trim, .half, .cal_done, .cal_sat);
+  cmp_model model (.s2, .trim, .half, .latch, .pre_uv, .cmp);
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin passed++; $display("PASS %s", what); end
+    else    begin failed++; $display("FAIL %s", what); end
+  endtask
+
+  function automatic bit outputs_known();
+    // an x or z on any bit makes the reduction x
+    return (^{rst_pix, sel, clamp, s1, s2, s3, latch, trim, half, cal_done, cal_sat}) !== 1'bx;
+  endfunction
+
+  function automatic bit in_reset_state();
+    return rst_pix === 1 && sel === 1 && clamp === 1 && s1 === 1 && s3 === 1 && s2 === 0 &&
+           latch === 0 && trim === 6'd32 && half === 1 && cal_done === 0 && cal_sat === 0;
+  endfunction
+
+  function automatic bit in_idle_state(input logic [5:0] code);
+    return rst_pix === 1 && sel === 1 && clamp === 1 && s1 === 0 && s3 === 0 && s2 === 1 &&
+           latch === 0 && trim === code && half === 1 && cal_done === 1;
+  endfunction
+
+  // Times of the edges of the controls, kept by monitors.
+  realtime t_release, t_done, t_clamp_off, t_s3_off, t_s1_off, t_s2_on, t_rst_off, t_rst_on, t_half_off;
+  integer latches = 0, rst_pix_drops = 0, sel_drops = 0;
+  always @(posedge cal_done) t_done = $realtime;
+  always @(negedge clamp) t_clamp_off = $realtime;
+  always @(negedge s3) t_s3_off = $realtime;
+  always @(negedge s1) t_s1_off = $realtime;
+  always @(posedge s2) t_s2_on = $realtime;
+  always @(negedge rst_pix) begin t_rst_off = $realtime; rst_pix_drops++; end
+  always @(posedge rst_pix) t_rst_on = $realtime;
+  always @(negedge half) t_half_off = $realtime;
+  always @(posedge latch) latches++;
+  always @(negedge sel) sel_drops++;
+
+  function automatic integer cycles(input realtime from, input realtime to);
+    return $rtoi((to - from) / TCLK + 0.5);
+  endfunction
+
+  // One calibration from rst_n low: returns the code, the saturation flag and the cycles from the
+  // release of rst_n to cal_done (rounded up to whole cycles).
+  task automatic calibrate(input integer pre, output logic [5:0] code, output logic sat,
+                           output integer ncyc, output bit done);
+    rst_n = 1'b0;
+    pre_uv = pre;
+    #3000;                                    // rst_n low >= 3 us after the supplies are good
+    @(posedge clk) #30;                       // release 30 ns after an edge
+    latches = 0; rst_pix_drops = 0; sel_drops = 0;
+    rst_n = 1'b1;
+    t_release = $realtime;
+    done = 0;
+    repeat (100) begin
+      @(posedge clk) #1;
+      if (cal_done === 1) begin done = 1; break; end
+    end
+    code = trim; sat = cal_sat;
+    ncyc = $rtoi($ceil((t_done - t_release) / TCLK));
+  endtask
+
+  function automatic integer residual_uv(input integer pre, input logic [5:0] code);
+    return pre - 2000 * (integer'(code) - 32);
+  endfunction
+
+  logic [5:0] code;
+  logic sat;
+  integer ncyc, worst_cycles, r, worst_res;
+  bit done;
+  realtime t_start;
+
+  initial begin
+    // --- reset state, before any clock edge and asynchronously -----------------------------
+    #0.1 rst_n = 1'b0;
+    #1;
+    check(outputs_known(), "reset: no unknown output with rst_n low before the first clock edge");
+    check(in_reset_state(), "reset: reset state with rst_n low");
+
+    // --- known answers of the half-unit rounding -------------------------------------------
+    begin : known
+      static integer pres[5] = '{4900, -4900, 10900, 11100, -10900};
+      static integer want[5] = '{34, 30, 37, 38, 27};
+      worst_cycles = 0;
+      foreach (pres[i]) begin
+        calibrate(pres[i], code, sat, ncyc, done);
+        if (ncyc > worst_cycles) worst_cycles = ncyc;
+        check(done && code == want[i] && !sat,
+              $sformatf("known answer: pre-trim %+0.1f mV -> code %0d (want %0d), residual %+0.1f mV",
+                        pres[i] / 1000.0, code, want[i], residual_uv(pres[i], code) / 1000.0));
+      end
+    end
+
+    // --- the calibration sequence (of the last run) ----------------------------------------
+    check(rst_pix_drops == 0, "calibration: rst_pix stays closed throughout");
+    check(sel_drops == 0, "calibration: sel stays 1 throughout");
+    check(cycles(t_release, t_clamp_off) == 19 && cycles(t_release, t_s3_off) == 20 &&
+          cycles(t_release, t_s1_off) == 21 && cycles(t_release, t_s2_on) == 22 &&
+          cycles(t_release, t_half_off) == 25,
+          $sformatf("calibration: clamp/S3/S1/S2/half at cycles %0d/%0d/%0d/%0d/%0d after the first edge (want 18/19/20/21/24)",
+                    cycles(t_release, t_clamp_off) - 1, cycles(t_release, t_s3_off) - 1,
+                    cycles(t_release, t_s1_off) - 1, cycles(t_release, t_s2_on) - 1,
+                    cycles(t_release, t_half_off) - 1));
+    check(latches == 6, $sformatf("calibration: %0d latch pulses (want 6)", latches));
+    check(in_idle_state(code), "calibration: idle state after cal_done (S2 holds, trim = code, half = 1)");
+
+    // --- sweep across one step ---------------------------------------------------------------
+    worst_res = 0;
+    for (integer p = -1000; p <= 3000; p += 100) begin
+      calibrate(p, code, sat, ncyc, done);
+      if (ncyc > worst_cycles) worst_cycles = ncyc;
+      r = residual_uv(p, code);
+      if ((r < 0 ? -r : r) > worst_res) worst_res = (r < 0 ? -r : r);
+      check(done && (r <= 1000 && r >= -1000),
+            $sformatf("sweep: pre-trim %+0.1f mV -> code %0d, residual %+0.1f mV", p / 1000.0, code, r / 1000.0));
+    end
+    $display("worst |residual| of the sweep = %0.1f mV", worst_res / 1000.0);
+
+    // --- ends of the range ---------------------------------------------------------------------
+    calibrate(70000, code, sat, ncyc, done);
+    check(done && code == 63 && sat === 1, $sformatf("range: +70 mV -> code %0d, cal_sat %b (want 63, 1)", code, sat));
+    calibrate(-70000, code, sat, ncyc, done);
+    check(done && code == 0 && sat === 1, $sformatf("range: -70 mV -> code %0d, cal_sat %b (want 0, 1)", code, sat));
+    calibrate(60000, code, sat, ncyc, done);
+    check(done && code == 62 && sat === 0, $sformatf("range: +60 mV -> code %0d, cal_sat %b (want 62, 0)", code, sat));
+    calibrate(-60000, code, sat, ncyc, done);
+    check(done && code == 2 && sat === 0, $sformatf("range: -60 mV -> code %0d, cal_sat %b (want 2, 0)", code, sat));
+    check(worst_cycles <= 64 && worst_cycles > 0,
+          $sformatf("cal_cycles = %0d (from the release of rst_n to cal_done, limit 64)", worst_cycles));
+
+    // --- start is ignored during calibration -------------------------------------------------
+    fork
+      calibrate(4900, code, sat, ncyc, done);
+      begin
+        #3500; @(posedge clk) #10 start = 1'b1;     // a start pulse during the search
+        @(posedge clk) #10 start = 1'b0;
+        repeat (20) @(posedge clk);
+        #10 start = 1'b1; @(posedge clk) #10 start = 1'b0;
+      end
+    join
+    check(done && code == 34 && rst_pix_drops == 0,
+          $sformatf("start during calibration is ignored (code %0d, want 34)", code));
+    repeat (3) @(posedge clk);
+    check(in_idle_state(code), "idle: the state holds after calibration");
+
+    // --- a readout frame ------------------------------------------------------------------------
+    @(posedge clk) #10 start = 1'b1;
+    @(posedge clk) t_start = $realtime; #10 start = 1'b0;   // this edge sees start: frame cycle 0
+    #1;
+    check(rst_pix === 1 && clamp === 1 && s1 === 1 && s3 === 1 && s2 === 0 &&
+          trim === 6'd32 && half === 1 && cal_done === 1, "frame: reset state at frame cycle 0");
+    // a second start pulse in the middle of the frame is ignored
+    repeat (50) @(posedge clk);
+    #10 start = 1'b1; @(posedge clk) #10 start = 1'b0;
+    repeat (90) @(posedge clk);
+    #10;
+    check(cycles(t_start, t_rst_off) == 10, $sformatf("frame: pixel reset opens at cycle %0d (want 10)", cycles(t_start, t_rst_off)));
+    check(cycles(t_start, t_clamp_off) == 20, $sformatf("frame: clamp opens at cycle %0d (want 20)", cycles(t_start, t_clamp_off)));
+    check(cycles(t_clamp_off, t_s3_off) == 100, $sformatf("frame: integration of %0d cycles (want 100)", cycles(t_clamp_off, t_s3_off)));
+    check(t_s3_off < t_s1_off && t_s1_off < t_s2_on && cycles(t_s3_off, t_s1_off) == 1 && cycles(t_s1_off, t_s2_on) == 1,
+          $sformatf("frame: S3 (%0d) before S1 (%0d) before S2 (%0d)", cycles(t_start, t_s3_off),
+                    cycles(t_start, t_s1_off), cycles(t_start, t_s2_on)));
+    check(cycles(t_start, t_rst_on) == 123 && in_idle_state(code),
+          $sformatf("frame: idle state from cycle %0d (want 123), trim = code %0d", cycles(t_start, t_rst_on), trim));
+    repeat (10) @(posedge clk);
+    #10;
+    check(in_idle_state(code) && t_rst_off < t_start + 20 * TCLK, "frame: the second start pulse was ignored, idle holds");
+
+    // --- asynchronous reset in the middle of a frame ---------------------------------------------
+    @(posedge clk) #10 start = 1'b1; @(posedge clk) #10 start = 1'b0;
+    repeat (30) @(posedge clk);
+    #20 rst_n = 1'b0;
+    #1;
+    $display("after reset: rst_pix %b sel %b clamp %b s1 %b s2 %b s3 %b latch %b trim %0d half %b done %b sat %b",
+             rst_pix, sel, clamp, s1, s2, s3, latch, trim, half, cal_done, cal_sat);
+    check(in_reset_state() && outputs_known(), "reset: asynchronous return to the reset state mid-frame, no clock edge");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+  // A bench that hangs is a failure too.
+  initial begin
+    #20_000_000;   // 20 ms
+    $display("FAIL time-out");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $finish;
+  end
+endmodule
