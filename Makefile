@@ -1,6 +1,7 @@
 # arclume: builds the netlists and the logic from source, runs the benches and the tests.
 #   make netlist   xschem schematics -> build/netlist/<cell>.spice
 #   make logic     arclume_ctrl (SystemVerilog) -> build/logic/arclume_ctrl.vvp for d_cosim
+#   make channel   the main job: the whole channel at typical, with a plot (build/frame_tt.png)
 #   make test      the project's own tests, then the whole sign-off
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -11,8 +12,15 @@ CELLS := ctia_pixel cds_clamp ota charge_amp trim_dac comparator level_shifter d
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 
-.PHONY: all netlist clean test test-python signoff pending
+.PHONY: all netlist clean test test-python signoff pending channel
 all: netlist
+
+# The main job: the whole channel at typical (calibration, then dark, 40 pA, 4 nA frames and a frame
+# after 100 us of idle), its figures, and a plot of OUT through it all (needs matplotlib).
+FRAME_RUN := build/signoff/arclume.sim.frame/spec/frame/tt
+channel: netlist logic
+	signoff sim signoff/arclume.toml frame --corner tt
+	$(PYTHON) -m arclume.plot frame $(FRAME_RUN) build/frame_tt.png
 
 # The project's test command (README): own tests first, then the whole sign-off, then the open list.
 test: netlist logic test-python
@@ -42,3 +50,4 @@ clean:
 
 # Logic rules (make logic, make test-logic).
 -include rtl/rules.mk
+-include benches/logic/rules.mk

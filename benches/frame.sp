@@ -29,7 +29,7 @@ Vstart start_s 0 PWL(0 0 16.02u 0 16.022u {dvdd} 16.12u {dvdd} 16.122u 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 168.2u 0 10n
+tran 2n 168.2u 0 5n
 wrdata frame.txt v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) v(out) v(vrefc) i(vphm) i(vavdd)
 .endc
 .end

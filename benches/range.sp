@@ -29,7 +29,7 @@ Vstart start_s 0 PULSE(0 {dvdd} 16.02u 2n 2n 96n 13u 12)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 172.2u 0 10n
+tran 2n 172.2u 0 5n
 wrdata range.txt v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) v(out) v(vrefc) i(vphm) i(vavdd)
 .endc
 .end

@@ -53,3 +53,11 @@ Xlogic clk rst_n start cmp rst_pix sel clamp s1 s2 s3 latch trim5 trim4 trim3 tr
 
 * next stage on OUT
 Cnext out 0 1p
+
+* Finer time steps while the comparator decides: it regenerates from a few mV in a few ns, and steps
+* of 1 ns can decide it instead of the input (doc/notes/comparator-timestep.md). During the search
+* (latches at cycles 26..41 after rst_n's release, 13.7..15.3 us) the breakpoints of this source,
+* which drives nothing but its own resistor, hold the steps to 0.5 ns. Elsewhere steps stay at 5 ns
+* or less, which the logic's interface asks (doc/notes/cosim-double-clock-edge.md).
+Vfine fine 0 PULSE(0 1 {trst + 2.58u} 0.25n 0.25n 0 0.5n 3600)
+Rfine fine 0 1k
