@@ -39,8 +39,10 @@ First review (R1-R10)
      - At ss, -40 C the CTIA output climbs ~2 us to its reset level after power-up; 200 ns of reset
        state after rst_n left the pre-trim offset near +140 mV, beyond the trim range.
      - serious
-     - The logic holds the reset state whenever rst_n is low; the channel asks rst_n low >= 3 us after
-       the supplies are good; calibration waits 18 cycles more before the clamp opens.
+     - The logic holds the reset state whenever rst_n is low; calibration waits 18 cycles more before
+       the clamp opens. The plan's 3 us of rst_n low proved short in simulation once the bias bank's
+       noise filters and a lit detector were in (doc/notes/power-up-reset-length.md): the channel asks
+       rst_n low >= 10 us after the supplies are good (the pixel needs 8 us at ss, -40 C).
      - ``cal`` and ``frame`` start from an AVDD ramp with that timing (cal_cycles, function_corners).
    * - R4
      - An nfet comparator preamp had no headroom at VREF = 0.9 V at ss, -40 C (Vt ~0.91 V); the OTA
