@@ -1,14 +1,18 @@
-"""Plots for the datasheet and README, from a bench's waveform file.
+"""Plots for the datasheet and README, from a bench's waveform files.
 
-    python3 -m arclume.plot frame RUN_FOLDER doc/img/frame_tt.png
+    python3 -m arclume.plot frame RUN_FOLDER OUT.png
+    python3 -m arclume.plot range OUT.png RUN_FOLDER [RUN_FOLDER ...]
 
-draws OUT and VREF through power-up, calibration and the frames of the `frame` bench, with the logic's
-S2 and cal_done beneath. It reads the same wrdata file that the bench's figures come from.
+`frame` draws OUT and VREF through power-up, calibration and the frames of the `frame` bench, with
+the logic's S2 and cal_done beneath. `range` draws OUT above dark against the frame's charge, one
+curve a run folder of the `range` bench (a corner each). Both read the same wrdata files that the
+benches' figures come from, through arclume.measure.readout.
 """
 
 import os
 import sys
 
+from arclume.measure import readout
 from arclume.measure.waveform import WaveformError, column, read_wrdata
 
 
@@ -36,18 +40,50 @@ def plot_frame(wave, title, png):
     plt.close(fig)
 
 
+def plot_range(folders, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(6, 4))
+    for folder in folders:
+        wave = read_wrdata(os.path.join(folder, "range.txt"))
+        fr = readout.frames(wave, readout.calibration(wave)["t_done"])
+        q = [f[0] * 1e15 for f in fr]
+        out = [f[1] - fr[0][1] for f in fr]
+        ax.plot(q, out, "o-", ms=3, lw=0.8, label=os.path.basename(os.path.normpath(folder)))
+    ax.axhline(readout.SPAN_V, color="grey", lw=0.6, ls="--")
+    ax.set_xlabel("charge per frame (fC)")
+    ax.set_ylabel("OUT - dark (V)")
+    ax.set_title("range bench, schematic: OUT above dark against charge", fontsize=9)
+    ax.legend(fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
+USAGE = ("usage: python3 -m arclume.plot frame RUN_FOLDER OUT.png\n"
+         "       python3 -m arclume.plot range OUT.png RUN_FOLDER [RUN_FOLDER ...]")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3 or argv[0] != "frame":
-        print("usage: python3 -m arclume.plot frame RUN_FOLDER OUT.png", file=sys.stderr)
-        return 2
-    _, folder, png = argv
     try:
-        wave = read_wrdata(os.path.join(folder, "frame.txt"))
+        if len(argv) == 3 and argv[0] == "frame":
+            _, folder, png = argv
+            wave = read_wrdata(os.path.join(folder, "frame.txt"))
+            plot_frame(wave, f"frame bench, schematic, {os.path.basename(os.path.normpath(folder))}",
+                       png)
+        elif len(argv) >= 3 and argv[0] == "range":
+            png = argv[1]
+            plot_range(argv[2:], png)
+        else:
+            print(USAGE, file=sys.stderr)
+            return 2
     except WaveformError as exc:
         print(f"plot: {exc}", file=sys.stderr)
         return 1
-    plot_frame(wave, f"frame bench, schematic, {os.path.basename(os.path.normpath(folder))}", png)
     print(f"wrote {png}")
     return 0
 

@@ -33,7 +33,7 @@ import sys
 from pathlib import Path
 
 from arclume.measure import readout
-from arclume.measure.waveform import WaveformError, column, read_wrdata, value_at
+from arclume.measure.waveform import WaveformError, column, print_figures, read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parents[2]
 HOLD_TEMPS_C = (-40.0, 85.0)       # the ends of the specification's temperature range
@@ -267,8 +267,7 @@ def main(argv=None):
     except (DriftError, WaveformError, ValueError) as exc:
         print(f"drift: {exc}", file=sys.stderr)
         return 1
-    for name, value in fig.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(fig)
     return 0
 
 

@@ -63,6 +63,8 @@ import sys
 
 import numpy as np
 
+from arclume.measure.waveform import WaveformError, print_figures, read_wrdata
+
 BOLTZMANN = 1.380649e-23        # J/K
 ZERO_C = 273.15                 # K
 CDS_INTERVAL = 10e-6            # s, clamp open to S3 open (the integration)
@@ -359,30 +361,14 @@ def read_scalar(path, name):
 def read_table(path, columns):
     """(frequency, [column arrays]) from a wrdata file (wr_singlescale, wr_vecnames) whose header is
     'frequency' and then `columns`."""
-    if not os.path.isfile(path):
-        raise NoiseError(f"{path}: no such file")
-    with open(path) as fh:
-        header = [h.lower() for h in fh.readline().split()]
-        want = ["frequency"] + [c.lower() for c in columns]
-        if header != want:
-            raise NoiseError(f"{path}: header {header}, expected {want}")
-        rows = []
-        for lineno, line in enumerate(fh, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(want):
-                raise NoiseError(f"{path}:{lineno}: {len(fields)} columns, expected {len(want)}")
-            try:
-                rows.append([float(x) for x in fields])
-            except ValueError as exc:
-                raise NoiseError(f"{path}:{lineno}: not a number ({exc})") from None
-    if len(rows) < 2:
-        raise NoiseError(f"{path}: fewer than two frequencies")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: a value is not finite")
-    return data[:, 0], [data[:, i + 1] for i in range(len(columns))]
+    try:
+        table = read_wrdata(path, scale="frequency")
+    except WaveformError as exc:
+        raise NoiseError(str(exc)) from None
+    want = ["frequency"] + [c.lower() for c in columns]
+    if list(table) != want:
+        raise NoiseError(f"{path}: header {list(table)}, expected {want}")
+    return table["frequency"], [table[c.lower()] for c in columns]
 
 
 def read_complex(path, stems, freq):
@@ -489,8 +475,7 @@ def main(argv=None):
     print(f"gain_frozen = {parts['g_frozen']:.6g}")
     print(f"noise_ota_frozen_uv = {parts['noise_ota_frozen_uv']:.6g}")
     print(f"noise_ota_transfer_uv = {parts['noise_ota_transfer_uv']:.6g}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     print("noise: an estimate (.noise with switches open, .ac, two transients, kT/C of closed "
           "switches); noise_ota_uv is frozen and transfer combined with their correlation",
           file=sys.stderr)

@@ -26,7 +26,7 @@ import numpy as np
 
 from arclume.measure import linearity
 from arclume.measure.waveform import (WaveformError, column, crossings, integral_over, mean_over,
-                                      read_wrdata, value_at)
+                                      print_figures, read_wrdata, value_at)
 
 VALID_NS = 400.0          # output valid after S2 closes
 PRETRIM_LEAD_NS = 10.0    # read the pre-trim offset this long before the half unit drops
@@ -179,8 +179,7 @@ def main(argv=None):
     except (WaveformError, linearity.LinearityError) as exc:
         print(f"readout {bench}: {exc}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

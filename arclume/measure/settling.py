@@ -28,7 +28,8 @@ import sys
 
 import numpy as np
 
-from arclume.measure.waveform import WaveformError, column, crossings, read_wrdata, value_at
+from arclume.measure.waveform import (WaveformError, column, crossings, print_figures, read_wrdata,
+                                      value_at)
 
 TOLERANCE = 1e-3          # 0.1 % of the step
 FINAL_WINDOW_NS = 200.0   # OUT's final value is its mean over the record's last 200 ns
@@ -95,8 +96,7 @@ def main(argv=None):
     except WaveformError as exc:
         print(f"settling: {exc}", file=sys.stderr)
         return 1
-    for name, value in fig.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(fig)
     return 0
 
 

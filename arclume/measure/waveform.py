@@ -20,14 +20,15 @@ class WaveformError(Exception):
     """A waveform file is missing, garbled, or lacks what a measurement needs."""
 
 
-def read_wrdata(path):
-    """Return {name: array} from an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, scale="time"):
+    """Return {name: array} from an ngspice wrdata file written with wr_singlescale and wr_vecnames;
+    its first vector is `scale` (time, or frequency for an .ac or .noise record)."""
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such waveform file")
     with open(path) as fh:
         header = fh.readline().split()
-        if not header or header[0] != "time":
-            raise WaveformError(f"{path}: the first line is not a header starting with 'time'")
+        if not header or header[0].lower() != scale:
+            raise WaveformError(f"{path}: the first line is not a header starting with '{scale}'")
         rows = []
         for lineno, line in enumerate(fh, start=2):
             fields = line.split()
@@ -40,12 +41,12 @@ def read_wrdata(path):
             except ValueError as exc:
                 raise WaveformError(f"{path}:{lineno}: not a number ({exc})") from None
     if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two time points")
+        raise WaveformError(f"{path}: fewer than two points of {scale}")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: a value is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError(f"{path}: time runs backwards")
+        raise WaveformError(f"{path}: {scale} runs backwards")
     return {name.lower(): data[:, i] for i, name in enumerate(header)}
 
 
@@ -89,3 +90,9 @@ def mean_over(t, v, start, stop):
 def integral_over(t, v, start, stop):
     """Time integral of v over [start, stop]."""
     return mean_over(t, v, start, stop) * (stop - start)
+
+
+def print_figures(figures):
+    """Print each figure as `name = number`, the form that signoff judges."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
