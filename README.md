@@ -55,6 +55,7 @@ kT/C of the capacitance they leave (its terms: CTIA 315, follower and column 195
 329, S1 132, S3 93, trim switches 75, clamp 43 uV rms at OUT).
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
+The block figures (comparator, shifters, trim DAC, pixel) are in `doc/datasheet.md`.
 
 Plots (from the same run's waveforms; schematic): the channel at tt through power-up, calibration with
 the detector lit, a dark, a 40 pA and a 4 nA frame, 100 us of idle and one more 4 nA frame
