@@ -8,8 +8,8 @@
 * ~1 kohm), so OUT steps by (C1/C2) x 0.5 V = 1 V, from its reset level (VBIAS + OTA offset) to
 * about VBIAS + 1 V = 2.3 V, the top of the linear range.
 * Sequence: reset (S1, S3 closed) to 1.0 us; S3 opens at 1.0 us (bottom-plate sampling), S1 at
-* 1.1 us, S2 closes at 1.2 us; the record ends at 2.4 us. Switch controls are AVDD-level PWL sources
-* through 1 kohm with 2 ns edges, standing in for the level shifters' outputs.
+* 1.1 us, S2 closes at 1.2 us; the record ends at 2.4 us. The switch controls come from 1.8 V edges
+* through a kit buffer and the level shifter, as in the channel.
 * The post script (arclume.measure.settling) reads settle.txt and prints settling_ns, step_v and
 * out_final_v.
 
@@ -39,24 +39,24 @@ Ib AVDD IBIAS 5u
 Rib AVDD IBIAS 20meg
 Xbias IBIAS VBP VBN_COL VBN_OTA VBP_CMP AVDD AVSS bias
 
-* switch controls: AVDD-level PWL through 1 kohm, 2 ns edges, 20 fF of wiring each
-Vs1 s1_s 0 PWL(0 {avdd} {ts1} {avdd} {ts1 + tr} 0)
-Rs1 s1_s S1 1k
+* switch controls as in the channel: 1.8 V logic edges (2 ns) into a sky130_fd_sc_hd__buf_2 on DVDD,
+* then the project's level_shifter, whose AVDD-level true and complement drive the switches; 20 fF of
+* wiring on each
+Vdvdd DVDD 0 {dvdd}
+Vs1 s1_l 0 PWL(0 {dvdd} {ts1} {dvdd} {ts1 + tr} 0)
+Vs2 s2_l 0 PWL(0 0 {ts2} 0 {ts2 + tr} {dvdd})
+Vs3 s3_l 0 PWL(0 {dvdd} {ts3} {dvdd} {ts3 + tr} 0)
+Xb1 s1_l 0 0 DVDD DVDD s1_d sky130_fd_sc_hd__buf_2
+Xb2 s2_l 0 0 DVDD DVDD s2_d sky130_fd_sc_hd__buf_2
+Xb3 s3_l 0 0 DVDD DVDD s3_d sky130_fd_sc_hd__buf_2
+Xls1 s1_d S1 S1_B DVDD 0 AVDD AVSS level_shifter
+Xls2 s2_d S2 S2_B DVDD 0 AVDD AVSS level_shifter
+Xls3 s3_d S3 S3_B DVDD 0 AVDD AVSS level_shifter
 Cs1 S1 0 20f
-Vs1b s1b_s 0 PWL(0 0 {ts1} 0 {ts1 + tr} {avdd})
-Rs1b s1b_s S1_B 1k
 Cs1b S1_B 0 20f
-Vs2 s2_s 0 PWL(0 0 {ts2} 0 {ts2 + tr} {avdd})
-Rs2 s2_s S2 1k
 Cs2 S2 0 20f
-Vs2b s2b_s 0 PWL(0 {avdd} {ts2} {avdd} {ts2 + tr} 0)
-Rs2b s2b_s S2_B 1k
 Cs2b S2_B 0 20f
-Vs3 s3_s 0 PWL(0 {avdd} {ts3} {avdd} {ts3 + tr} 0)
-Rs3 s3_s S3 1k
 Cs3 S3 0 20f
-Vs3b s3b_s 0 PWL(0 0 {ts3} 0 {ts3 + tr} {avdd})
-Rs3b s3b_s S3_B 1k
 Cs3b S3_B 0 20f
 
 * trim code 32 at rest: T5 = 1, T4..T0 = 0, H = 1
