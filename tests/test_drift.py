@@ -201,12 +201,16 @@ def test_main_without_signoff_fails(monkeypatch, capsys):
 
 # --- decks ---------------------------------------------------------------------------------------
 
+PRODUCT_MODEL_LINE = ('.model ctrl_logic d_cosim simulation="ivlng" delay=1n '
+                      'sim_args=["$ROOT/build/logic/arclume_ctrl.vvp"]\n')
+
+
 def fake_root(tmp_path):
     for rel in ("benches/common/fixture.spice", "spice/arclume_channel.spice", "spice/ctrl_io.spice",
-                "spice/ctrl_io_hold.spice", "build/logic/arclume_ctrl.vvp", "build/logic/ctrl_hold.vvp"):
+                "build/logic/arclume_ctrl.vvp", "build/logic/ctrl_hold.vvp"):
         p = tmp_path / rel
         p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(f"* {rel} at $ROOT\n")
+        p.write_text(f"* {rel} at $ROOT\n" + (PRODUCT_MODEL_LINE if rel.endswith("ctrl_io.spice") else ""))
     return tmp_path
 
 
@@ -214,8 +218,9 @@ def test_hold_deck(tmp_path):
     root = fake_root(tmp_path)
     text = drift.deck("h.spice", "n.spice", -40.0, 34, root)
     assert "option temp=-40\n" in text
-    assert f'sim_args=["{root}/build/logic/ctrl_hold.vvp" "+code=34"]' in text
-    assert "* spice/ctrl_io_hold.spice at" in text and "* spice/ctrl_io.spice at" not in text
+    assert (f'.model ctrl_logic d_cosim simulation="ivlng" delay=1n '
+            f'sim_args=["{root}/build/logic/ctrl_hold.vvp" "+code=34"]\n') in text
+    assert "* spice/ctrl_io.spice at" in text and "arclume_ctrl.vvp" not in text
     assert "$ROOT" not in text
     assert ".include h.spice\n.include n.spice\n" in text
 
@@ -224,6 +229,14 @@ def test_calibration_deck(tmp_path):
     text = drift.deck("h.spice", "n.spice", 27.0, None, fake_root(tmp_path))
     assert "option temp=27\n" in text
     assert "* spice/ctrl_io.spice at" in text and "ctrl_hold" not in text
+    assert f'sim_args=["{tmp_path}/build/logic/arclume_ctrl.vvp"]' in text
+
+
+def test_hold_deck_fails_without_the_product_model_line(tmp_path):
+    root = fake_root(tmp_path)
+    (root / "spice/ctrl_io.spice").write_text("* no model line\n")
+    with pytest.raises(drift.DriftError):
+        drift.deck("h.spice", "n.spice", 85.0, 34, root)
 
 
 def test_deck_rejects_bad_code_and_missing_logic(tmp_path):

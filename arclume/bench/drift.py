@@ -9,8 +9,8 @@ with its logic, each in a process of its own (d_cosim cannot run a second transi
   calibration run   at the corner's temperature (27 C at tt), with the product logic
                     (spice/ctrl_io.spice): power-up, calibration, one dark frame. The trim code is read
                     from the TRIM5..TRIM0 nets when the frame's output is valid, and so is the offset.
-  hold runs         at -40 C and at 85 C, side by side, with the logic of spice/ctrl_io_hold.spice:
-                    the same controller, whose trim carries the calibration run's code once
+  hold runs         at -40 C and at 85 C, side by side, with spice/ctrl_io.spice whose d_cosim runs
+                    the same controller in a wrapper whose trim carries the calibration run's code once
                     calibration is done (benches/logic/ctrl_hold.sv, +code=N). Their own search still
                     runs; its code is printed for the record, not applied.
 
@@ -69,20 +69,32 @@ def project_text(rel, root=ROOT):
     return f"* ---- {rel}\n" + path.read_text().replace("$ROOT", str(root)) + "\n"
 
 
+# The product logic's d_cosim model in spice/ctrl_io.spice; a hold run gives it other sim_args.
+PRODUCT_MODEL = re.compile(r'^(\.model ctrl_logic d_cosim .*?)sim_args=\[[^\]]*\](.*)$', re.MULTILINE)
+
+
+def logic_text(held_code, root=ROOT):
+    """spice/ctrl_io.spice as the run holds it: as it is, or with its d_cosim model running the hold
+    wrapper (benches/logic/ctrl_hold.sv) with +code=held_code, all else the same."""
+    text = project_text("spice/ctrl_io.spice", root)
+    if held_code is None:
+        return text, Path(root) / "build/logic/arclume_ctrl.vvp"
+    vvp = Path(root) / "build/logic/ctrl_hold.vvp"
+    text, count = PRODUCT_MODEL.subn(
+        lambda m: f'{m[1]}sim_args=["{vvp}" "+code={held_code}"]{m[2]}', text)
+    if count != 1:
+        raise DriftError("spice/ctrl_io.spice: no single '.model ctrl_logic d_cosim' line to hold")
+    return text, vvp
+
+
 def deck(header, netlist, temp_c, held_code=None, root=ROOT):
     """The deck of one run: product logic when held_code is None, else the logic holding that code."""
-    if held_code is None:
-        logic, vvp, model = "spice/ctrl_io.spice", "build/logic/arclume_ctrl.vvp", ""
-        what = "product logic"
-    else:
-        if not 0 <= held_code <= 63:
-            raise DriftError(f"held code {held_code} outside 0..63")
-        logic, vvp = "spice/ctrl_io_hold.spice", "build/logic/ctrl_hold.vvp"
-        model = (f'.model ctrl_hold_logic d_cosim simulation="ivlng" delay=1n '
-                 f'sim_args=["{Path(root) / vvp}" "+code={held_code}"]\n')
-        what = f"trim code held at {held_code}"
-    if not (Path(root) / vvp).is_file():
-        raise DriftError(f"{Path(root) / vvp}: missing (make logic)")
+    if held_code is not None and not 0 <= held_code <= 63:
+        raise DriftError(f"held code {held_code} outside 0..63")
+    logic, vvp = logic_text(held_code, root)
+    what = "product logic" if held_code is None else f"trim code held at {held_code}"
+    if not vvp.is_file():
+        raise DriftError(f"{vvp}: missing (make logic)")
     saves = ("v(out) v(vrefc) v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) "
              + " ".join(TRIM_NETS) + " v(dvdd) i(vphm)")
     return (
@@ -91,8 +103,7 @@ def deck(header, netlist, temp_c, held_code=None, root=ROOT):
         f".include {netlist}\n"
         + project_text("benches/common/fixture.spice", root)
         + project_text("spice/arclume_channel.spice", root)
-        + project_text(logic, root)
-        + model
+        + logic
         + "* ---- the channel, its photodiode kept dark, one start pulse after calibration\n"
         "Xch avdd 0 dvdd 0 pd vpixc vcdsc vbiasc vrefc vstepc ibias rst_pix sel clamp s1 s2 s3 latch\n"
         "+ trim5 trim4 trim3 trim2 trim1 trim0 half cmp out arclume_channel\n"
