@@ -15,6 +15,9 @@ import sys
 from arclume.measure import readout
 from arclume.measure.waveform import WaveformError, column, read_wrdata
 
+# What the channel benches simulate (signoff/arclume.toml): the drawn core extracted, the rest schematic.
+VIEW = "core extracted"
+
 
 def plot_frame(wave, title, png):
     import matplotlib
@@ -55,7 +58,7 @@ def plot_range(folders, png):
     ax.axhline(readout.SPAN_V, color="grey", lw=0.6, ls="--")
     ax.set_xlabel("charge per frame (fC)")
     ax.set_ylabel("OUT - dark (V)")
-    ax.set_title("range bench, schematic: OUT above dark against charge", fontsize=9)
+    ax.set_title(f"range bench, {VIEW}: OUT above dark against charge", fontsize=9)
     ax.legend(fontsize=8)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -73,7 +76,7 @@ def main(argv=None):
         if len(argv) == 3 and argv[0] == "frame":
             _, folder, png = argv
             wave = read_wrdata(os.path.join(folder, "frame.txt"))
-            plot_frame(wave, f"frame bench, schematic, {os.path.basename(os.path.normpath(folder))}",
+            plot_frame(wave, f"frame bench, {VIEW}, {os.path.basename(os.path.normpath(folder))}",
                        png)
         elif len(argv) >= 3 and argv[0] == "range":
             png = argv[1]

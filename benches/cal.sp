@@ -36,7 +36,7 @@ Vstart start_s 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 16.5u 0 5n
+tran 2n 18.5u 0 5n
 wrdata cal.txt v(clk) v(rst_n) v(cal_done) v(half) v(out) v(vrefc)
 .endc
 .end

@@ -57,7 +57,7 @@
 
 .options sparse
 .param avdd={vdd}
-.param vbias=1.30 vref=0.9 vcds0={(vref + vbias)/2} dvcds=0 vstep=0.2
+.param vbias=1.30 vref=0.9 vcds0={(vref + vbias)/2} dvcds=0 vstep=0.193
 * part A's switch states (1 = closed), the amplify phase's SUM current (lsum = 1), part O's output level
 .param lcl=1 ls1=1 ls2=0 ls3=1 lsum=0 vhold=1.30
 * transient: clamp opens, S3 opens, S1 opens, S2 closes (OUT is read at 1.0 us, B at 0.39 us); 2 ns edges
@@ -122,7 +122,7 @@ XC1s_a B AVSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 XC1s_b B AVSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 XC1s_c B AVSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 XC1s_d B AVSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-Cwb B 0 50f
+Cwb B 0 20f
 * operating point of the open switches (see above)
 Rleak xpix.CTO PD 10g noisy=0
 Rbdc B VCDS 10g noisy=0
@@ -159,7 +159,7 @@ Cc3 cc3 0 0.5p
 Rc4 cc3 COL2 500
 Cc4 COL2 0 0.5p
 Xcds2 COL2 B2 VCDS CL2 CL2_B VBN_COL AVDD AVSS cds_clamp
-Cwb2 B2 0 50f
+Cwb2 B2 0 20f
 Rbdc2 B2 VCDS 10g noisy=0
 
 * switch controls: DC level {l*avdd} in series with a PWL step (transients only)
@@ -199,7 +199,7 @@ Cs2b S2_B 0 20f
 * trim code 32 at rest and in the frame: T5 = 1, T4..T0 = 0, H = 1
 Xamp B2 SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B AVDD AVSS charge_amp
 Xdac SUM VSTEP LO HI LO HI LO HI LO HI LO HI HI LO HI LO AVDD AVSS trim_dac
-Cw_sum SUM 0 20f
+Cw_sum SUM 0 10f
 * SUM's DC path with S3 open (switch leakage made explicit) and the amplify phase's set current
 Rsum OUT SUM 1g noisy=0
 Isum 0 SUM dc {lsum*(vbias - vref)/1g}
@@ -209,6 +209,16 @@ Cnext OUT 0 1p
 Cw_out OUT 0 100f
 * 1 A into OUT for Z_rs and Z_a (zero except in runs 4 and 5)
 Iinj 0 OUT dc 0 ac 0
+
+* ---- replicas: on-conductance of the switches that a frame holds closed -------------------------
+* The drawn blocks are simulated extracted, and their devices lose the schematic's names; these bench
+* copies have the schematic's sizes and the amplify phase's bias (drain = source): S2's transmission
+* gate at VBIAS (c1l = VBIAS with S2 closed), a trim plate's switch to VSTEP (bit 5 and the half unit
+* at code 32) and one to AVSS (bits 0-4). Each carries no current and touches no node of the parts.
+XREP_S2N VBIAS HI VBIAS AVSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0
+XREP_S2P VBIAS LO VBIAS AVDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0
+XREP_TU VSTEP HI VSTEP AVSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XREP_TD AVSS HI AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * ---- part O: the OTA alone, output held through 100 ohm --------------------------------------
 Xota_n VBIAS VBIAS outn VBN_OTA AVDD AVSS ota
@@ -289,14 +299,14 @@ alterparam lsum=1
 reset
 op
 print v(sum) v(out) v(xamp.c1l)
-let gds_s2 = @m.xamp.xms2n.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xamp.xms2p.msky130_fd_pr__pfet_g5v0d10v5[gds]
-let gds_t5 = @m.xdac.xmu5.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_t4 = @m.xdac.xmd4.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_t3 = @m.xdac.xmd3.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_t2 = @m.xdac.xmd2.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_t1 = @m.xdac.xmd1.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_t0 = @m.xdac.xmd0.msky130_fd_pr__nfet_g5v0d10v5[gds]
-let gds_th = @m.xdac.xmuh.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds_s2 = @m.xrep_s2n.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xrep_s2p.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let gds_t5 = @m.xrep_tu.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds_t4 = @m.xrep_td.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds_t3 = @m.xrep_td.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds_t2 = @m.xrep_td.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds_t1 = @m.xrep_td.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds_t0 = @m.xrep_td.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let gds_th = @m.xrep_tu.msky130_fd_pr__nfet_g5v0d10v5[gds]
 let out_dark = v(out)
 print out_dark gds_s2 gds_t5 gds_t4 gds_t3 gds_t2 gds_t1 gds_t0 gds_th > noise_gds.txt
 alter @iinj[acmag] = 1

@@ -23,7 +23,7 @@
 * standing in for the level shifters' outputs.
 
 .param avdd={vdd}
-.param vbias=1.30 vcds=1.10 vstep=0.212
+.param vbias=1.30 vcds=1.10 vstep=0.193
 
 Vavdd AVDD 0 {avdd}
 Vavss AVSS 0 0

@@ -16,20 +16,20 @@ Xch avdd 0 dvdd 0 pd vpixc vcdsc vbiasc vrefc vstepc ibias rst_pix sel clamp s1 
 Cpd pd detc 100f
 Vphm pd pdm 0
 * photocurrent = charge / 10 us, stepped during each frame's pixel reset
-Iph pdm detc PWL(0 0 16.00u 0
-+ 29.00u 0   29.01u 0.8n 42.00u 0.8n 42.01u 1.6n 55.00u 1.6n 55.01u 2.4n
-+ 68.00u 2.4n 68.01u 3.2n 81.00u 3.2n 81.01u 4.0n 94.00u 4.0n 94.01u 4.6n
-+ 107.0u 4.6n 107.01u 5.2n 120.0u 5.2n 120.01u 5.8n 133.0u 5.8n 133.01u 6.4n
-+ 146.0u 6.4n 146.01u 7.0n 159.0u 7.0n 159.01u 7.5n 180u 7.5n)
+Iph pdm detc PWL(0 0 18.00u 0
++ 31.00u 0   31.01u 0.8n 44.00u 0.8n 44.01u 1.6n 57.00u 1.6n 57.01u 2.4n
++ 70.00u 2.4n 70.01u 3.2n 83.00u 3.2n 83.01u 4.0n 96.00u 4.0n 96.01u 4.6n
++ 109.00u 4.6n 109.01u 5.2n 122.00u 5.2n 122.01u 5.8n 135.00u 5.8n 135.01u 6.4n
++ 148.00u 6.4n 148.01u 7.0n 161.00u 7.0n 161.01u 7.5n 182.00u 7.5n)
 
-* start pulses every 13 us from 16.02 us
-Vstart start_s 0 PULSE(0 {dvdd} 16.02u 2n 2n 96n 13u 12)
+* start pulses every 13 us from 18.02 us
+Vstart start_s 0 PULSE(0 {dvdd} 18.02u 2n 2n 96n 13u 12)
 
 .save v(out) v(vrefc) v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) i(vphm) i(vavdd)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 172.2u 0 5n
+tran 2n 174.2u 0 5n
 wrdata range.txt v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) v(out) v(vrefc) i(vphm) i(vavdd)
 .endc
 .end

@@ -8,14 +8,15 @@
 * ~1 kohm), so OUT steps by (C1/C2) x 0.5 V = 1 V, from its reset level (VBIAS + OTA offset) to
 * about VBIAS + 1 V = 2.3 V, the top of the linear range.
 * Sequence: reset (S1, S3 closed) to 1.0 us; S3 opens at 1.0 us (bottom-plate sampling), S1 at
-* 1.1 us, S2 closes at 1.2 us; the record ends at 2.4 us. The switch controls come from 1.8 V edges
-* through a kit buffer and the level shifter, as in the channel.
+* 1.1 us, S2 closes at 1.2 us; the record ends at 4.4 us (3.2 us after S2: a starved amplifier still
+* settles inside it and reads as slow, rather than leave no final value). The switch controls come
+* from 1.8 V edges through a kit buffer and the level shifter, as in the channel.
 * The post script (arclume.measure.settling) reads settle.txt and prints settling_ns, step_v and
 * out_final_v.
 
 .param avdd={vdd}
-.param vbias=1.30 vstep=0.212 v1={vbias + 0.5}
-.param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n tstop=2.4u
+.param vbias=1.30 vstep=0.193 v1={vbias + 0.5}
+.param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n tstop=4.4u
 
 Vavdd AVDD 0 {avdd}
 Vavss AVSS 0 0
@@ -78,7 +79,7 @@ Cw_sum SUM 0 20f
 .control
 set noaskquit
 save v(out) v(s2) v(sum)
-tran 0.1n 2.4u 0 0.5n
+tran 0.1n 4.4u 0 0.5n
 meas tran out_reset_v find v(out) at=1.19u
 meas tran sum_hold_v find v(sum) at=1.19u
 set wr_singlescale

@@ -15,13 +15,13 @@ Cpd pd detc 100f
 Vphm pd pdm 0
 Iph pdm detc DC 40p
 
-Vstart start_s 0 PWL(0 0 16.02u 0 16.022u {dvdd} 16.12u {dvdd} 16.122u 0)
+Vstart start_s 0 PWL(0 0 18.02u 0 18.022u {dvdd} 18.12u {dvdd} 18.122u 0)
 
 .save v(out) v(vrefc) v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) i(vphm) i(vavdd)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 29.2u 0 5n
+tran 2n 31.2u 0 5n
 wrdata supply.txt v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) v(out) v(vrefc) i(vphm) i(vavdd)
 .endc
 .end

@@ -16,7 +16,7 @@
 * shifters' outputs.
 
 .param avdd={vdd}
-.param vbias=1.30 vcds=1.10 vstep=0.212
+.param vbias=1.30 vcds=1.10 vstep=0.193
 .param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n
 
 Vavdd AVDD 0 {avdd}

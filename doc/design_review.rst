@@ -120,3 +120,61 @@ Second review (S1-S2)
        the next start.
      - ``frame`` reads one more 4 nA frame after 100 us of idle at 4 nA (idle_frame_error_mv, a row
        of the project's); Icarus test checks the idle state.
+
+Review of the first cut (F1-F5)
+-------------------------------
+
+The first cut (schematic, whole sign-off run of 2026-12-22) was reviewed as built: its commands on a
+fresh machine, its margins, its power-up, its open list and its configuration files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``make channel``, the main job, failed on a fresh machine at its last step: ``arclume.plot``
+       imports matplotlib, which requirements.txt did not list and nothing installed.
+     - serious
+     - matplotlib is in requirements.txt; ``make setup`` installs the requirements, and
+       ``make channel`` and ``make test`` run it first.
+     - tests/test_plot.py: the frame plot drawn from a small known waveform (a PNG of the expected
+       size), a missing signal and a missing file fail; matplotlib is a listed requirement.
+       ``.ci/run`` on a clean clone with an empty HOME.
+   * - F2
+     - Read noise 559 uV against 600 uV: a 7 % margin on an estimate whose terms are judgement calls.
+     - serious
+     - The pixel's CL 1.5 -> 3 pF (CTIA term), a 1.47 pF band limit on OUT inside charge_amp (OTA
+       term), the pixel load at 2 uA with the VBP diode at 10 uA (doc/notes/read-noise-margin.md,
+       dark-offset-reset-release.md); the OTA tail at 71 uA keeps settling at ss, 85 C
+       (settling-at-ss-hot.md). Target at most 510 uV at tt, 85 C; no row eased.
+     - ``noise`` (read_noise) in the whole sign-off run; the budget in doc/datasheet.md.
+   * - F3
+     - Calibration started while the pixel still climbed to its reset level (rst_n released before
+       the datasheet's 10 us) trimmed the movement as offset: at ss, -40 C, 4.5 us, an unflagged code
+       left every dark frame 23.5 mV low.
+     - serious
+     - A check transfer after the search, with four times its clamp-to-S3 interval, tests the code's
+       neighbours c-1 and c+2 and raises a new output cal_err when they disagree
+       (doc/notes/early-reset-check.md). cal_done at 60 cycles.
+     - Icarus test (14 drift rates, 26 offsets each: flagged or within 2.4 mV; no false flag);
+       ``early`` bench, row early_reset_right_or_flagged (rst_n at 2, 4.5, 6, 8 us, every corner);
+       ``frame`` row calibration_unflagged (no flag at the datasheet's timing).
+   * - F4
+     - signoff/pending held two lines that were no open figure (the plan's calibration table, the
+       plan's first-cut OTA gain) once the plan matched the channel.
+     - minor
+     - Both lines removed.
+     - signoff/pending as CI prints it.
+   * - F5
+     - The included fragments sat beside the configurations in signoff/, so "every configuration in
+       signoff/" was ambiguous.
+     - minor
+     - The fragments moved to signoff/parts/ (with the crossings and mismatch configurations, which
+       CI does not run); ``make test`` runs ``signoff run`` on every configuration left in signoff/
+       (arclume, charge_amp, cds_clamp, trim_dac; the locked limits file is included, not run).
+     - The Makefile's CONFIGS; ``.ci/run``.

@@ -8,10 +8,11 @@
 * case-sensitive, so they must differ from the 1.8 V ports' names). References (VPIX VCDS VBIAS VREF VSTEP) and the bias
 * current (IBIAS, 5 uA into the pin) come from outside through the bench's source impedance.
 *
-* Estimated wire loads (schematic only; they go when the blocks are drawn and extracted):
+* Estimated wire loads between blocks. The core (cds_clamp, charge_amp, trim_dac) is drawn and
+* simulated extracted, so only the wires that join blocks stay estimated here:
 *   column line  ~2 kohm, ~2 pF distributed: four RC sections of 500 ohm / 0.5 pF
-*   node B        50 fF  (Cc to C1 and the clamp switch across the column pitch)
-*   SUM           20 fF  (C1, C2, trim array and the OTA gate, all local)
+*   node B        20 fF  (cds_clamp's B edge to charge_amp's S1, side by side in the column)
+*   SUM           10 fF  (charge_amp's SUM exit at its left edge to trim_dac's SUM pin, abutting)
 *   OUT          100 fF  (to the comparator and the channel's output pin)
 *   each switch control 20 fF (level shifter to the switch gates)
 * The next stage's 1 pF on OUT belongs to the bench.
@@ -51,12 +52,12 @@ Cw_lab   latch_ab AVSS 20f
 
 * --- clamp CDS: Cc from the column to B, clamp to VCDS, column sink
 Xcds COL B VCDS clamp_a clamp_ab VBN_COL AVDD AVSS cds_clamp
-Cw_b B AVSS 50f
+Cw_b B AVSS 20f
 
 * --- charge amplifier (OTA, C1 = 2 C2, S1 S2 S3) and the trim DAC on its summing node
 Xamp B SUM OUT VBIAS VBN_OTA s1_a s1_ab s2_a s2_ab s3_a s3_ab AVDD AVSS charge_amp
 Xdac SUM VSTEP t0_a t0_ab t1_a t1_ab t2_a t2_ab t3_a t3_ab t4_a t4_ab t5_a t5_ab h_a h_ab AVDD AVSS trim_dac
-Cw_sum SUM AVSS 20f
+Cw_sum SUM AVSS 10f
 Cw_out OUT AVSS 100f
 
 * --- decision: comparator (OUT vs VREF), back to 1.8 V

@@ -18,7 +18,7 @@
 * edge falls inside that window (doc/notes/cosim-double-clock-edge.md).
 
 .subckt ctrl_io CLK RST_N START CMP RST_PIX SEL CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
-+ TRIM0 HALF CAL_DONE CAL_SAT DVDD DVSS
++ TRIM0 HALF CAL_DONE CAL_SAT CAL_ERR DVDD DVSS
 
 * --- inputs: a kit input cell each, then the bridge
 Xi_clk   CLK   DVSS DVSS DVDD DVDD clk_c   sky130_fd_sc_hd__buf_1
@@ -30,12 +30,14 @@ Ain [clk_c rst_n_c start_c cmp_c] [clk_d rst_n_d start_d cmp_d] ctrl_in
 
 * --- the logic
 Actrl [clk_d rst_n_d start_d cmp_d] [rst_pix_d sel_d clamp_d s1_d s2_d s3_d latch_d t5_d t4_d t3_d
-+ t2_d t1_d t0_d half_d done_d sat_d] ctrl_logic
++ t2_d t1_d t0_d half_d done_d sat_d err_d] ctrl_logic
 .model ctrl_logic d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/logic/arclume_ctrl.vvp"]
 
 * --- outputs: bridge, then a kit buffer on DVDD
-Aout [rst_pix_d sel_d clamp_d s1_d s2_d s3_d latch_d t5_d t4_d t3_d t2_d t1_d t0_d half_d done_d sat_d]
-+ [rst_pix_a sel_a clamp_a s1_a s2_a s3_a latch_a t5_a t4_a t3_a t2_a t1_a t0_a half_a done_a sat_a] ctrl_out
+Aout [rst_pix_d sel_d clamp_d s1_d s2_d s3_d latch_d t5_d t4_d t3_d t2_d t1_d t0_d half_d done_d sat_d
++ err_d]
++ [rst_pix_a sel_a clamp_a s1_a s2_a s3_a latch_a t5_a t4_a t3_a t2_a t1_a t0_a half_a done_a sat_a
++ err_a] ctrl_out
 .model ctrl_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=0.3n t_fall=0.3n
 Xo_rst   rst_pix_a DVSS DVSS DVDD DVDD RST_PIX  sky130_fd_sc_hd__buf_2
 Xo_sel   sel_a     DVSS DVSS DVDD DVDD SEL      sky130_fd_sc_hd__buf_2
@@ -53,4 +55,5 @@ Xo_t0    t0_a      DVSS DVSS DVDD DVDD TRIM0    sky130_fd_sc_hd__buf_2
 Xo_half  half_a    DVSS DVSS DVDD DVDD HALF     sky130_fd_sc_hd__buf_2
 Xo_done  done_a    DVSS DVSS DVDD DVDD CAL_DONE sky130_fd_sc_hd__buf_2
 Xo_sat   sat_a     DVSS DVSS DVDD DVDD CAL_SAT  sky130_fd_sc_hd__buf_2
+Xo_err   err_a     DVSS DVSS DVDD DVDD CAL_ERR  sky130_fd_sc_hd__buf_2
 .ends ctrl_io

@@ -7,8 +7,8 @@ from arclume.bench import drift
 from arclume.measure.waveform import read_wrdata
 
 DT = 1e-9
-T_RST, T_HALF, T_DONE = 11.02e-6, 13.52e-6, 15.42e-6
-T_FRAME = 16.1e-6                  # frame: clamp opens +2 us, S3 opens +12 us, S2 closes +12.2 us
+T_RST, T_HALF, T_DONE = 11.02e-6, 13.52e-6, 16.97e-6
+T_FRAME = 18.1e-6                  # frame: clamp opens +2 us, S3 opens +12 us, S2 closes +12.2 us
 T_S2 = T_FRAME + 12.2e-6
 T_READ = T_S2 + 400e-9
 
@@ -21,7 +21,7 @@ def logic(t, up, down=None, vdd=1.8):
     return vdd * v
 
 
-def channel_wave(offset_v=1.5e-3, code=34, vdd=1.8, t_end=29e-6):
+def channel_wave(offset_v=1.5e-3, code=34, vdd=1.8, t_end=31e-6):
     """A calibration and one dark frame, the frame's OUT at VREF + offset, trim = code after cal_done
     (32 before; 32 during the frame until S2 closes)."""
     t = np.arange(0, t_end + DT / 2, DT)
@@ -56,7 +56,7 @@ def write(path, w):
 
 GOOD_LOG = ("Circuit: * drift\nDoing analysis at TEMP = {t:f} and TNOM = 27.000000\n"
             "ctrl_hold: trim held at code 34 after calibration\n"
-            "ctrl_hold: search ended on code 35 at 15420.0 ns\nNo. of Data Rows : 20000\n")
+            "ctrl_hold: search ended on code 35 at 16970.0 ns\nNo. of Data Rows : 20000\n")
 
 
 class Done:

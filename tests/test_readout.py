@@ -28,7 +28,8 @@ def base(t_end=12e-6, pretrim=5e-3, residual=0.9e-3):
          "v(vrefc)": np.full_like(t, 0.9),
          "v(start)": np.zeros_like(t), "v(clamp)": np.zeros_like(t),
          "v(s2)": np.zeros_like(t), "v(s3)": np.zeros_like(t),
-         "i(vphm)": np.zeros_like(t), "i(vavdd)": np.full_like(t, -90e-6)}
+         "i(vphm)": np.zeros_like(t), "i(vavdd)": np.full_like(t, -90e-6),
+         "v(cal_sat)": np.zeros_like(t), "v(cal_err)": np.zeros_like(t)}
     w["v(out)"] = np.where(t < T_DONE, 0.9 + pretrim, 0.9 + residual)
     return w
 
@@ -81,6 +82,16 @@ def test_frame_known_answer(tmp_path):
     assert fig["signal_v"] == pytest.approx(1.100, abs=1e-9)
     assert fig["dark_offset_mv"] == pytest.approx(2.0, abs=1e-6)
     assert fig["idle_frame_error_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert fig["cal_flagged"] == 0
+
+
+def test_frame_reports_a_flag(tmp_path):
+    w = base(t_end=80e-6)
+    w["v(cal_err)"] = np.where(w["time"] > T_DONE, 1.8, 0.0)
+    for t0, i, level in ((10e-6, 0.0, 0.902), (24e-6, 40e-12, 0.913), (38e-6, 4e-9, 2.0), (60e-6, 4e-9, 2.0)):
+        add_frame(w, t0, i, level)
+    fig = readout.frame_figures(read_wrdata(write(tmp_path, w, "frame") / "frame.txt"))
+    assert (fig["cal_err"], fig["cal_sat"], fig["cal_flagged"]) == (1, 0, 1)
 
 
 def test_frame_with_a_missing_frame_fails(tmp_path):
@@ -110,6 +121,48 @@ def test_range_known_answer(tmp_path):
     fig = readout.range_figures(read_wrdata(write(tmp_path, w, "range") / "range.txt"))
     assert fig["linear_range_v"] == pytest.approx(0.03 * 75, rel=1e-3)
     assert fig["inl_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def early(err=0.0, sat=0.0, dark_level=0.9035):
+    """A calibration that ends with the given flags (1.8 V levels after cal_done), then a dark frame."""
+    w = base(t_end=30e-6)
+    t = w["time"]
+    w["v(cal_err)"] = np.where(t > T_DONE, err, 0.0)
+    w["v(cal_sat)"] = np.where(t > T_DONE, sat, 0.0)
+    add_frame(w, 10e-6, 0.0, dark_level)
+    return w
+
+
+@pytest.mark.parametrize("err, sat, flagged, unflagged", [(0.0, 0.0, 0, 3.5), (1.8, 0.0, 1, 0.0),
+                                                        (0.0, 1.8, 1, 0.0), (1.8, 1.8, 1, 0.0)])
+def test_early_known_answers(tmp_path, err, sat, flagged, unflagged):
+    fig = readout.early_figures(read_wrdata(write(tmp_path, early(err, sat), "early") / "early.txt"))
+    assert fig["cal_flagged"] == flagged
+    assert fig["cal_err"] == (err > 1) and fig["cal_sat"] == (sat > 1)
+    assert fig["dark_offset_mv"] == pytest.approx(3.5, abs=1e-6)
+    assert fig["unflagged_offset_mv"] == pytest.approx(unflagged, abs=1e-6)
+
+
+def test_early_negative_offset_and_a_flag_raised_before_cal_done_only(tmp_path):
+    w = early(dark_level=0.8948)
+    t = w["time"]
+    w["v(cal_err)"] = np.where((t > 5e-6) & (t < T_DONE), 1.8, 0.0)   # high only before cal_done: not up
+    fig = readout.early_figures(read_wrdata(write(tmp_path, w, "early") / "early.txt"))
+    assert fig["cal_flagged"] == 0
+    assert fig["dark_offset_signed_mv"] == pytest.approx(-5.2, abs=1e-6)
+    assert fig["unflagged_offset_mv"] == pytest.approx(5.2, abs=1e-6)
+
+
+def test_early_without_its_flags_or_its_frame_fails(tmp_path):
+    w = early()
+    del w["v(cal_err)"]
+    with pytest.raises(WaveformError):
+        readout.early_figures(read_wrdata(write(tmp_path, w, "early") / "early.txt"))
+    w = base(t_end=30e-6)
+    w["v(cal_err)"] = np.zeros_like(w["time"])
+    w["v(cal_sat)"] = np.zeros_like(w["time"])
+    with pytest.raises(WaveformError):
+        readout.early_figures(read_wrdata(write(tmp_path, w, "early") / "early.txt"))
 
 
 def test_main_fails_on_a_missing_file(tmp_path, capsys):

@@ -22,14 +22,14 @@ C {lab_pin.sym} 220 -130 0 1 {name=p1a lab=VBP_CMP}
 C {lab_pin.sym} 180 -100 0 0 {name=p1b lab=IBIAS}
 C {lab_pin.sym} 220 -70 0 1 {name=p1c lab=AVSS}
 C {lab_pin.sym} 220 -100 0 1 {name=p1d lab=AVSS}
-T {M4: copy of M0 (W=10 L=2): 5 uA into the VBP diode M8} 300 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -100 0 0 {name=M4 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {M4: twice M0 (W=20 L=2 nf=2): 10 uA into the VBP diode M8} 300 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -100 0 0 {name=M4 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=p4a lab=VBPD}
 C {lab_pin.sym} 380 -100 0 0 {name=p4b lab=IBIAS}
 C {lab_pin.sym} 420 -70 0 1 {name=p4c lab=AVSS}
 C {lab_pin.sym} 420 -100 0 1 {name=p4d lab=AVSS}
-T {M2: VBN_OTA diode W=10 L=1 nf=5 at 5 uA -- the OTA's tail (nfet, L=1) draws 5 uA per W=10: W=100 for 50 uA} 500 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -100 0 0 {name=M2 L=1 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {M2: VBN_OTA diode W=7 L=1 nf=5 at 5 uA -- the OTA's tail (W=100 L=1) draws 5 uA x 100/7 = 71 uA: 71, not 50, so that the charge amplifier with its output band limit settles at ss 85 C (crossing ss_hot: 386 -> 297 ns, doc/notes/settling-at-ss-hot.md)} 500 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -100 0 0 {name=M2 L=1 W=7 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=p2a lab=VBN_OTA}
 C {lab_pin.sym} 580 -100 0 0 {name=p2b lab=VBN_OTA}
 C {lab_pin.sym} 620 -70 0 1 {name=p2c lab=AVSS}
@@ -59,8 +59,8 @@ C {lab_pin.sym} 620 -430 0 1 {name=p6a lab=AVDD}
 C {lab_pin.sym} 580 -400 0 0 {name=p6b lab=VBP_CMP}
 C {lab_pin.sym} 620 -370 0 1 {name=p6c lab=VBN_OTA}
 C {lab_pin.sym} 620 -400 0 1 {name=p6d lab=AVDD}
-T {M8: VBP diode pfet W=20 L=4 nf=5 at 5 uA -- five times the pixel load (W=4 L=4): 1 uA; the 5:1 ratio divides this bank's noise current by 5 in the load} 300 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -400 0 0 {name=M8 L=4 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {M8: VBP diode pfet W=40 L=4 nf=10 at 10 uA -- five times the pixel load (W=8 L=4): 2 uA; the 5:1 ratio divides this bank's noise current by 5 in the load} 300 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -400 0 0 {name=M8 L=4 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=p8a lab=AVDD}
 C {lab_pin.sym} 380 -400 0 0 {name=p8b lab=VBPD}
 C {lab_pin.sym} 420 -370 0 1 {name=p8c lab=VBPD}

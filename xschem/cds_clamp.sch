@@ -7,8 +7,10 @@ E {}
 T {cds_clamp: clamp CDS of the column. Cc couples COL to B; the clamp TG (M1, M2) holds B at VCDS while the pixel's
 reset level is on the column, then opens: B = VCDS + alpha * (COL - COL at clamp). M3 is the 10 uA column sink.
 alpha = Cc / (Cc + C1 + Cp) = 8.27 / (8.27 + 1 + ~0.05) = 0.887 >= 0.88.} -200 -560 0 0 0.3 0.3 {}
-T {Cc: four MIM of 32 x 32 um = 2.07 pF each, 8.27 pF in all; two cap_mim_m3_1 under two cap_mim_m3_2 (stacked),
-top plates on B (the floating node), bottom plates on the driven COL} -100 -380 0 0 0.2 0.2 {}
+T {Cc: four MIM of 32 x 32 um = 2.07 pF each, 8.27 pF in all; two cap_mim_m3_1 under two cap_mim_m3_2, stacked on one footprint.
+The stack's middle plate (capm of m3_1 -> via3 -> met4 = bottom plate of m3_2) is B: C1, C2 top (c0) on B, bottom (met3) on COL;
+C3, C4 pins swapped: top (c0, met5) on COL, bottom (met4) on B. B sits shielded between COL's plates, and the met3 plate's
+substrate capacitance hangs on COL, which the follower drives. COL-to-B capacitance is unchanged.} -100 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=p1 lab=B}
 C {lab_pin.sym} 0 -270 0 1 {name=p2 lab=COL}
@@ -16,11 +18,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=C2 model=cap_mim_m3_1 W=32 
 C {lab_pin.sym} 200 -330 0 1 {name=p3 lab=B}
 C {lab_pin.sym} 200 -270 0 1 {name=p4 lab=COL}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 400 -300 0 0 {name=C3 model=cap_mim_m3_2 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -330 0 1 {name=p5 lab=B}
-C {lab_pin.sym} 400 -270 0 1 {name=p6 lab=COL}
+C {lab_pin.sym} 400 -330 0 1 {name=p5 lab=COL}
+C {lab_pin.sym} 400 -270 0 1 {name=p6 lab=B}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 600 -300 0 0 {name=C4 model=cap_mim_m3_2 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 -330 0 1 {name=p7 lab=B}
-C {lab_pin.sym} 600 -270 0 1 {name=p8 lab=COL}
+C {lab_pin.sym} 600 -330 0 1 {name=p7 lab=COL}
+C {lab_pin.sym} 600 -270 0 1 {name=p8 lab=B}
 T {M1: clamp nfet W=2 L=0.5 -- conducts at VCDS = 1.125 V (Vgs 1.9 V at ss); Ron ~5 kohm: tau = 45 ns on 9.3 pF, settled well inside the 1 us clamp} -100 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -100 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=p9 lab=B}

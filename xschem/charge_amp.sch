@@ -95,3 +95,7 @@ C {ipin.sym} -600 -30 0 0 {name=p52 lab=S3}
 C {ipin.sym} -600 0 0 0 {name=p53 lab=S3_B}
 C {iopin.sym} -600 30 0 0 {name=p54 lab=AVDD}
 C {iopin.sym} -600 60 0 0 {name=p55 lab=AVSS}
+T {CL: W=L=27 -- 1.47 pF MIM from OUT to AVSS, the output's band limit: it lowers the OTA noise frozen on SUM as S3 opens and the noise of the transfer (OTA term 329 -> 258 uV at OUT, doc/notes/read-noise-margin.md); settling at ss 152 -> 269 ns of the 400 allowed. Top plate on OUT, bottom plate (substrate side) on AVSS} 1500 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -350 0 0 {name=CL model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -380 0 1 {name=p90 lab=OUT}
+C {lab_pin.sym} 1600 -320 0 1 {name=p91 lab=AVSS}

@@ -14,8 +14,8 @@ C {lab_pin.sym} 20 -130 0 1 {name=p1 lab=CTO}
 C {lab_pin.sym} -20 -100 0 0 {name=p2 lab=PD}
 C {lab_pin.sym} 20 -70 0 1 {name=p3 lab=VPIX}
 C {lab_pin.sym} 20 -100 0 1 {name=p4 lab=AVSS}
-T {M2: W=4 L=4 -- 1 uA from VBP (bias diode W=20 L=4 at 5 uA: 5:1); Vdsat 0.18 V at ss keeps it saturated with CTO at 2.63 V (AVDD 3.0); gm 8 uS < gm(M1) for noise} 100 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -300 0 0 {name=M2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {M2: W=8 L=4 -- 2 uA from VBP (bias diode W=40 L=4 at 10 uA: 5:1); Vdsat 0.18 V at ss keeps it saturated with CTO at 2.63 V (AVDD 3.0); gm < gm(M1) for noise; 2 uA, not 1, so that the CTIA settles after the reset opens with CL at 3 pF (doc/notes/dark-offset-reset-release.md)} 100 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -300 0 0 {name=M2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=p5 lab=AVDD}
 C {lab_pin.sym} 180 -300 0 0 {name=p6 lab=VBP}
 C {lab_pin.sym} 220 -270 0 1 {name=p7 lab=CTO}
@@ -37,8 +37,8 @@ T {Cint: MIM 5.33 x 5.33 um = 60 fF (69 fF at cap high); top plate on PD, bottom
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=C1 model=cap_mim_m3_1 W=5.33 L=5.33 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -130 0 1 {name=p17 lab=PD}
 C {lab_pin.sym} 800 -70 0 1 {name=p18 lab=CTO}
-T {CL: MIM 27.5 x 27.5 um = 1.53 pF (>= 1.5 pF) -- sets the CTIA noise bandwidth gm1*beta/(4 CL)} 900 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=C2 model=cap_mim_m3_1 W=27.5 L=27.5 MF=1 spiceprefix=X}
+T {CL: MIM 38.5 x 38.5 um = 3.0 pF -- sets the CTIA noise bandwidth gm1*beta/(4 CL); 3 pF, not 1.5, takes the CTIA term from 315 to 238 uV at OUT (doc/notes/read-noise-margin.md); the reset-level climb at power-up is 1 uA into it} 900 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=C2 model=cap_mim_m3_1 W=38.5 L=38.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 1 {name=p19 lab=CTO}
 C {lab_pin.sym} 1000 -270 0 1 {name=p20 lab=AVSS}
 T {M5: follower W=20 L=1 nf=2, body on its source (isolated p-well) -- no body effect: gain ~0.97 at 10 uA, gm ~170 uS drives the 2 pF column} 1100 -180 0 0 0.2 0.2 {}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {ota: five-transistor OTA of the charge amplifier. nfet pair M1 (INP) / M2 (INN), pfet mirror M3 (diode, on M1) / M4,
-nfet tail M5 at 50 uA. OUT rises with INP - INN. INP = VBIAS (1.30 V), INN = SUM.
+nfet tail M5 at 71 uA. OUT rises with INP - INN. INP = VBIAS (1.30 V), INN = SUM.
 Bias assumed from the bias block: VBN is the gate of an nfet diode W=10 L=1 nf=5 (2 um fingers) carrying 5 uA,
-so the tail M5 (W=100 L=1 nf=50, the same 2 um fingers) draws 10 x 5 uA = 50 uA.
+so the tail M5 (W=100 L=1 nf=50) draws 5 uA x 100/7 = 71 uA from the bias block's diode (W=7 L=1 nf=5).
 Open-loop gain (schematic DC sweep, doc/notes/ota-gain-below-60db.md): 53 dB at OUT 0.9 V, 56 dB at 1.6 V, 53 dB at 2.3 V at ss 3.0 V -40 C;
 it falls below 60 dB because thick-oxide lambda caps gm/gds: the closed loop's INL from it stays under 2 mV over 1.4 V.} -400 -560 0 0 0.25 0.25 {}
 T {M1: W=80 L=2 nf=8 -- gm ~450 uS at 25 uA, ss (moderate inversion, gm/Id ~18); L=2 for gds ~0.35 uS; Cgg ~0.33 pF on SUM} -100 -90 0 0 0.2 0.2 {}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 320 -330 0 1 {name=p13 lab=AVDD}
 C {lab_pin.sym} 280 -300 0 0 {name=p14 lab=d1}
 C {lab_pin.sym} 320 -270 0 1 {name=p15 lab=OUT}
 C {lab_pin.sym} 320 -300 0 1 {name=p16 lab=AVDD}
-T {M5: W=100 L=1 nf=50 -- 10 x the bias diode (W=10 L=1 nf=5): 50 uA; Vdsat ~0.08 V, tail node 0.23 V at ss -40 C, VBIAS 1.30} 50 210 0 0 0.2 0.2 {}
+T {M5: W=100 L=1 nf=50 -- 100/7 x the bias diode (W=7 L=1 nf=5): 71 uA (50 uA in the first cut); Vdsat ~0.08 V, tail node 0.23 V at ss -40 C, VBIAS 1.30} 50 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 150 300 0 0 {name=M5 L=1 W=100 nf=50 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 170 270 0 1 {name=p17 lab=tail}
 C {lab_pin.sym} 130 300 0 0 {name=p18 lab=VBN}

@@ -9,7 +9,9 @@ Bit k is 2^k identical unit MIMs Cu (W=L=1.43 um: 2 fF/um2 x 1.58 um square = 4.
 their bottom plate pk goes to VSTEP (nfet, gate Tk: Tk=1) or to AVSS (nfet, gate Tk_B). The half unit (plate ph, gates H/H_B)
 is one MIM at the kit's minimum, W=L=1 um = 2.645 fF = 0.530 Cu (booked ratio, not 0.5).
 With S2 closed, a plate rising by VSTEP lowers OUT by Cu*VSTEP/C2,eff: Cu/C2 = 4.99 fF / 0.497 pF = 1/99.6, and C2,eff carries
-the OTA's overlap and finite gain (-6 %), so VSTEP = 0.212 V gives the 2.0 mV step at tt (trim bench: 1.997 mV).
+the OTA's overlap and finite gain (-6 %): VSTEP = 0.212 V gave the 2.0 mV step at tt on this schematic (trim bench: 1.997 mV).
+The drawn array (layout/trim_dac.tcl) adds 0.69 fF of SUM-to-plate wiring to every unit alike: the channel's VSTEP is 0.193 V,
+which gives 2.0 mV at tt with the array extracted (doc/notes/trim-dac-layout.md).
 Rest is code 32 (T5 = 1, others 0) with the half unit at VSTEP: dOUT = (32 - code) x step.
 Switch sizes: W=1 L=0.5 nfets everywhere -- both pass 0..0.2 V with 2.6 V or more of overdrive (Ron ~5 kohm: 0.8 ns on the
 32 Cu plate), and keep the plates' junctions small. AVDD is not used inside; it is a port for the channel's order.} -600 -900 0 0 0.25 0.25 {}

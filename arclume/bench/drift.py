@@ -3,7 +3,7 @@
 The offset_drift row: calibrate at 27 C, hold the code, and read the dark output offset (OUT - VREF
 of a dark frame) at -40 C and at 85 C; the figure is the larger absolute change from the 27 C offset.
 
-A command bench (signoff/drift.toml), run once per corner: three ngspice runs of the whole channel
+A command bench (signoff/parts/drift.toml), run once per corner: three ngspice runs of the whole channel
 with its logic, each in a process of its own (d_cosim cannot run a second transient in one session):
 
   calibration run   at the corner's temperature (27 C at tt), with the product logic
@@ -37,9 +37,9 @@ from arclume.measure.waveform import WaveformError, column, print_figures, read_
 
 ROOT = Path(__file__).resolve().parents[2]
 HOLD_TEMPS_C = (-40.0, 85.0)       # the ends of the specification's temperature range
-T_STOP_US = 29.0                   # calibration done ~15.5 us; the dark frame's output valid ~28.7 us
+T_STOP_US = 31.0                   # calibration done ~17.0 us; the dark frame's output valid ~30.7 us
 T_MAX_NS = 5                       # largest step: keeps a replayed clock edge in the guard's window
-START_US = 16.02                   # the frame bench's first start pulse
+START_US = 18.02                   # the frame bench's first start pulse
 LOGIC_LOW, LOGIC_HIGH = 0.2, 0.8   # a trim net reads 0 below 20 % and 1 above 80 % of DVDD
 TRIM_NETS = ("v(trim5)", "v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
 WAVE = "drift.txt"

@@ -90,6 +90,10 @@ FILES = {
 PART_A = ("xpix2", "xcds2", "xamp", "xdac", "xcmp", "rc1", "rc2", "rc3", "rc4", "rcl2", "rcl2b",
           "rs1", "rs1b", "rs2", "rs2b", "rs3", "rs3b", "rsum", "rbdc2")
 PART_O = ("xota_n", "rn")
+# Replicas of the switches that a frame holds closed (S2, the trim plates' switches), biased as in
+# the amplify phase, for their on-conductance: the drawn blocks are extracted, and their devices do
+# not keep the schematic's names. Fully-on nfets: kept out of every spectrum.
+PART_R = ("xrep_s2n", "xrep_s2p", "xrep_tu", "xrep_td")
 OTA_DEVICES = ("xota_n", "xbias")          # the ota and its bias (VBN_OTA) from the bias bank
 
 # Front-end devices grouped into the budget's terms (first match wins).
@@ -385,7 +389,7 @@ def output_current(folder, key, zo_key, freq):
     f, vectors = read_ascii_raw(os.path.join(folder, FILES[key]))
     if f.shape != freq.shape or np.any(np.abs(f / freq - 1) > 1e-6):
         raise NoiseError(f"{FILES[key]}: its frequencies are not the front end's grid")
-    spectra = device_spectra(vectors, keep=OTA_DEVICES, drop=PART_A)
+    spectra = device_spectra(vectors, keep=OTA_DEVICES, drop=PART_A + PART_R)
     power = sum(d ** 2 for d in spectra.values())
     z_o, = read_complex(os.path.join(folder, FILES[zo_key]), ["zo"], freq)
     if np.any(np.abs(z_o) <= 0):
@@ -451,7 +455,7 @@ def main(argv=None):
             raise NoiseError(f"SIGNOFF_TEMP '{temp}' is not a number") from None
         freq, vectors = read_ascii_raw(os.path.join(folder, FILES["fe"]))
         freq = check_grid(freq)
-        fe = group_terms(device_spectra(vectors, drop=PART_A + PART_O))
+        fe = group_terms(device_spectra(vectors, drop=PART_A + PART_O + PART_R))
         cap_path = os.path.join(folder, FILES["cap"])
         caps = {n: read_scalar(cap_path, n) for n in ("cb", "c1", "c2", "cu", "ch")}
         for n, c in caps.items():

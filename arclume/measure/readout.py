@@ -1,12 +1,13 @@
-"""Figures of the whole-channel benches (range, cal, frame, supply), from their waveforms.
+"""Figures of the whole-channel benches (range, cal, frame, supply, early), from their waveforms.
 
 Each bench writes `<bench>.txt` in its run folder ($SIGNOFF_DIR) with ngspice's wrdata; this module
 reads it and prints `name = number` lines that signoff judges. Usage, as a bench's post script:
 
-    python3 -m arclume.measure.readout {range|cal|frame|supply} [run folder]
+    python3 -m arclume.measure.readout {range|cal|frame|supply|early} [run folder]
 
 Vectors it reads (1.8 V logic nets at the channel's ports, except OUT, VREF and the currents):
     v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) v(out) v(vrefc)
+    v(cal_sat) v(cal_err)   (frame, early) the calibration's flags
     i(vphm)   photocurrent, positive when it is drawn out of the pixel's input
     i(vavdd)  analog supply current (ngspice's sign: negative while the source delivers)
 
@@ -135,9 +136,12 @@ def frame_figures(wave):
     (q0, dark, _), (q1, weak, _), (q2, strong, _), (q3, after_idle, _) = fr
     t = column(wave, "time")
     vref = value_at(t, column(wave, "v(vrefc)"), fr[0][2] + VALID_NS * 1e-9)
+    when = cal["t_done"] + VALID_NS * 1e-9
+    err, sat = flag_at(wave, "v(cal_err)", when), flag_at(wave, "v(cal_sat)", when)
     return {"cal_cycles": cal["cal_cycles"],
             "pretrim_signed_mv": cal["pretrim_mv"],
             "cal_residual_signed_mv": cal["residual_mv"],
+            "cal_err": err, "cal_sat": sat, "cal_flagged": err or sat,
             "dark_offset_mv": abs(1e3 * (dark - vref)),
             "dark_offset_signed_mv": 1e3 * (dark - vref),
             "weak_charge_fc": 1e15 * q1, "strong_charge_fc": 1e15 * q2,
@@ -161,8 +165,36 @@ def supply_figures(wave):
             "frame_us": 1e6 * (t_s2 + VALID_NS * 1e-9 - t_start)}
 
 
+def flag_at(wave, name, when):
+    """A status output (cal_sat, cal_err) at a time: 1 above the clock's logic threshold. A flag may
+    stay low through a whole record, so its threshold comes from the clock, which always switches."""
+    t = column(wave, "time")
+    return int(value_at(t, column(wave, name), when) > _level(column(wave, "v(clk)")))
+
+
+def early_figures(wave):
+    """A calibration whose rst_n was released early, then one dark frame. The calibration either ends
+    flagged (cal_err or cal_sat high at output valid after cal_done) or its dark frame must be right:
+    unflagged_offset_mv is the dark frame's |OUT - VREF| when no flag is up, and 0 when one is (a
+    flagged code is not used: the camera calibrates again)."""
+    cal = calibration(wave)
+    when = cal["t_done"] + VALID_NS * 1e-9
+    err, sat = flag_at(wave, "v(cal_err)", when), flag_at(wave, "v(cal_sat)", when)
+    fr = frames(wave, cal["t_done"])
+    if len(fr) != 1:
+        raise WaveformError(f"{len(fr)} frames read, expected one dark frame after calibration")
+    t = column(wave, "time")
+    t_read = fr[0][2] + VALID_NS * 1e-9
+    dark = 1e3 * (fr[0][1] - value_at(t, column(wave, "v(vrefc)"), t_read))
+    flagged = err or sat
+    return {"cal_cycles": cal["cal_cycles"], "pretrim_signed_mv": cal["pretrim_mv"],
+            "cal_err": err, "cal_sat": sat, "cal_flagged": flagged,
+            "dark_offset_signed_mv": dark, "dark_offset_mv": abs(dark),
+            "unflagged_offset_mv": 0.0 if flagged else abs(dark)}
+
+
 BENCHES = {"range": range_figures, "cal": cal_figures, "frame": frame_figures,
-           "supply": supply_figures}
+           "supply": supply_figures, "early": early_figures}
 
 
 def main(argv=None):

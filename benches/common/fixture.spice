@@ -6,7 +6,7 @@
 * Power-up (R3): AVDD and DVDD ramp from 0 over 1 us; rst_n stays low 10 us after they are good and
 * rises between clock edges; the calibration then runs on its own.
 .param tramp=1u trst=11.02u
-.param vref=0.9 vbias=1.30 vcds=1.088 vstep=0.212 vpix=0.45 vdet=1.0
+.param vref=0.9 vbias=1.30 vcds=1.088 vstep=0.193 vpix=0.45 vdet=1.0
 
 * supplies: 1 ohm source, 1 nF decoupling; i(vavdd) is the analog supply current
 Vavdd avdd_s 0 PWL(0 0 {tramp} {vdd})
@@ -49,15 +49,16 @@ Rstart start_s start 50
 
 * the logic: d_cosim, its kit output cells on DVDD
 Xlogic clk rst_n start cmp rst_pix sel clamp s1 s2 s3 latch trim5 trim4 trim3 trim2 trim1 trim0
-+ half cal_done cal_sat dvdd 0 ctrl_io
++ half cal_done cal_sat cal_err dvdd 0 ctrl_io
 
 * next stage on OUT
 Cnext out 0 1p
 
 * Finer time steps while the comparator decides: it regenerates from a few mV in a few ns, and steps
-* of 1 ns can decide it instead of the input (doc/notes/comparator-timestep.md). During the search
-* (latches at cycles 26..41 after rst_n's release, 13.7..15.3 us) the breakpoints of this source,
-* which drives nothing but its own resistor, hold the steps to 0.5 ns. Elsewhere steps stay at 5 ns
-* or less, which the logic's interface asks (doc/notes/cosim-double-clock-edge.md).
-Vfine fine 0 PULSE(0 1 {trst + 2.58u} 0.25n 0.25n 0 0.5n 3600)
+* of 1 ns can decide it instead of the input (doc/notes/comparator-timestep.md). During the search and
+* its check transfer (latches at cycles 26..41 and 55, 58 after rst_n's release, 13.7..16.9 us) the
+* breakpoints of this source, which drives nothing but its own resistor, hold the steps to 0.5 ns.
+* Elsewhere steps stay at 5 ns or less, which the logic's interface asks
+* (doc/notes/cosim-double-clock-edge.md).
+Vfine fine 0 PULSE(0 1 {trst + 2.58u} 0.25n 0.25n 0 0.5n 6800)
 Rfine fine 0 1k

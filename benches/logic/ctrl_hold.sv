@@ -27,7 +27,8 @@ module ctrl_hold (
     output logic [5:0] trim,
     output logic       half,
     output logic       cal_done,
-    output logic       cal_sat
+    output logic       cal_sat,
+    output logic       cal_err
 );
   integer     code_arg;
   logic [5:0] held;
@@ -41,7 +42,7 @@ module ctrl_hold (
   end
 
   arclume_ctrl_cosim ctrl (.clk, .rst_n, .start, .cmp, .rst_pix, .sel, .clamp, .s1, .s2, .s3, .latch,
-                           .trim(own_trim), .half, .cal_done, .cal_sat);
+                           .trim(own_trim), .half, .cal_done, .cal_sat, .cal_err);
 
   assign trim = (cal_done && s2) ? held : own_trim;
 

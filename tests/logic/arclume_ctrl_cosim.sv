@@ -24,7 +24,8 @@ module arclume_ctrl_cosim (
     output logic [5:0] trim,
     output logic       half,
     output logic       cal_done,
-    output logic       cal_sat
+    output logic       cal_sat,
+    output logic       cal_err
 );
   localparam realtime HOLD_NS = 10.0;
 
@@ -38,5 +39,5 @@ module arclume_ctrl_cosim (
     end
 
   arclume_ctrl ctrl (.clk(clk_g), .rst_n, .start, .cmp, .rst_pix, .sel, .clamp, .s1, .s2, .s3,
-                     .latch, .trim, .half, .cal_done, .cal_sat);
+                     .latch, .trim, .half, .cal_done, .cal_sat, .cal_err);
 endmodule

@@ -5,23 +5,25 @@
 // -10.9 -> 27 mV); a sweep of the pre-trim offset over -1.0 .. +3.0 mV in 0.1 mV steps with
 // |residual| <= 1 mV; both ends of the range (+-70 mV saturate, +-60 mV do not); cycles to
 // cal_done <= 64; a readout frame (timing, S3 before S1 before S2, the idle state after); start
-// ignored during calibration and during a frame. Prints one line per check, then "N passed, M failed".
+// ignored during calibration and during a frame; the check transfer: no cal_err on a settled front
+// end, and a front end moving during calibration (an early rst_n) ends flagged or within 2.4 mV.
+// Prints one line per check, then "N passed, M failed".
 `timescale 1ns/1ps
 
 module tb_arclume_ctrl;
   localparam real TCLK = 100.0;
 
   logic clk = 1'b0, rst_n, start = 1'b0;   // rst_n starts unknown and falls at 0.1 ns
-  logic rst_pix, sel, clamp, s1, s2, s3, latch, half, cal_done, cal_sat, cmp;
+  logic rst_pix, sel, clamp, s1, s2, s3, latch, half, cal_done, cal_sat, cal_err, cmp;
   logic [5:0] trim;
-  integer pre_uv = 0;
+  integer pre_uv = 0, drift_uv = 0;
   integer passed = 0, failed = 0;
 
   always #(TCLK / 2) clk = ~clk;
 
   arclume_ctrl dut (.clk, .rst_n, .start, .cmp, .rst_pix, .sel, .clamp, .s1, .s2, .s3, .latch,
-                    .trim, .half, .cal_done, .cal_sat);
-  cmp_model model (.s2, .trim, .half, .latch, .pre_uv, .cmp);
+                    .trim, .half, .cal_done, .cal_sat, .cal_err);
+  cmp_model model (.s2, .trim, .half, .latch, .clamp, .s3, .pre_uv, .drift_uv, .cmp);
 
   task automatic check(input bit ok, input string what);
     if (ok) begin passed++; $display("PASS %s", what); end
@@ -30,12 +32,12 @@ module tb_arclume_ctrl;
 
   function automatic bit outputs_known();
     // an x or z on any bit makes the reduction x
-    return (^{rst_pix, sel, clamp, s1, s2, s3, latch, trim, half, cal_done, cal_sat}) !== 1'bx;
+    return (^{rst_pix, sel, clamp, s1, s2, s3, latch, trim, half, cal_done, cal_sat, cal_err}) !== 1'bx;
   endfunction
 
   function automatic bit in_reset_state();
     return rst_pix === 1 && sel === 1 && clamp === 1 && s1 === 1 && s3 === 1 && s2 === 0 &&
-           latch === 0 && trim === 6'd32 && half === 1 && cal_done === 0 && cal_sat === 0;
+           latch === 0 && trim === 6'd32 && half === 1 && cal_done === 0 && cal_sat === 0 && cal_err === 0;
   endfunction
 
   function automatic bit in_idle_state(input logic [5:0] code);
@@ -45,12 +47,13 @@ module tb_arclume_ctrl;
 
   // Times of the edges of the controls, kept by monitors.
   realtime t_release, t_done, t_clamp_off, t_s3_off, t_s1_off, t_s2_on, t_rst_off, t_rst_on, t_half_off;
-  integer latches = 0, rst_pix_drops = 0, sel_drops = 0;
+  realtime t_clamp_off1, t_s3_off1, t_s1_off1, t_s2_on1;   // the first of each after the release
+  integer latches = 0, rst_pix_drops = 0, sel_drops = 0, clamp_drops = 0, s3_drops = 0, s1_drops = 0, s2_rises = 0;
   always @(posedge cal_done) t_done = $realtime;
-  always @(negedge clamp) t_clamp_off = $realtime;
-  always @(negedge s3) t_s3_off = $realtime;
-  always @(negedge s1) t_s1_off = $realtime;
-  always @(posedge s2) t_s2_on = $realtime;
+  always @(negedge clamp) begin t_clamp_off = $realtime; if (clamp_drops++ == 0) t_clamp_off1 = $realtime; end
+  always @(negedge s3) begin t_s3_off = $realtime; if (s3_drops++ == 0) t_s3_off1 = $realtime; end
+  always @(negedge s1) begin t_s1_off = $realtime; if (s1_drops++ == 0) t_s1_off1 = $realtime; end
+  always @(posedge s2) begin t_s2_on = $realtime; if (s2_rises++ == 0) t_s2_on1 = $realtime; end
   always @(negedge rst_pix) begin t_rst_off = $realtime; rst_pix_drops++; end
   always @(posedge rst_pix) t_rst_on = $realtime;
   always @(negedge half) t_half_off = $realtime;
@@ -69,7 +72,7 @@ module tb_arclume_ctrl;
     pre_uv = pre;
     #3000;                                    // rst_n low >= 3 us after the supplies are good
     @(posedge clk) #30;                       // release 30 ns after an edge
-    latches = 0; rst_pix_drops = 0; sel_drops = 0;
+    latches = 0; rst_pix_drops = 0; sel_drops = 0; clamp_drops = 0; s3_drops = 0; s1_drops = 0; s2_rises = 0;
     rst_n = 1'b1;
     t_release = $realtime;
     done = 0;
@@ -115,14 +118,19 @@ module tb_arclume_ctrl;
     // --- the calibration sequence (of the last run) ----------------------------------------
     check(rst_pix_drops == 0, "calibration: rst_pix stays closed throughout");
     check(sel_drops == 0, "calibration: sel stays 1 throughout");
-    check(cycles(t_release, t_clamp_off) == 19 && cycles(t_release, t_s3_off) == 20 &&
-          cycles(t_release, t_s1_off) == 21 && cycles(t_release, t_s2_on) == 22 &&
-          cycles(t_release, t_half_off) == 25,
-          $sformatf("calibration: clamp/S3/S1/S2/half at cycles %0d/%0d/%0d/%0d/%0d after the first edge (want 18/19/20/21/24)",
+    check(cycles(t_release, t_clamp_off1) == 19 && cycles(t_release, t_s3_off1) == 20 &&
+          cycles(t_release, t_s1_off1) == 21 && cycles(t_release, t_s2_on1) == 22,
+          $sformatf("calibration: clamp/S3/S1/S2 at cycles %0d/%0d/%0d/%0d after the first edge (want 18/19/20/21)",
+                    cycles(t_release, t_clamp_off1) - 1, cycles(t_release, t_s3_off1) - 1,
+                    cycles(t_release, t_s1_off1) - 1, cycles(t_release, t_s2_on1) - 1));
+    check(cycles(t_release, t_clamp_off) == 46 && cycles(t_release, t_s3_off) == 50 &&
+          cycles(t_release, t_s1_off) == 51 && cycles(t_release, t_s2_on) == 52 &&
+          clamp_drops == 2 && s3_drops == 2 && s1_drops == 2 && s2_rises == 2,
+          $sformatf("check transfer: clamp/S3/S1/S2 at cycles %0d/%0d/%0d/%0d (want 45/49/50/51: four times the search's clamp-to-S3)",
                     cycles(t_release, t_clamp_off) - 1, cycles(t_release, t_s3_off) - 1,
-                    cycles(t_release, t_s1_off) - 1, cycles(t_release, t_s2_on) - 1,
-                    cycles(t_release, t_half_off) - 1));
-    check(latches == 6, $sformatf("calibration: %0d latch pulses (want 6)", latches));
+                    cycles(t_release, t_s1_off) - 1, cycles(t_release, t_s2_on) - 1));
+    check(latches == 8, $sformatf("calibration: %0d latch pulses (want 6 of the search and 2 of the check)", latches));
+    check(cal_err === 0, "calibration: no cal_err on a settled front end");
     check(in_idle_state(code), "calibration: idle state after cal_done (S2 holds, trim = code, half = 1)");
 
     // --- sweep across one step ---------------------------------------------------------------
@@ -132,7 +140,7 @@ module tb_arclume_ctrl;
       if (ncyc > worst_cycles) worst_cycles = ncyc;
       r = residual_uv(p, code);
       if ((r < 0 ? -r : r) > worst_res) worst_res = (r < 0 ? -r : r);
-      check(done && (r <= 1000 && r >= -1000),
+      check(done && (r <= 1000 && r >= -1000) && cal_err === 0,
             $sformatf("sweep: pre-trim %+0.1f mV -> code %0d, residual %+0.1f mV", p / 1000.0, code, r / 1000.0));
     end
     $display("worst |residual| of the sweep = %0.1f mV", worst_res / 1000.0);
@@ -143,9 +151,35 @@ module tb_arclume_ctrl;
     calibrate(-70000, code, sat, ncyc, done);
     check(done && code == 0 && sat === 1, $sformatf("range: -70 mV -> code %0d, cal_sat %b (want 0, 1)", code, sat));
     calibrate(60000, code, sat, ncyc, done);
-    check(done && code == 62 && sat === 0, $sformatf("range: +60 mV -> code %0d, cal_sat %b (want 62, 0)", code, sat));
+    check(done && code == 62 && sat === 0 && cal_err === 0, $sformatf("range: +60 mV -> code %0d, cal_sat %b, cal_err %b (want 62, 0, 0)", code, sat, cal_err));
     calibrate(-60000, code, sat, ncyc, done);
-    check(done && code == 2 && sat === 0, $sformatf("range: -60 mV -> code %0d, cal_sat %b (want 2, 0)", code, sat));
+    check(done && code == 2 && sat === 0 && cal_err === 0, $sformatf("range: -60 mV -> code %0d, cal_sat %b, cal_err %b (want 2, 0, 0)", code, sat, cal_err));
+
+    // --- a front end moving during calibration (rst_n released early) -----------------------------
+    // drift_uv per cycle of clamp-to-S3: the search sees pre + drift, the check pre + 4 drift. A part
+    // that ends unflagged must hold its settled offset within 2.4 mV (1 mV of rounding and up to
+    // 1.33 mV of drift that the check's step of margin lets pass); from 1.4 mV a cycle on, every case
+    // must be flagged.
+    begin : moving
+      static integer drifts[14] = '{300, -300, 600, -600, 1000, -1000, 1300, -1300, 1400, -1400,
+                                    5000, -5000, 23500, -23500};
+      integer flagged, unflagged_worst;
+      foreach (drifts[i]) begin
+        flagged = 0; unflagged_worst = 0;
+        for (integer p = -9000; p <= 9000; p += 700) begin
+          drift_uv = drifts[i];
+          calibrate(p, code, sat, ncyc, done);
+          r = residual_uv(p, code);
+          if (!done) unflagged_worst = 999999;
+          else if (cal_err === 1 || sat === 1) flagged++;
+          else if ((r < 0 ? -r : r) > unflagged_worst) unflagged_worst = (r < 0 ? -r : r);
+        end
+        drift_uv = 0;
+        check(unflagged_worst <= 2400 && ((drifts[i] < 1400 && drifts[i] > -1400) || flagged == 26),
+              $sformatf("early reset: drift %+0.1f mV a cycle -> %0d of 26 flagged, worst unflagged |residual| %0.2f mV",
+                        drifts[i] / 1000.0, flagged, unflagged_worst / 1000.0));
+      end
+    end
     check(worst_cycles <= 64 && worst_cycles > 0,
           $sformatf("cal_cycles = %0d (from the release of rst_n to cal_done, limit 64)", worst_cycles));
 
@@ -175,7 +209,7 @@ module tb_arclume_ctrl;
     #10 start = 1'b1; @(posedge clk) #10 start = 1'b0;
     repeat (90) @(posedge clk);
     #10;
-    check(cycles(t_start, t_rst_off) == 10, $sformatf("frame: pixel reset opens at cycle %0d (want 10)", cycles(t_start, t_rst_off)));
+    check(cycles(t_start, t_rst_off) == 5, $sformatf("frame: pixel reset opens at cycle %0d (want 5)", cycles(t_start, t_rst_off)));
     check(cycles(t_start, t_clamp_off) == 20, $sformatf("frame: clamp opens at cycle %0d (want 20)", cycles(t_start, t_clamp_off)));
     check(cycles(t_clamp_off, t_s3_off) == 100, $sformatf("frame: integration of %0d cycles (want 100)", cycles(t_clamp_off, t_s3_off)));
     check(t_s3_off < t_s1_off && t_s1_off < t_s2_on && cycles(t_s3_off, t_s1_off) == 1 && cycles(t_s1_off, t_s2_on) == 1,
@@ -192,8 +226,8 @@ module tb_arclume_ctrl;
     repeat (30) @(posedge clk);
     #20 rst_n = 1'b0;
     #1;
-    $display("after reset: rst_pix %b sel %b clamp %b s1 %b s2 %b s3 %b latch %b trim %0d half %b done %b sat %b",
-             rst_pix, sel, clamp, s1, s2, s3, latch, trim, half, cal_done, cal_sat);
+    $display("after reset: rst_pix %b sel %b clamp %b s1 %b s2 %b s3 %b latch %b trim %0d half %b done %b sat %b err %b",
+             rst_pix, sel, clamp, s1, s2, s3, latch, trim, half, cal_done, cal_sat, cal_err);
     check(in_reset_state() && outputs_known(), "reset: asynchronous return to the reset state mid-frame, no clock edge");
 
     $display("%0d passed, %0d failed", passed, failed);

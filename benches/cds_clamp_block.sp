@@ -1,0 +1,69 @@
+* cds_clamp_block: the clamp CDS alone, its transfer ratio alpha = dV(B)/dV(COL) and the clamp's settling
+* COL is driven from a bench source with 20 ns edges through the column line (2 kohm, 2 pF in four
+* sections); the block's sink M3 takes its bias from a bench diode (kit nfet W=10 L=2 fed 5 uA, so the
+* sink draws ~10 uA through the line). VCDS comes through 100 ohm with 100 pF of decoupling. B carries
+* what the channel hangs on it: C1 (1 pF MIM) to a held node standing for the summing node, plus 20 fF.
+* Timing: clamp closed 0-1 us (B at VCDS); clamp open at 1 us; column step +0.5 V at 1.5 us;
+* clamp closed again at 2.2 us, and B settles back to VCDS.
+*   alpha        = (V(B) after - before the step) / (V(COL) after - before), both 50 ns before the
+*                  step and 450 ns after it, the clamp open throughout
+*   b_settle_ns  = time from the clamp's closing edge until B stays within 1 mV of VCDS's source level
+
+.param avdd={vdd}
+.param vcol0=1.0 dvcol=0.5 vcds0=1.088 vsum=1.30
+
+Vavdd AVDD 0 {avdd}
+Vavss AVSS 0 0
+
+* references through 100 ohm and a decoupling capacitor
+Vcds vcds_s 0 {vcds0}
+Rcds vcds_s VCDS 100
+Ccds VCDS 0 100p
+Vsum vsum_s 0 {vsum}
+Rsum vsum_s SUMH 100
+Csum SUMH 0 100p
+
+* sink bias: a diode-connected kit nfet W=10 L=2 fed 5 uA (source of 20 Mohm), filtered as the bias bank's
+Ib AVDD VBN_COL 5u
+Rib AVDD VBN_COL 20meg
+XMd VBN_COL VBN_COL AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+Cbn VBN_COL 0 10p
+
+* the column: source with 20 ns edges, then the line (2 kohm, 2 pF, four sections)
+Vcol col_s 0 pwl(0 {vcol0} 1.5u {vcol0} 1.52u {vcol0 + dvcol})
+Rw1 col_s cw1 500
+Cw1 cw1 0 0.5p
+Rw2 cw1 cw2 500
+Cw2 cw2 0 0.5p
+Rw3 cw2 cw3 500
+Cw3 cw3 0 0.5p
+Rw4 cw3 COL 500
+Cw4 COL 0 0.5p
+
+* AVDD-level controls through 1 kohm with 5 ns edges, standing in for the level shifters' outputs
+Vcl cl_s 0 pwl(0 {avdd} 1u {avdd} 1.005u 0 2.2u 0 2.205u {avdd})
+Rcl cl_s CLAMP 1k
+Vclb clb_s 0 pwl(0 0 1u 0 1.005u {avdd} 2.2u {avdd} 2.205u 0)
+Rclb clb_s CLAMP_B 1k
+
+Xdut COL B VCDS CLAMP CLAMP_B VBN_COL AVDD AVSS cds_clamp
+
+* B's load in the channel: C1 (1 pF MIM, its bottom plate on B through S1) to the held summing node, wiring
+XC1 SUMH B sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+Cwb B 0 20f
+
+.options method=gear
+.tran 1n 3.2u
+
+.meas tran vb1 find v(B) at=1.45u
+.meas tran vc1 find v(COL) at=1.45u
+.meas tran vb2 find v(B) at=1.97u
+.meas tran vc2 find v(COL) at=1.97u
+.meas tran alpha param='(vb2 - vb1) / (vc2 - vc1)'
+.meas tran icol find i(Vcol) at=1.45u
+.meas tran i_sink_ua param='-icol * 1e6'
+.meas tran vb_end find v(B) at=3.15u
+.meas tran t_close when v(CLAMP)='avdd/2' rise=1
+.meas tran t_in when v(B)='vcds0 + 1m' fall=last
+.meas tran b_settle_ns param='(t_in - t_close) * 1e9'
+.end

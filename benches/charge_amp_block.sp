@@ -1,0 +1,82 @@
+* charge_amp_block: the charge amplifier alone, settling of a ~1 V output step after S2 closes
+*
+* Device: charge_amp (OTA, C1 = 2 C2, CL, S1-S3), extracted layout or schematic as signoff supplies it.
+* Loads as in the channel: next stage 1 pF and comparator input 0.7 pF as kit MIMs on OUT; the trim
+* array on SUM stands as 0.33 pF of kit MIM (its units' top plates are SUM, the bottom plates sit on
+* driven, quiet nets at rest).
+* Bias: VBIAS 1.30 V through 100 ohm with 100 pF decoupling; VBN_OTA from a kit nfet diode W=7 L=1
+* nf=5 fed 5 uA (as the bias block does), so the W=100 tail draws 71 uA.
+* B: the clamp node, a source at VBIAS + dv through 1 kohm with 8 pF (the clamp capacitor seen from B).
+* Controls: S1 S1_B S2 S2_B S3 S3_B as AVDD-level pulses with 2 ns edges, each through 1 kohm.
+* Sequence (as benches/settle.sp): reset with S1 and S3 closed to 1.0 us; S3 opens at 1.0 us
+* (bottom-plate sampling), S1 at 1.1 us, S2 closes at 1.2 us; the record ends at 2.4 us.
+* Transfer: OUT steps by about (C1/C2) dv = 1 V from its reset level.
+* Figures: the post script (arclume.measure.settling) reads settle.txt of the first run (dv = 0.5 V)
+* and prints settling_ns, step_v and out_final_v; the deck prints gain = dOUT/dB, from a second run
+* at dv = 0.4 V: the difference of OUT's final levels over the difference of B's sampled levels.
+
+.param avdd={vdd}
+.param vbias=1.30 dv=0.5
+.param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n
+
+Vavdd AVDD 0 {avdd}
+Vavss AVSS 0 0
+
+* VBIAS through 100 ohm, decoupled
+Vvbias vbias_s 0 {vbias}
+Rvbias vbias_s VBIAS 100
+Cvbias VBIAS 0 100p
+
+* VBN_OTA: 5 uA (20 Mohm source) into a kit nfet diode W=10 L=1 nf=5 (2 um fingers, as the tail's)
+Ib AVDD VBN_OTA 5u
+Rib AVDD VBN_OTA 20meg
+XMb VBN_OTA VBN_OTA AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=7 nf=5 ad=1.218 as=1.218 pd=11.32 ps=11.32
++ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+
+* B: the clamp node at VBIAS + dv, through 1 kohm with the clamp capacitor's 8 pF
+Vvb vb_s 0 {vbias + dv}
+Rvb vb_s B 1k
+Ccc B 0 8p
+
+* controls: AVDD-level pulses, 2 ns edges, through 1 kohm (closed = S high, S_B low)
+Vs1 s1_s 0 PWL(0 {avdd} {ts1} {avdd} {ts1 + tr} 0)
+Vs1b s1b_s 0 PWL(0 0 {ts1} 0 {ts1 + tr} {avdd})
+Vs2 s2_s 0 PWL(0 0 {ts2} 0 {ts2 + tr} {avdd})
+Vs2b s2b_s 0 PWL(0 {avdd} {ts2} {avdd} {ts2 + tr} 0)
+Vs3 s3_s 0 PWL(0 {avdd} {ts3} {avdd} {ts3 + tr} 0)
+Vs3b s3b_s 0 PWL(0 0 {ts3} 0 {ts3 + tr} {avdd})
+Rs1 s1_s S1 1k
+Rs1b s1b_s S1_B 1k
+Rs2 s2_s S2 1k
+Rs2b s2b_s S2_B 1k
+Rs3 s3_s S3 1k
+Rs3b s3b_s S3_B 1k
+
+Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B AVDD AVSS charge_amp
+
+* loads as kit MIMs (top plate on the node): next stage 1 pF (W=L=22), comparator 0.7 pF (W=L=18.5),
+* trim array on SUM 0.33 pF (W=L=12.7)
+XCnext OUT AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+XCcmp OUT AVSS sky130_fd_pr__cap_mim_m3_1 W=18.5 L=18.5 MF=1 m=1
+XCtrim SUM AVSS sky130_fd_pr__cap_mim_m3_1 W=12.7 L=12.7 MF=1 m=1
+
+.options reltol=1e-4
+.control
+set noaskquit
+save v(out) v(s2) v(b)
+tran 0.1n 2.4u 0 0.5n
+meas tran out_reset_v find v(out) at=1.19u
+meas tran vb_hi find v(b) at=1.09u
+meas tran out_hi avg v(out) from=2.2u to=2.4u
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(out) v(s2)
+alterparam dv=0.4
+reset
+tran 0.1n 2.4u 0 0.5n
+meas tran vb_lo find v(b) at=1.09u
+meas tran out_lo avg v(out) from=2.2u to=2.4u
+let gain = (tran1.out_hi - out_lo) / (tran1.vb_hi - vb_lo)
+print gain
+.endc
+.end

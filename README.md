@@ -86,7 +86,7 @@ Verilog, Yosys (a synthesis check, `make synth-logic`), and the sky130A kit unde
 | AVDD, AVSS | 3.0-3.6 V analog supply |
 | DVDD, DVSS | 1.62-1.98 V supply of the level shifters' inputs and the decision's output |
 | PD | the CTIA input; the photodiode sits between PD and the detector common |
-| VPIX 0.45 V, VCDS 1.088 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.212 V | references, each from a source impedance with decoupling |
+| VPIX 0.45 V, VCDS 1.088 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.193 V | references, each from a source impedance with decoupling |
 | IBIAS | 5 uA into the pin |
 | RST_PIX SEL CLAMP S1 S2 S3 LATCH TRIM5..0 HALF | 1.8 V controls from `arclume_ctrl`, active high |
 | CMP | 1.8 V decision: 1 when OUT > VREF |

@@ -21,6 +21,6 @@ the 1/T = 100 kHz where the CDS stops removing it. Short (L = 1 um), small devic
   divided by 5; its feed is a full copy of the input diode (W=10 L=2).
 Bank current stays 15 uA besides IBIAS.
 
-**Run** (a development configuration, build/dev/frontend.toml, not kept: the same cells and the bench of signoff/frontend.toml). `signoff sim CONFIG noise --corner tt --at temp=85` (schematic): bias term
+**Run** (a development configuration, build/dev/frontend.toml, not kept: the same cells and the bench of signoff/parts/frontend.toml). `signoff sim CONFIG noise --corner tt --at temp=85` (schematic): bias term
 192 uV, read_noise_uv 533 uV with the charge amplifier's budget line (295 uV) in place of its
 simulation.

@@ -16,5 +16,5 @@ the cross-coupled pair regenerates (decision delay 22 ns at tt, 31 ns at ss). Eq
 both decision nodes, then a NAND SR latch, so the StrongARM sees the same load whatever the held
 state. Diode loads to W=8 L=20 (Vov about 0.5 V): preamp gain 4.9 at tt.
 
-**Run** (a development configuration, build/dev/decision.toml, not kept: the same cells and the bench of signoff/decision.toml). `signoff sim CONFIG comparator --corner tt` (schematic): offset -0.014 mV,
+**Run** (a development configuration, build/dev/decision.toml, not kept: the same cells and the bench of signoff/parts/decision.toml). `signoff sim CONFIG comparator --corner tt` (schematic): offset -0.014 mV,
 hysteresis 0.11 mV (the ramp step); 8 mismatch samples at tt: sigma 0.69 mV, worst 1.19 mV.

@@ -12,4 +12,4 @@ steps decided right (checked latch by latch).
 the ss 3.6 V crossing gives offset -0.007 mV and hysteresis 0.06 mV. Decks of the whole channel that
 latch the comparator (cal, frame) need the same bound during the search.
 
-**Run** (a development configuration, build/dev/decision.toml, not kept: the same cells and the bench of signoff/decision.toml). `signoff sim CONFIG comparator --corner ss --at vdd=3.6` (schematic).
+**Run** (a development configuration, build/dev/decision.toml, not kept: the same cells and the bench of signoff/parts/decision.toml). `signoff sim CONFIG comparator --corner ss --at vdd=3.6` (schematic).

@@ -17,5 +17,5 @@ rare and silent. Raising d_cosim's output delay (5 ns) did not help.
 a replay and is dropped; benches that hold spice/ctrl_io.spice keep their steps at 5 ns or less.
 The product RTL is unchanged.
 
-**Run** (a development configuration, build/dev/decision.toml, not kept: the same cells and the bench of signoff/decision.toml). `signoff sim CONFIG cosim --corner ff`: cal_cycles 42.5, final code 34
+**Run** (a development configuration, build/dev/decision.toml, not kept: the same cells and the bench of signoff/parts/decision.toml). `signoff sim CONFIG cosim --corner ff`: cal_cycles 42.5, final code 34
 (and tt, ss, ss at 3.6 V the same).
