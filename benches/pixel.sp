@@ -77,5 +77,7 @@ XC1 B AVSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 .meas tran b_swing_v param='b_top_v - b_dark_v'
 .meas tran vbp_v find v(VBP) at=2.9u
 .meas tran vbn_col_v find v(VBN_COL) at=2.9u
-.meas tran icol_ua find i(Vavdd) at=2.9u
+* the front end's AVDD current (bias bank, pixel, column sink) in reset, in uA
+.meas tran iavdd_a find i(Vavdd) at=2.9u
+.meas tran iavdd_ua param='-1e6 * iavdd_a'
 .end
