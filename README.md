@@ -11,7 +11,7 @@ signals. Its key figure is the column offset after start-up calibration: at most
  photodiode (100 fF, 40 pA..4 nA)                                                DVDD 1.8 V
    |  +------- ctia_pixel --------+  column line     +- cds_clamp -+  +-- charge_amp ----------+
    +--| M1 CS, M2 load, reset     |--SF--(~2 kohm,---| Cc 8.3 pF   |--| S1  C1 = 1 pF  C2 0.5pF |--OUT--> next stage
-      | Cint 60 fF, CL 1.5 pF     |   row   ~2 pF)   | clamp->VCDS |  | S2->VBIAS S3  5T OTA    |   |     (1 pF)
+      | Cint 60 fF, CL 3 pF       |   row   ~2 pF)   | clamp->VCDS |  | S2->VBIAS S3  5T OTA CL |   |     (1 pF)
       +---------------------------+  select  10 uA   +-------------+  +----------SUM------------+   |
                                             sink        trim_dac -----+ 63 Cu + half, ->VSTEP      |
  arclume_ctrl (SystemVerilog, 10 MHz) -> sky130_fd_sc_hd buffers -> level_shifter x14 -> switches, trim
@@ -20,46 +20,63 @@ signals. Its key figure is the column offset after start-up calibration: at most
 
 ## Results
 
-All figures come from the whole sign-off run `signoff run signoff/arclume.toml` of 2026-12-22 on the
-**schematic** (every analog block as transistors with junction areas and estimated wire loads; no
-block is drawn yet), with the logic acting in ngspice's d_cosim where a row needs it. Corners: tt
-3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors high, DVDD 1.62 V); ff 3.6 V 85 C (low, DVDD 1.98 V).
+Every figure below comes from one whole simulation of `signoff/arclume.toml` on 2026-12-23 at commit
+d7cdf61: the clean run that `signoff run signoff/arclume.toml --only faults` makes of every row before
+it plants its fault (build/signoff/arclume/faults/clean-spec). The **core is extracted**
+(charge_amp, cds_clamp and trim_dac drawn in Magic, capacitance only); the other blocks (pixel, bias
+bank, comparator, shifters, kit cells) are **schematic**, with junction areas and estimated wire
+loads; the logic acts in ngspice's d_cosim where a row needs it. signoff's own table labels such a
+mixed netlist "schematic". Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors high, DVDD
+1.62 V); ff 3.6 V 85 C (low, DVDD 1.98 V).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| linear output range above dark (1 % INL) | >= 1.4 V | 1.93 V | 1.71 V | 2.18 V | `range` (*) |
-| INL over 1.4 V above dark | <= 1 % | 0.11 % | 0.07 % | 0.16 % | `range` |
-| residual offset after calibration, worst of 20 seeds | <= 4 mV | 1.95 mV | | | `cal` |
-| offset before trim (reported) | - | 16.2 mV, worst of 20 seeds (12.6..16.2) | 5.4 mV, nominal | 24.7 mV, nominal | `cal` |
-| calibration cycles (10 MHz) | <= 64 | 43 | 43 | 43 | `cal` |
-| settling to 0.1 % of a 1 V step | <= 400 ns | | 152 ns | | `settle` (**) |
-| read noise after CDS, 85 C | <= 600 uV rms | 559 uV | | | `noise` (estimate) |
-| analog supply current over a frame | <= 200 uA | 92 uA | | | `supply` |
-| 40 fC signal after calibration | 0.75..1.7 V | 1.029 V | 0.911 V | 1.165 V | `frame` |
-| 0.4 fC (40 pA) signal after calibration | 8..16.6 mV | 10.18 mV | | | `frame` |
-| charge-amplifier loop, least phase margin | >= 60 deg | 74.6 | 74.0 | 74.6 | `ota_loop` |
-| CTIA loop, least phase margin | >= 60 deg | 88.4 | 88.3 | 88.4 | `ctia_loop` |
-| offset drift, calibrated at 27 C, code held (stretch) | <= 3 mV | 1.55 mV | | | `drift` |
-| dark offset after a calibration lit at 4 nA (own row) | <= 4 mV | 0.62 mV | 1.20 mV | 1.09 mV | `frame` |
+| linear output range above dark (1 % INL) | >= 1.4 V | 1.90 V | 1.68 V | 2.14 V | `range` (*) |
+| INL over 1.4 V above dark | <= 1 % | 0.11 % | 0.06 % | 0.16 % | `range` |
+| residual offset after calibration, worst of 20 seeds | <= 4 mV | 2.15 mV | | | `cal` |
+| offset before trim (reported) | - | 20.7..24.3 mV (20 seeds) | 12.9 mV, nominal | 34.3 mV, nominal | `cal` |
+| calibration cycles (10 MHz) | <= 64 | 60 | 60 | 60 | `cal` |
+| settling to 0.1 % of a 1 V step | <= 400 ns | | 220 ns | | `settle` |
+| read noise after CDS, 85 C | <= 600 uV rms | 485 uV | | | `noise` (estimate) |
+| analog supply current over a frame | <= 200 uA | 120 uA | | | `supply` |
+| 40 fC signal after calibration | 0.75..1.7 V | 1.013 V | 0.899 V | 1.145 V | `frame` |
+| 0.4 fC (40 pA) signal after calibration | 8..16.6 mV | 10.02 mV | | | `frame` |
+| charge-amplifier loop, least phase margin | >= 60 deg | 76.0 | 75.2 | 76.0 | `ota_loop` |
+| CTIA loop, least phase margin | >= 60 deg | 89.1 | 88.8 | 89.1 | `ctia_loop` |
+| offset drift, calibrated at 27 C, code held (stretch) | <= 3 mV | 1.64 mV | | | `drift` |
+| dark offset after a calibration lit at 4 nA (own row) | <= 4 mV | 0.97 mV | 0.04 mV | 0.51 mV | `frame` |
 | 4 nA frame after 100 us idle vs back to back (own row) | <= 4 mV | 0.03 mV | 0.01 mV | 0.03 mV | `frame` |
+| calibration flags at the datasheet's power-up timing (own row) | 0 | 0 | 0 | 0 | `frame` |
+| rst_n released 2, 4.5, 6, 8 us after the supplies: flagged, or dark offset (own row) | <= 4 mV | flagged / 0.97 / 0.97 / 0.97 mV | flagged / flagged / 2.17 / 0.03 mV | flagged / 0.51 / 0.51 / 0.51 mV | `early` |
+| settling at ss, 85 C, a crossing kept as a row (own row) | <= 400 ns | | 297 ns | | `settle` |
 | model against transistors on conversion gain | <= 2 % | not built yet | | | (pending) |
 | logic bench, reset test, flow slack and violations | | not built yet | | | (pending) |
 
 (*) The range bench tops at 75 fC; the figure is the whole measured span, every point within 1 % INL.
-(**) The specification judges settling on the extracted layout; the charge amplifier is not drawn
-yet, so this is the schematic's figure, and the layout stands in `signoff/pending`.
+In the `early` row "flagged" means cal_err or cal_sat rose (the figure is then 0).
 
 Read noise is an estimate, as the specification says: ngspice has no periodic noise analysis, so the
 `noise` bench runs `.noise` with every switch open for the amplifiers and counts closed switches as
-kT/C of the capacitance they leave (its terms: CTIA 315, follower and column 195, bias bank 179, OTA
-329, S1 132, S3 93, trim switches 75, clamp 43 uV rms at OUT).
+kT/C of the capacitance they leave (its terms at OUT: CTIA 247, follower and column 191, bias bank
+182, OTA 268, S1 129, S3 92, trim switches 73, clamp 42 uV rms). With every block as schematic it
+gives 491.4 uV (`signoff sim signoff/arclume.toml noise --corner tt --at temp=85 --schematic`,
+2026-12-23, same commit).
+
+The drawn blocks pass their own configurations (DRC zero in KLayout and Magic, LVS match, a row on
+the block alone): `signoff run signoff/charge_amp.toml`, `cds_clamp.toml`, `trim_dac.toml`, each
+**SIGNOFF PASS** on 2026-12-23. Both planted faults are caught: a trim unit wired to the wrong bit
+fails LVS (signoff/trim_dac.toml), the bias block's OTA diode drawn ten times too wide fails the
+settling row (signoff/arclume.toml).
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
-The block figures (comparator, shifters, trim DAC, pixel) are in `doc/datasheet.md`.
+Block figures, the noise budget, the crossings and the mismatch records are in `doc/datasheet.md`,
+`doc/crossings.md` and `doc/mismatch.md`.
 
-Plots (from the same run's waveforms; schematic): the channel at tt through power-up, calibration with
-the detector lit, a dark, a 40 pA and a 4 nA frame, 100 us of idle and one more 4 nA frame
-(`doc/img/frame_tt.png`); OUT above dark against charge at the three corners (`doc/img/range.png`).
+Plots (from the same run's waveforms; core extracted): the channel at tt through power-up,
+calibration with the detector lit, a dark, a 40 pA and a 4 nA frame, 100 us of idle and one more 4 nA
+frame (`doc/img/frame_tt.png`); OUT above dark against charge at the three corners
+(`doc/img/range.png`). The drawn blocks, from their GDS (`make layout-png`): `doc/img/charge_amp.png`,
+`doc/img/cds_clamp.png`, `doc/img/trim_dac.png`.
 
 ![frame at tt](doc/img/frame_tt.png)
 ![range](doc/img/range.png)
@@ -67,16 +84,22 @@ the detector lit, a dark, a 40 pA and a 4 nA frame, 100 us of idle and one more 
 ## Commands
 
     make channel     # the main job: the whole channel at typical, its figures, and build/frame_tt.png
-    make test        # the tests: netlists and logic from source, pytest (measurements, search logic),
-                     # then `signoff run signoff/arclume.toml` whole, then signoff/pending
+    make test        # the tests: netlists, logic and layouts from source, pytest (measurements,
+                     # search logic, plots), then `signoff run` whole on every configuration in
+                     # signoff/ (arclume, charge_amp, cds_clamp, trim_dac), then signoff/pending
 
-`make test` is what `.ci/run` calls, after installing what the project uses (requirements.txt).
-A whole `make test` takes about 12 minutes on 8 cores.
+Both install the Python packages they import first (`make setup`, requirements.txt). `make test` is
+what `.ci/run` calls. A whole `make test` takes about 25 minutes on 8 cores.
+
+Other targets: `make layout` (the GDS of the drawn blocks, build/layout/), `make layout-png` (their
+pictures in doc/img/), `make crossings` and `make mismatch` (records too long for CI, written to
+doc/crossings.md and doc/mismatch.md), `make test-logic`, `make synth-logic`.
 
 The project needs `signoff`, the sign-off tool installed on this machine, and runs it whole: its
 last line is the verdict, and only **SIGNOFF PASS** is signed off. While parts are still open it says
 SIGNOFF OPEN: all that failed stands in `signoff/pending`. Other tools it uses where they lie:
-xschem (netlists from the schematics, with the kit's xschemrc), ngspice with d_cosim and Icarus
+xschem (netlists from the schematics, with the kit's xschemrc), Magic (the layouts, from Tcl scripts),
+KLayout's Python module in `$PYTHON_EXE` (the layout pictures), ngspice with d_cosim and Icarus
 Verilog, Yosys (a synthesis check, `make synth-logic`), and the sky130A kit under `PDK_ROOT`.
 
 ## Using the channel
@@ -93,14 +116,18 @@ Verilog, Yosys (a synthesis check, `make synth-logic`), and the sky130A kit unde
 | OUT | the output: dark at VREF, rising with light; drives 1 pF |
 
 - Power-up: hold `rst_n` low for at least 10 us after AVDD and DVDD are good (the pixel climbs to its
-  reset level through its 1 uA load once the bias bank's filters have settled: 8 us at ss, -40 C).
-  Calibration then runs by itself and raises `cal_done` 43 cycles after the release; `cal_sat` flags
-  an offset beyond the trim's +-62 mV.
-- A frame starts on a rising edge of `start` while idle: pixel reset 1 us, clamp 1 us more, 10 us of
-  integration, then S3, S1 and S2; OUT is valid 400 ns after S2 closes (12.6 us after `start`). Between
-  frames the channel idles with the pixel in reset, the clamp closed and S2 holding OUT.
-- VCDS sits below (VREF + VBIAS)/2 because the charge amplifier's gain is 1.87-1.90, not 2
-  (doc/notes/charge-amp-gain-deficit.md): the dark level then sits near VREF at code 32.
+  reset level through its 2 uA load once the bias bank's filters have settled). Calibration then runs
+  by itself: the search, then a check transfer with four times its clamp-to-S3 interval; `cal_done`
+  rises 60 cycles after the release. `cal_sat` flags an offset beyond the trim's +-62 mV; `cal_err`
+  flags a front end that moved while calibration sampled it (rst_n released too early): release
+  rst_n again, later (doc/notes/early-reset-check.md).
+- A frame starts on a rising edge of `start` while idle: pixel reset 0.5 us, clamp 1.5 us more, 10 us
+  of integration, then S3, S1 and S2; OUT is valid 400 ns after S2 closes (12.6 us after `start`).
+  Between frames the channel idles with the pixel in reset, the clamp closed and S2 holding OUT.
+- VCDS sits below (VREF + VBIAS)/2 because the charge amplifier's gain is below 2 (1.84-1.88 with the
+  layout extracted, doc/notes/charge-amp-gain-deficit.md): the dark level then sits within the trim's
+  range of VREF at code 32 (+13 to +34 mV before trim).
+- VSTEP 0.193 V gives the trim's 2.0 mV step at tt on the drawn array (doc/notes/trim-dac-layout.md).
 
 ## Layout of the repository
 
@@ -109,9 +136,11 @@ Verilog, Yosys (a synthesis check, `make synth-logic`), and the sky130A kit unde
 | `xschem/*.sch` | the leaf blocks, one a file, with the reason for each size beside the device |
 | `spice/arclume_channel.spice` | the channel top (`arclume_readout`: clamp to comparator; `arclume_channel`: with bias, pixel and column line) |
 | `spice/ctrl_io.spice` | the logic in a bench: d_cosim with its kit input and output cells |
-| `rtl/arclume_ctrl.sv` | the sequencer and offset search (synthesisable SystemVerilog) |
+| `rtl/arclume_ctrl.sv` | the sequencer, offset search and its check transfer (synthesisable SystemVerilog) |
+| `layout/*.tcl` | the drawn blocks (charge_amp, cds_clamp, trim_dac): one Magic Tcl script each |
 | `benches/*.sp` | plain ngspice decks, one a bench; `benches/common/fixture.spice` is the whole-channel benches' supplies, references, clock and reset |
 | `arclume/measure/` | measurements (numpy) that the benches' post scripts run; `arclume/bench/drift.py` the drift bench |
-| `tests/` | pytest tests of the measurements and the search logic (Icarus) |
-| `signoff/` | the sign-off configuration, the locked limits' copy and the pending list |
-| `doc/` | the design review table, the datasheet, notes of design failures, plots |
+| `arclume/plot.py`, `arclume/layout_png.py`, `arclume/records.py` | the plots, the layout pictures, the crossings and mismatch tables |
+| `tests/` | pytest tests of the measurements, plots, records and the search logic (Icarus); `tests/faults/` the planted faults' patches |
+| `signoff/` | the configurations CI runs (arclume, and each drawn block's), the locked limits' copy and the pending list; `signoff/parts/` the fragments they include, and the crossings and mismatch configurations |
+| `doc/` | the design review table, the datasheet, the crossings and mismatch records, notes of design failures, plots |

@@ -1,64 +1,199 @@
-# arclume -- datasheet (first cut, schematic)
+# arclume -- datasheet
 
 One self-calibrating column readout channel: CTIA pixel, clamp CDS, switched-capacitor charge amplifier
 with a 6-bit trim DAC on its summing node, latched comparator, and the sequencer with its start-up
 offset search. SKY130: g5v0d10v5 devices on AVDD 3.0-3.6 V; logic in sky130_fd_sc_hd on DVDD
 1.62-1.98 V; -40 to 85 C.
 
-Every figure here is from the **schematic** (transistors with junction areas and estimated wire
-loads; nothing is drawn yet). Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors high,
-DVDD 1.62 V); ff 3.6 V 85 C (low, DVDD 1.98 V). The specification's rows and their figures are in the
-README's table (whole sign-off run of 2026-12-22). The block figures below come from
-`signoff sim signoff/arclume.toml BENCH --corner C`, run on 2026-12-22 for each bench and corner named.
+**Where the figures come from.** The core (charge_amp with its OTA, cds_clamp, trim_dac) is drawn in
+Magic (layout/*.tcl) and simulated **extracted** (capacitance only); the pixel, bias bank, comparator,
+shifters and kit cells are **schematic** (junction areas, estimated wire loads between blocks). Each
+table names its run. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors high, DVDD 1.62 V); ff
+3.6 V 85 C (low, DVDD 1.98 V). The specification's rows are in the README's table: the whole
+simulation of signoff/arclume.toml on 2026-12-23 at commit d7cdf61 (core extracted). Block figures
+below come from `signoff sim signoff/arclume.toml BENCH --corner C` (2026-12-23, same design,
+core extracted unless said) and from each drawn block's own `signoff run signoff/CELL.toml`
+(2026-12-23, extracted).
 
-## Channel (whole sign-off run)
+## Operation
+
+- **Power-up.** Hold rst_n low at least 10 us after AVDD and DVDD are good. While rst_n is low the
+  logic holds the reset state (pixel reset and select on; clamp, S1, S3 closed; S2 open; trim at rest,
+  code 32 with the half unit at VSTEP).
+- **Calibration** (cycles of the 10 MHz clock after rst_n's release; the pixel stays in reset):
+  cycles 0-17 reset state; 18 clamp opens; 19 S3 opens; 20 S1 opens; 21 S2 closes with code 32; 24 the
+  half unit drops (OUT rises half a step, so the search ends on the nearer code); latches at 26 + 3k,
+  bit 5 - k kept while OUT(trial) > VREF. Then the check transfer: 42-44 reset state; 45 clamp opens;
+  49 S3 opens (four times the search's clamp-to-S3 interval); 50 S1; 51 S2 closes with code c - 1;
+  latch at 55 (must read OUT > VREF); code c + 2; latch at 58 (must read OUT < VREF). At 59 the channel
+  idles with code c: cal_done = 1 (60 clock edges after the release), cal_sat if the code is 0 or 63,
+  cal_err if a check failed. A flagged code is not to be used: release rst_n again, later.
+- **Frame** (on a rising edge of start while idle): 0-4 reset state; 5 pixel reset opens, the clamp
+  stays closed (1.5 us for the CTIA to settle the reset switch's injection); 20 clamp opens, integration
+  10 us; 120 S3 opens; 121 S1 opens; 122 S2 closes with the code; OUT is valid 400 ns later (12.6 us
+  after start). From 123 the channel idles: pixel reset and clamp closed, S2 holding OUT.
+- start is ignored during calibration and during a frame.
+
+```
+ rst_n   ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ clamp   ~~~~~~~~~~\____________________________/~~~\___________/~~~~~~~~~~~~~~~~~~~~~~~
+ S3      ~~~~~~~~~~~\___________________________/~~~~~~~\_______________________________
+ S2      ___________ /~~~~~~~~~~~~~~~~~~~~~~~~~~\________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ latch   __________________|_ _|_ _|_ _|_ _|_ _|____________|__|_______________________
+ cal_done ______________________________________________________________/~~~~~~~~~~~~~~
+          0         18 19 21  26 ...      41 42  45   49 51  55 58 59   (cycles after release)
+```
+
+## Pins
+
+| pin | what |
+|---|---|
+| AVDD, AVSS | 3.0-3.6 V analog supply |
+| DVDD, DVSS | 1.62-1.98 V supply of the level shifters' inputs and the decision's output |
+| PD | the CTIA input; the photodiode (100 fF bench model) sits between PD and the detector common |
+| VPIX 0.45 V, VCDS 1.088 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.193 V | references, each from a source impedance with decoupling |
+| IBIAS | 5 uA into the pin |
+| RST_PIX SEL CLAMP S1 S2 S3 LATCH TRIM5..0 HALF | 1.8 V controls from arclume_ctrl, active high |
+| CMP | 1.8 V decision: 1 when OUT > VREF |
+| OUT | dark at VREF, rising with light; drives 1 pF |
+| arclume_ctrl: clk, rst_n, start, cmp in; the controls above, cal_done, cal_sat, cal_err out | the logic, 10 MHz |
+
+## Channel (whole simulation of signoff/arclume.toml, 2026-12-23, commit d7cdf61, core extracted)
 
 | | tt | ss | ff |
 |---|---|---|---|
-| conversion gain, 40 fC frame (`frame`) | 25.7 mV/fC | 22.8 mV/fC | 29.1 mV/fC |
-| weakest signal, 0.4 fC (`frame`) | 10.18 mV | 9.03 mV | 11.43 mV |
-| dark level after calibration, OUT - VREF (`frame`, lit 4 nA during calibration) | +0.62 mV | -1.20 mV | +1.09 mV |
-| linear range above dark (`range`, to the 75 fC top of the stimulus) | 1.93 V | 1.71 V | 2.18 V |
-| calibration, cycles of 10 MHz from rst_n's release (`cal`) | 43 | 43 | 43 |
-| residual offset, 20 mismatch seeds (`cal`) | 1.95 mV worst | | |
-| offset before trim (`cal`) | 12.6..16.2 mV (20 seeds) | 5.4 mV | 24.7 mV |
-| analog supply current over a frame (`supply`) | 92 uA | | |
-| read noise after CDS, 85 C, estimate (`noise`) | 559 uV rms | | |
-| offset drift, calibrated at 27 C, code held, to -40 / 85 C (`drift`) | -1.40 / +1.55 mV | | |
+| conversion gain, 40 fC frame (`frame`) | 25.3 mV/fC | 22.5 mV/fC | 28.6 mV/fC |
+| weakest signal, 0.4 fC (`frame`) | 10.02 mV | 8.92 mV | 11.24 mV |
+| dark level after a calibration lit at 4 nA, OUT - VREF (`frame`) | +0.97 mV | -0.04 mV | +0.51 mV |
+| linear range above dark / INL over 1.4 V (`range`) | 1.90 V / 0.11 % | 1.68 V / 0.06 % | 2.14 V / 0.16 % |
+| calibration, clock edges from rst_n's release to cal_done (`cal`) | 60 | 60 | 60 |
+| residual offset (`cal`) | 2.15 mV worst of 20 seeds | 0.61 mV nominal | 0.45 mV nominal |
+| offset before trim (`cal`) | 20.7..24.3 mV (20 seeds) | 12.9 mV | 34.3 mV |
+| settling of a 1 V step to 0.1 % (`settle`) | | 220 ns (-40 C); 297 ns (85 C) | |
+| analog supply current over a frame (`supply`) | 120 uA | | |
+| read noise after CDS, 85 C, estimate (`noise`) | 485 uV rms (all schematic: 491 uV) | | |
+| offset drift, calibrated at 27 C, code held, to -40 / 85 C (`drift`) | 1.64 mV worst | | |
+| rst_n released 2 / 4.5 / 6 / 8 us after the supplies (`early`): flag, or dark offset | flagged / 0.97 / 0.97 / 0.97 mV | flagged / flagged / 2.17 / 0.03 mV | flagged / 0.51 / 0.51 / 0.51 mV |
 
-The 40 fC gain is 2 x alpha x Gsf / Cint with the charge amplifier's 1.87-1.90 in place of 2; the
-MIM corners move Cint by about +-15 %, which the ss and ff columns show. Read noise frozen into the trim
-code by the single calibration transfer (about 0.3 mV rms) is invisible to the noiseless transient and
-adds to the residual offset's spread (design review R8); the model that will carry it is not built yet.
+The 40 fC gain is (C1/C2) x alpha x Gsf / Cint with the charge amplifier's 1.84-1.88 in place of 2; the
+MIM corners move Cint by about +-15 %, which the ss and ff columns show. Read noise frozen into the
+trim code by the single calibration transfer (about 0.3 mV rms) is invisible to the noiseless
+transient and adds to the residual offset's spread (design review R8); the model that will carry it
+is not built yet.
+
+## Read-noise budget (tt, 85 C, output-referred, `noise`, same run)
+
+| term | uV rms at OUT |
+|---|---|
+| CTIA (M1, M2 and the open reset switch; CL 3 pF) | 247 |
+| follower, column sink and column wire | 191 |
+| bias bank (VBP, VBN_COL feeds) | 182 |
+| charge-amplifier OTA: frozen on SUM as S3 opens 226, during the transfer 156, combined with their correlation | 268 |
+| S1's kT/C on C1 / S3's kT/C on C2 | 129 / 92 |
+| trim switches (frozen and held) / S2 held | 73 / 19 |
+| clamp's kT/C on B (9.6 pF) / references | 42 / 10 |
+| **total (rss)** | **485 (limit 600; target after the review of the first cut 510)** |
+
+The method (design review R5): `.noise` with every switch open for the amplifiers, each term referred
+to OUT by its gain and shaped by the CDS difference; closed switches as kT/C of the capacitance they
+leave, or 4kT/gds through their plate capacitance (gds from replicas of the schematic's switches at
+the amplify phase's bias, since the extracted devices lose their names); sparse solver.
 
 ## Blocks
 
-| block | figure | tt | ss | ff | bench |
+| block | figure | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| ctia_pixel | reset level (PD) | 1.44 V | 1.55 V | 1.35 V | `pixel` |
+| ctia_pixel | reset level (PD) | 1.48 V | 1.58 V | 1.39 V | `pixel` (schematic; clamp extracted) |
 | | CTIA swing at 75 fC | 1.16 V | 1.02 V | 1.33 V | `pixel` |
-| | load headroom at 75 fC | 0.63 V | 0.37 V | 0.85 V | `pixel` |
-| | CTIA loop, least phase margin | 88.4 deg | 88.3 deg | 88.4 deg | `ctia_loop` (whole run) |
-| cds_clamp | node B at 75 fC | 2.16 V | 2.03 V | 2.31 V | `pixel` |
-| charge_amp | loop, least phase margin | 74.6 deg | 74.0 deg | 74.6 deg | `ota_loop` (whole run) |
-| | settling to 0.1 % of 1 V | | 152 ns | | `settle` (whole run) |
-| trim_dac | step | 1.997 mV | 2.232 mV | 1.769 mV | `trim` |
-| | worst DNL / INL | 0.003 / 0.035 LSB | 0.002 / 0.019 LSB | 0.004 / 0.056 LSB | `trim` |
-| | half unit | 0.52 LSB | 0.55 LSB | 0.50 LSB | `trim` |
-| comparator | offset (nominal) | -0.014 mV | 0.000 mV | -0.016 mV | `comparator` |
+| | AVDD - CTIA output at 75 fC (load headroom) | 0.61 V | 0.35 V | 0.82 V | `pixel` |
+| | front end's AVDD current in reset | 38.3 uA | 37.9 uA | 38.6 uA | `pixel` |
+| | CTIA loop, least phase margin | 89.1 deg | 88.8 deg | 89.1 deg | `ctia_loop` (whole run) |
+| cds_clamp | alpha = dB / dCOL with C1 on B | 0.893 | 0.893 | 0.894 | signoff/cds_clamp.toml (extracted) |
+| | node B at 75 fC | 2.16 V | 2.03 V | 2.31 V | `pixel` |
+| charge_amp | settling of a 1 V step, block alone | 228 ns | 225 ns | 222 ns | signoff/charge_amp.toml (extracted) |
+| | closed-loop gain dOUT/dB | 1.861 | 1.878 | 1.840 | signoff/charge_amp.toml (extracted) |
+| | loop, least phase margin | 76.0 deg | 75.2 deg | 76.0 deg | `ota_loop` (whole run) |
+| trim_dac | step, in the channel | 2.002 mV | 2.190 mV | 1.823 mV | `trim` |
+| | worst DNL / INL | 0.012 / 0.040 LSB | 0.010 / 0.024 LSB | 0.014 / 0.064 LSB | `trim` |
+| | worst DNL, block alone | 0.012 LSB | 0.010 LSB | 0.015 LSB | signoff/trim_dac.toml (extracted) |
+| | half unit | 0.57 LSB | 0.58 LSB | 0.56 LSB | `trim` |
+| comparator | offset (nominal) | -0.014 mV | 0.000 mV | -0.016 mV | `comparator` (schematic) |
 | | hysteresis | 0.11 mV | 0.10 mV | 0.08 mV | `comparator` |
 | | latch command to CMP, slowest | 22.1 ns | 32.8 ns | 18.6 ns | `comparator` |
 | | supply current | 13.1 uA | 11.3 uA | 14.9 uA | `comparator` |
-| level_shifter | delay rise / fall (Y) | 0.39 / 2.28 ns | 0.53 / 2.96 ns | 0.32 / 1.95 ns | `shifters` |
+| level_shifter | delay rise / fall (Y) | 0.39 / 2.28 ns | 0.53 / 2.96 ns | 0.32 / 1.95 ns | `shifters` (schematic) |
 | | static AVDD current | 0.03 nA | 0.01 nA | 1.1 nA | `shifters` |
 | down_shifter | delay rise / fall | 0.19 / 0.73 ns | 0.28 / 1.05 ns | 0.14 / 0.57 ns | `shifters` |
 
 The trim step follows the MIM corner (the kit widens every MIM side by a fixed amount, which moves a
-1.4 um unit far more than C2): the search still ends within half a step, +-1.1 mV at ss
-(doc/notes/trim-step-mim-corner.md).
+1.4 um unit far more than C2, and the drawn array adds 0.69 fF of wiring to every unit): the search
+still ends within half a step, +-1.1 mV at ss (doc/notes/trim-step-mim-corner.md,
+trim-dac-layout.md).
 
-## Plots
+## Layout
 
-`doc/img/frame_tt.png`: OUT through power-up, calibration and four frames at tt (the `frame` bench of
-the whole run). `doc/img/range.png`: OUT above dark against charge at tt, ss and ff (the `range`
-bench of the whole run). Both drawn by `python3 -m arclume.plot` from the runs' waveform files.
+| block | size | DRC | LVS | picture |
+|---|---|---|---|---|
+| charge_amp (OTA, C1/C2 2 x 3 common-centroid in 14 dummies, CL, S1-S3) | 111.6 x 75.6 um | 0 | match (18 devices, 13 ports) | doc/img/charge_amp.png |
+| cds_clamp (Cc as two stacked MIM pairs, B in the middle; clamp TG; column sink) | 88.5 x 38.0 um | 0 | match (7 devices, 8 ports) | doc/img/cds_clamp.png |
+| trim_dac (63 units and the half unit in an 8 x 8 common-centroid grid, dummy ring, 14 switches in a row) | 42.5 x 48.5 um | 0 | match | doc/img/trim_dac.png |
+
+DRC is the kit's KLayout deck and Magic's full rules, LVS Magic and netgen, both from each block's
+`signoff run signoff/CELL.toml` of 2026-12-23 (SIGNOFF PASS). The pictures are drawn from the GDS by
+`make layout-png` (arclume/layout_png.py, KLayout's Python module).
+
+![charge_amp](img/charge_amp.png)
+![cds_clamp](img/cds_clamp.png)
+![trim_dac](img/trim_dac.png)
+
+## Crossings and mismatch
+
+`make crossings` runs each block's shortest bench and the whole-channel `cal` and `frame` once at the
+crossings that the specification's ranges allow (ss at 85 C; ff at 3.0 V and DVDD 1.62 V, 85 C; ff at
+-40 C and 3.6 V; ss devices with MIM and resistors low; ff devices with them high): doc/crossings.md,
+with its run named there. `make mismatch` runs 20 seeds of the comparator's offset, the trim step and
+DNL, the drawn charge amplifier's gain and the residual offset at ss and ff: doc/mismatch.md. Both are
+generated by arclume/records.py from their runs alone; neither is in CI.
+
+Crossings (run of 2026-12-23 00:58-01:20 UTC, commit 0869260, core extracted; every figure from
+doc/crossings.md): every row met at every crossing, no run stopped. The closest figures:
+
+| figure | least margin | where |
+|---|---|---|
+| settling of a 1 V step (`settle`, channel) | 296.7 ns of 400 | ss_hot (kept as the row settling_ss_hot; first cut with the band limit: 386 ns, doc/notes/settling-at-ss-hot.md) |
+| settling, charge_amp alone (`charge_amp_block`) | 305.3 ns of 400 | ss_hot |
+| dark offset after a lit calibration (`frame`) | 0.79 mV of 4 | ff_lowv_hot (first cut with CL 3 pF: 4.52 mV at ff_rc_high, doc/notes/dark-offset-reset-release.md) |
+| 40 fC signal (`frame`) | 0.887 V, limit 0.75..1.7 | ff_rc_high |
+| weakest signal (`frame`) | 8.74 mV, limit 8..16.6 | ff_rc_high |
+| residual offset, nominal (`cal`) | 1.37 mV of 4 | ss_hot |
+| OTA / CTIA phase margin | 73.7 / 88.5 deg, limit 60 | ss_rc_low |
+| pixel load, AVDD - CTIA output at the 75 fC top of the range stimulus (`pixel`, no row) | 0.08 V | ss_rc_low (MIM low: Cint small, the 75 fC swing 1.28 V); the whole path's linear range there is 1.83 V with 0.08 % INL (`signoff sim signoff/parts/crossings.toml range --corner ss_rc_low`, 2026-12-23, same commit): the range row holds, and the top points sit beyond 1.4 V above dark |
+
+Mismatch (run of 2026-12-23 01:19-01:37 UTC, commit 0869260, core extracted; doc/mismatch.md), 20
+fixed seeds each:
+
+| item | mean | sigma | worst | limit |
+|---|---|---|---|---|
+| comparator offset, tt (schematic) | +0.07 mV | 0.55 mV | 1.19 mV | budget sigma 0.68 mV |
+| trim step, tt | 2.001 mV | 0.001 mV | 2.002 mV | - |
+| trim DNL, tt | 0.027 LSB | 0.017 LSB | 0.078 LSB | 0.25 LSB (budget) |
+| residual offset, ss | 0.62 mV | 0.52 mV | 1.99 mV | 4 mV (the row holds at tt) |
+| residual offset, ff | 0.90 mV | 0.61 mV | 2.47 mV | 4 mV (the row holds at tt) |
+| offset before trim, ss / ff | 12.9 / 34.2 mV | 0.82 / 0.86 mV | 14.5 / 35.8 mV | trim range +-62 mV |
+| charge-amplifier gain, tt (block alone) | 1.8607 | 0.0006 | 1.8597 | 1.8..2.0 (budget) |
+
+The residual at tt over 20 seeds is the row residual_offset (2.15 mV worst, README). Residual
+offsets are magnitudes, so their mean is no signed mean.
+
+## Known limits
+
+- Read noise is an estimate (ngspice has no periodic noise analysis); the OTA's frozen and transfer
+  terms are combined with their correlation, and closed switches are analytic.
+- Magic's sky130A extraction books metal4 over a MIM's top-plate contact as metal4-to-metal3 overlap,
+  which the MIM screens in silicon: up to 0.17 fF a trim unit (the extracted step up to ~3 % high)
+  and about 310 fF from B to COL in the stacked clamp capacitor (alpha about 0.0035 high; the
+  schematic's 0.890 stands). doc/notes/charge-amp-layout.md, trim-dac-layout.md.
+- A flagged calibration (cal_err, cal_sat) needs the camera to release rst_n again; an unflagged one
+  after an early release may sit up to 2.4 mV from its settled offset by design of the check.
+- The model, the logic's bench around it, its reset test and its flow are not built yet
+  (signoff/pending).
