@@ -136,8 +136,7 @@ def frame_figures(wave):
     (q0, dark, _), (q1, weak, _), (q2, strong, _), (q3, after_idle, _) = fr
     t = column(wave, "time")
     vref = value_at(t, column(wave, "v(vrefc)"), fr[0][2] + VALID_NS * 1e-9)
-    when = cal["t_done"] + VALID_NS * 1e-9
-    err, sat = flag_at(wave, "v(cal_err)", when), flag_at(wave, "v(cal_sat)", when)
+    err, sat = calibration_flags(wave, cal)
     return {"cal_cycles": cal["cal_cycles"],
             "pretrim_signed_mv": cal["pretrim_mv"],
             "cal_residual_signed_mv": cal["residual_mv"],
@@ -172,14 +171,19 @@ def flag_at(wave, name, when):
     return int(value_at(t, column(wave, name), when) > _level(column(wave, "v(clk)")))
 
 
+def calibration_flags(wave, cal):
+    """(cal_err, cal_sat) as the calibration leaves them: at output valid after cal_done."""
+    when = cal["t_done"] + VALID_NS * 1e-9
+    return flag_at(wave, "v(cal_err)", when), flag_at(wave, "v(cal_sat)", when)
+
+
 def early_figures(wave):
     """A calibration whose rst_n was released early, then one dark frame. The calibration either ends
     flagged (cal_err or cal_sat high at output valid after cal_done) or its dark frame must be right:
     unflagged_offset_mv is the dark frame's |OUT - VREF| when no flag is up, and 0 when one is (a
     flagged code is not used: the camera calibrates again)."""
     cal = calibration(wave)
-    when = cal["t_done"] + VALID_NS * 1e-9
-    err, sat = flag_at(wave, "v(cal_err)", when), flag_at(wave, "v(cal_sat)", when)
+    err, sat = calibration_flags(wave, cal)
     fr = frames(wave, cal["t_done"])
     if len(fr) != 1:
         raise WaveformError(f"{len(fr)} frames read, expected one dark frame after calibration")
