@@ -22,7 +22,8 @@ signals. Its key figure is the column offset after start-up calibration: at most
 
 Every figure below comes from one whole simulation of `signoff/arclume.toml` on 2026-12-23 at commit
 d7cdf61: the clean run that `signoff run signoff/arclume.toml --only faults` makes of every row before
-it plants its fault (build/signoff/arclume/faults/clean-spec). The **core is extracted**
+it plants its fault (build/signoff/arclume/faults/clean-spec). The `make test` of `.ci/run` on a clean
+clone of commit 220c6b6 the same day gave every figure of this table again. The **core is extracted**
 (charge_amp, cds_clamp and trim_dac drawn in Magic, capacitance only); the other blocks (pixel, bias
 bank, comparator, shifters, kit cells) are **schematic**, with junction areas and estimated wire
 loads; the logic acts in ngspice's d_cosim where a row needs it. signoff's own table labels such a
@@ -89,7 +90,7 @@ frame (`doc/img/frame_tt.png`); OUT above dark against charge at the three corne
                      # signoff/ (arclume, charge_amp, cds_clamp, trim_dac), then signoff/pending
 
 Both install the Python packages they import first (`make setup`, requirements.txt). `make test` is
-what `.ci/run` calls. A whole `make test` takes about 25 minutes on 8 cores.
+what `.ci/run` calls. A whole `make test` took 13 minutes on 8 cores (`.ci/run` on a clean clone, 2026-12-23).
 
 Other targets: `make layout` (the GDS of the drawn blocks, build/layout/), `make layout-png` (their
 pictures in doc/img/), `make crossings` and `make mismatch` (records too long for CI, written to
