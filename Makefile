@@ -4,6 +4,8 @@
 #   make logic     arclume_ctrl (SystemVerilog) -> build/logic/arclume_ctrl.vvp for d_cosim
 #   make layout    Magic Tcl scripts (layout/<cell>.tcl) -> build/layout/<cell>.gds
 #   make layout-png  the datasheet's pictures of the drawn blocks, doc/img/<cell>.png (KLayout)
+#   make plots     the datasheet's curves in doc/img from a whole `signoff run signoff/arclume.toml`
+#                  (its run folders under build/signoff/arclume/spec, or PLOT_SPEC=<folder>)
 #   make channel   the main job: the whole channel at typical, with a plot (build/frame_tt.png)
 #   make test      the project's own tests, then the whole sign-off
 SHELL := /bin/bash
@@ -20,7 +22,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 
-.PHONY: all setup netlist layout layout-png clean test test-python signoff pending channel
+.PHONY: all setup netlist layout layout-png plots clean test test-python signoff pending channel
 all: netlist layout
 
 # The Python packages, on a fresh machine too (pip skips what is already installed).
@@ -61,6 +63,17 @@ layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 # The pictures in doc/img are generated: committed with their generator, arclume/layout_png.py.
 layout-png: layout
 	$(PYTHON_EXE) -m arclume.layout_png doc/img $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+
+# The datasheet's curves are generated, committed with their generator (arclume/plot.py): OUT above
+# dark against charge at the three corners, settling and calibration at ss, the channel at tt. They
+# are drawn from the waveforms of one whole sign-off run, which must exist (make signoff, or CI's).
+PLOT_SPEC ?= build/signoff/arclume/spec
+plots: setup
+	@test -d $(PLOT_SPEC)/range/tt || { echo "no sign-off run in $(PLOT_SPEC): run make signoff first"; exit 1; }
+	$(PYTHON) -m arclume.plot range doc/img/range.png $(PLOT_SPEC)/range/tt $(PLOT_SPEC)/range/ss $(PLOT_SPEC)/range/ff
+	$(PYTHON) -m arclume.plot settle $(PLOT_SPEC)/settle/ss doc/img/settle_ss.png
+	$(PYTHON) -m arclume.plot cal $(PLOT_SPEC)/cal/ss doc/img/cal_ss.png
+	$(PYTHON) -m arclume.plot frame $(PLOT_SPEC)/frame/tt doc/img/frame_tt.png
 
 # One Magic run per block, batch mode; the script writes <cell>.gds into the current folder.
 build/layout/%.gds: layout/%.tcl

@@ -2,17 +2,22 @@
 
     python3 -m arclume.plot frame RUN_FOLDER OUT.png
     python3 -m arclume.plot range OUT.png RUN_FOLDER [RUN_FOLDER ...]
+    python3 -m arclume.plot settle RUN_FOLDER OUT.png
+    python3 -m arclume.plot cal RUN_FOLDER OUT.png
 
 `frame` draws OUT and VREF through power-up, calibration and the frames of the `frame` bench, with
 the logic's S2 and cal_done beneath. `range` draws OUT above dark against the frame's charge, one
-curve a run folder of the `range` bench (a corner each). Both read the same wrdata files that the
+curve a run folder of the `range` bench (a corner each). `settle` draws OUT after S2 closes in the
+`settle` bench, with its 0.1 % band and the settling time that the row judges. `cal` draws OUT and
+VREF through the search of the `cal` bench, with the latch instants and the pre-trim and residual
+readings. All read the same wrdata files that the
 benches' figures come from, through arclume.measure.readout.
 """
 
 import os
 import sys
 
-from arclume.measure import readout
+from arclume.measure import readout, settling
 from arclume.measure.waveform import WaveformError, column, read_wrdata
 
 # What the channel benches simulate (signoff/arclume.toml): the drawn core extracted, the rest schematic.
@@ -66,8 +71,72 @@ def plot_range(folders, png):
     plt.close(fig)
 
 
+def plot_settle(wave, title, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = column(wave, "time")
+    out = column(wave, "v(out)")
+    t_edge = settling.edge_time(t, column(wave, "v(s2)"))
+    ts, step, v_final = settling.settling_time(t, out, t_edge)
+    band = settling.TOLERANCE * abs(step)
+    x = (t - t_edge) * 1e9
+    keep = (x > -100) & (x < 1200)
+    fig, (ax, axz) = plt.subplots(1, 2, figsize=(8, 3.4))
+    ax.plot(x[keep], out[keep], lw=0.8)
+    ax.set_xlabel("time after S2 closes (ns)")
+    ax.set_ylabel("OUT (V)")
+    ax.grid(alpha=0.3)
+    axz.plot(x[keep], 1e3 * (out[keep] - v_final), lw=0.8)
+    for sign in (1, -1):
+        axz.axhline(sign * band * 1e3, color="grey", lw=0.6, ls="--")
+    axz.axvline(ts * 1e9, color="C3", lw=0.8, label=f"settled in {ts * 1e9:.0f} ns (0.1 %)")
+    axz.set_ylim(-8 * band * 1e3, 8 * band * 1e3)
+    axz.set_xlabel("time after S2 closes (ns)")
+    axz.set_ylabel("OUT - final (mV)")
+    axz.legend(fontsize=7, loc="upper right")
+    axz.grid(alpha=0.3)
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
+def plot_cal(wave, title, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    cal = readout.calibration(wave)
+    t = column(wave, "time")
+    t0 = first_rst = readout.first_after(readout.edges(wave, "v(rst_n)"), 0.0, "release of rst_n")
+    keep = (t > first_rst + 1.9e-6) & (t < cal["t_done"] + 0.6e-6)
+    x = (t - t0) * 1e6
+    fig, ax = plt.subplots(figsize=(8, 3.6))
+    vref = column(wave, "v(vrefc)")
+    ax.plot(x[keep], 1e3 * (column(wave, "v(out)")[keep] - vref[keep]), lw=0.8, label="OUT - VREF")
+    ax.axhline(0.0, color="grey", lw=0.6, ls="--")
+    half = readout.edges(wave, "v(half)", rising=False)
+    for k, th in enumerate(half[half > first_rst]):
+        ax.axvline((th - t0) * 1e6, color="C2", lw=0.6, ls=":", label="half unit drops" if k == 0 else None)
+    ax.axvline((cal["t_done"] - t0) * 1e6, color="C3", lw=0.8, label="cal_done")
+    ax.set_ylim(-80, 80)
+    ax.set_xlabel("time after rst_n rises (us)")
+    ax.set_ylabel("mV")
+    ax.set_title(f"{title}: pre-trim {cal['pretrim_mv']:.1f} mV, residual {cal['residual_mv']:.2f} mV, "
+                 f"{cal['cal_cycles']} cycles", fontsize=9)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
 USAGE = ("usage: python3 -m arclume.plot frame RUN_FOLDER OUT.png\n"
-         "       python3 -m arclume.plot range OUT.png RUN_FOLDER [RUN_FOLDER ...]")
+         "       python3 -m arclume.plot range OUT.png RUN_FOLDER [RUN_FOLDER ...]\n"
+         "       python3 -m arclume.plot settle RUN_FOLDER OUT.png\n"
+         "       python3 -m arclume.plot cal RUN_FOLDER OUT.png")
 
 
 def main(argv=None):
@@ -78,6 +147,14 @@ def main(argv=None):
             wave = read_wrdata(os.path.join(folder, "frame.txt"))
             plot_frame(wave, f"frame bench, {VIEW}, {os.path.basename(os.path.normpath(folder))}",
                        png)
+        elif len(argv) == 3 and argv[0] in ("settle", "cal"):
+            kind, folder, png = argv
+            wave = read_wrdata(os.path.join(folder, f"{kind}.txt"))
+            name = os.path.basename(os.path.normpath(folder))
+            if kind == "settle":
+                plot_settle(wave, f"settle bench, charge amplifier extracted, {name}", png)
+            else:
+                plot_cal(wave, f"cal bench, {VIEW}, {name}", png)
         elif len(argv) >= 3 and argv[0] == "range":
             png = argv[1]
             plot_range(argv[2:], png)

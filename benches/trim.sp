@@ -12,6 +12,8 @@
 *   trim_inl_lsb   worst |INL| of the codes read, against the end-point line
 *   trim_half_lsb  the half unit's step, in steps (its booked ratio 0.530)
 *   trim_return_uv OUT back at code 32 against the first code-32 reading (leakage and settling)
+*   trim_w0_lsb .. trim_w5_lsb  each bit's weight in steps, code 0 against the code with that bit
+*                  alone (the real-number model's TRIM_Wk_LSB)
 * Controls are AVDD-level PWL sources through 1 kohm with 2 ns edges, standing in for the level
 * shifters' outputs.
 
@@ -156,6 +158,19 @@ let inl_max = vecmax(abs(inl))
 let half = (rd[18] - rd[0]) / step
 let ret_uv = (rd[19] - rd[0]) * 1e6
 let out32 = rd[0]
+* each bit's weight in end-point steps, from code 0 to the code with that bit alone (for the model)
+let w0 = (rd[3] - rd[4]) / step
+let w1 = (rd[3] - rd[5]) / step
+let w2 = (rd[3] - rd[16]) / step
+let w3 = (rd[3] - rd[12]) / step
+let w4 = (rd[3] - rd[8]) / step
+let w5 = (rd[3] - rd[0]) / step
+echo "trim_w0_lsb = $&w0"
+echo "trim_w1_lsb = $&w1"
+echo "trim_w2_lsb = $&w2"
+echo "trim_w3_lsb = $&w3"
+echo "trim_w4_lsb = $&w4"
+echo "trim_w5_lsb = $&w5"
 echo "trim_out32_v = $&out32"
 echo "trim_step_mv = $&step_mv"
 echo "trim_dnl_lsb = $&dnl_max"

@@ -45,3 +45,31 @@ def test_matplotlib_is_a_listed_requirement():
     req = (pathlib.Path(__file__).resolve().parents[1] / "requirements.txt").read_text()
     assert any(line.split(">=")[0].strip() == "matplotlib" for line in req.splitlines())
     import matplotlib  # noqa: F401
+
+
+def settle_file(tmp_path, settle_ns=200.0, names=("time", "v(out)", "v(s2)")):
+    """OUT steps 1 V when S2 closes at 1 us and settles exponentially (tau so that 0.1 % is reached
+    settle_ns after the edge)."""
+    t = np.linspace(0, 3e-6, 3001)
+    tau = settle_ns * 1e-9 / np.log(1000.0)
+    out = 1.3 + np.where(t > 1e-6, 1.0 - np.exp(-(t - 1e-6) / tau), 0.0)
+    cols = {"time": t, "v(out)": out, "v(s2)": 3.3 * (t > 1e-6)}
+    np.savetxt(tmp_path / "settle.txt", np.column_stack([cols[n] for n in names]),
+               header=" ".join(names), comments="")
+    return tmp_path
+
+
+def test_settle_plot_writes_png(tmp_path):
+    png = tmp_path / "settle.png"
+    assert plot.main(["settle", str(settle_file(tmp_path)), str(png)]) == 0
+    assert png.read_bytes()[:8] == PNG_MAGIC
+
+
+def test_settle_plot_missing_signal_fails(tmp_path):
+    folder = settle_file(tmp_path, names=("time", "v(out)"))
+    assert plot.main(["settle", str(folder), str(tmp_path / "x.png")]) == 1
+    assert not (tmp_path / "x.png").exists()
+
+
+def test_cal_plot_missing_file_fails(tmp_path):
+    assert plot.main(["cal", str(tmp_path), str(tmp_path / "x.png")]) == 1
