@@ -1,0 +1,305 @@
+// reset_test -- the controller's asynchronous reset in every state it has, in Icarus.
+//
+// arclume_ctrl (rtl/arclume_ctrl.sv, as it is) with the real-number channel model
+// (model/arclume_channel_model.sv, its defaults) answering its compares; the model's pre-trim offset
+// changes from one reset to the next (+22, -3.3, +61.9, -64.5, +70, -70, +0.7, +33.1 mV), so that the
+// searches end on many codes, both saturated ends among them. Clock 10 MHz, rising edges at 50 ns +
+// k * 100 ns.
+//
+// From time 0 rst_n and start are unknown; rst_n falls (from x) at 130 ns. Then rst_n is asserted again,
+// one assertion after another, in every state:
+//   calibration   10 ns after the release, before edge 0 (the synchroniser's first cycle; twice), and
+//                 at every edge 0..62 after the release (synchroniser, search, check transfer, the edge
+//                 of cal_done, idle after it); at edge 0 rst_n has been high across one edge (the
+//                 synchroniser's first stage set)
+//   idle          1, 2, 5 and 50 cycles after cal_done; at idle cycle 5 with start high (risen two
+//                 cycles before, held through the release, dropped at the next calibration's edge 30);
+//                 at idle cycle 4 with start rising in the same time step as rst_n falls
+//   frame         at every frame cycle 0..125 (123 on: idle again); with start held high from the
+//                 frame's start at cycles 10, 60 and 121 (and through the release)
+//   release glitch rst_n high for 20 ns, and for 1 ns, between two edges, then low again
+// each once between two clock edges (37 ns after one) and once on a clock edge (rst_n falls in the same
+// time step as clk rises), except the power-up fall, the falls before edge 0 and the glitches. rst_n
+// stays low for 1 to 3 edges, then is released 30 ns after an edge.
+//
+// After each assertion: 1 ns later (no clock edge) and 20 ns after every following edge, every output
+// bit must be 0 or 1 (no x, no z), and the outputs must be the reset state
+//   rst_pix 1, sel 1, clamp 1, s1 1, s3 1, s2 0, latch 0, trim 32, half 1, cal_done 0, cal_sat 0, cal_err 0
+// until the release and through edge 17 after it (the table's reset rows); from edge 18 on, through the
+// next calibration (or until the next assertion, when that comes first), no output may be x or z, and a
+// calibration that runs to its end must raise cal_done at edge 59 after the release.
+//
+// Prints one line for each assertion, "PASS reset k: ..." or "FAIL reset k: ...", then
+//   unknown_outputs = N      output bits found x or z, summed over every check
+//   reset_state_errors = K   known output bits off the reset state where it is due, summed over every check
+//   assertions = A           resets made (the fall from x at 130 ns included)
+//   samples = S              checks of the outputs made (each of all 17 output bits)
+//   checks = A               one named check for each assertion
+//   failures = F             assertions with an unknown bit, a reset-state error or a late cal_done
+// and $finish.
+//
+// Build: iverilog -g2012 -s reset_test rtl/arclume_ctrl.sv model/arclume_channel_model.sv
+//        benches/logic/reset_test.sv; run: vvp -n (arclume/bench/logic.py does both).
+`timescale 1ns/1ps
+
+module reset_test;
+  localparam real TCLK = 100.0;
+
+  logic clk = 1'b0;
+  always #(TCLK / 2) clk = ~clk;
+
+  logic rst_n = 1'bx, start = 1'bx;
+  real  iph_a = 1.0e-9;
+  wire  rst_pix, sel, clamp, s1, s2, s3, latch, half, cal_done, cal_sat, cal_err, cmp;
+  wire [5:0] trim;
+  real  out_v;
+
+  arclume_ctrl ctrl (.clk, .rst_n, .start, .cmp, .rst_pix, .sel, .clamp, .s1, .s2, .s3, .latch, .trim, .half,
+                     .cal_done, .cal_sat, .cal_err);
+  arclume_channel_model chan (.iph_a, .rst_pix, .sel, .clamp, .s1, .s2, .s3, .latch, .trim, .half, .cmp, .out_v);
+
+  // {rst_pix, sel, clamp, s1, s3, s2, latch, half, trim[5:0], cal_done, cal_sat, cal_err}
+  localparam logic [16:0] RESET_STATE = {1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 6'd32, 1'b0, 1'b0, 1'b0};
+  function automatic [16:0] outputs();
+    return {rst_pix, sel, clamp, s1, s3, s2, latch, half, trim, cal_done, cal_sat, cal_err};
+  endfunction
+  function automatic string show(input [16:0] v);
+    return $sformatf("rst_pix %b sel %b clamp %b s1 %b s3 %b s2 %b latch %b half %b trim %b done %b sat %b err %b",
+                     v[16], v[15], v[14], v[13], v[12], v[11], v[10], v[9], v[8:3], v[2], v[1], v[0]);
+  endfunction
+
+  // --- the checks -----------------------------------------------------------------------------------
+  integer unknown_outputs = 0, reset_state_errors = 0, assertions = 0, failures = 0;
+  integer cur_unknown = 0, cur_wrong = 0;      // of the current assertion
+  string  cur_first = "";
+  bit     armed = 1'b0;                        // from the first assertion on
+  bit     expect_reset = 1'b0;                 // the reset state is due
+
+  integer samples = 0;                         // checks of the outputs made
+  task automatic check_now(input string when);
+    logic [16:0] v;
+    integer u, w;
+    samples = samples + 1;
+    v = outputs();
+    u = 0;
+    w = 0;
+    for (int b = 0; b < 17; b++) begin
+      if (v[b] === 1'bx || v[b] === 1'bz) u = u + 1;
+      else if (expect_reset && v[b] !== RESET_STATE[b]) w = w + 1;
+    end
+    if ((u != 0 || w != 0) && cur_first == "")
+      cur_first = $sformatf("%s: %s", when, show(v));
+    cur_unknown = cur_unknown + u;
+    cur_wrong = cur_wrong + w;
+    unknown_outputs = unknown_outputs + u;
+    reset_state_errors = reset_state_errors + w;
+  endtask
+
+  // every edge, 20 ns after it
+  integer cyc = 0;
+  integer e_rel = -1000;                       // edge count at the last release (edge 0 = e_rel + 1)
+  integer done_edge = -1;                      // edge number (after the release) where cal_done rose
+  always @(posedge clk) begin
+    cyc = cyc + 1;
+    #20;
+    if (armed) check_now($sformatf("edge %0d after the release", cyc - e_rel - 1));
+    if (armed && done_edge < 0 && cal_done === 1'b1 && rst_n === 1'b1) done_edge = cyc - e_rel - 1;
+  end
+
+  // Wait until edge number n has passed, then d ns more (d >= 1).
+  task automatic after_edge(input integer n, input real d);
+    while (cyc < n) begin
+      @(posedge clk);
+      #1;
+    end
+    #(d - 1.0);
+  endtask
+
+  // --- one assertion --------------------------------------------------------------------------------
+  string cur_what = "";
+  bit    cal_end = 1'b0;                      // the calibration after the last release reached edge 62
+  integer k_off = 0;
+
+  task automatic finish_assertion();
+    bit late;
+    if (assertions == 0) return;
+    late = cal_end && (done_edge != 59);
+    if (cur_unknown != 0 || cur_wrong != 0 || late) failures = failures + 1;
+    $display("%s reset %0d: %s: %0d unknown output bits, %0d off the reset state%s%s",
+             pick(cur_unknown == 0 && cur_wrong == 0 && !late, "PASS", "FAIL"), assertions, cur_what,
+             cur_unknown, cur_wrong,
+             pick(late, $sformatf(", cal_done at edge %0d after the release (want 59)", done_edge), ""),
+             pick(cur_first == "", "", {", first at ", cur_first}));
+  endtask
+
+  // Assert rst_n now (the caller has placed the time), check at once, hold for `hold` edges, release
+  // 30 ns after the last of them, and keep the reset state due through edge 17 after the release.
+  task automatic reset_here(input string what, input integer hold);
+    finish_assertion();
+    rst_n = 1'b0;
+    expect_reset = 1'b1;
+    armed = 1'b1;
+    assertions = assertions + 1;
+    cur_what = what;
+    cur_unknown = 0;
+    cur_wrong = 0;
+    cur_first = "";
+    cal_end = 1'b0;
+    #1;
+    check_now("1 ns after rst_n fell");
+    after_edge(cyc + hold, 30.0);
+    chan.out_offset_v = offsets(k_off);
+    k_off = k_off + 1;
+    e_rel = cyc;
+    done_edge = -1;
+    rst_n = 1'b1;
+  endtask
+
+  // The reset state stays due through edge 17 after the release; from edge 18 only "known" is.
+  always @(posedge clk) begin
+    #25;
+    if (expect_reset && rst_n === 1'b1 && cyc - e_rel - 1 >= 17) expect_reset = 1'b0;
+    if (rst_n === 1'b1 && cyc - e_rel - 1 >= 62) cal_end = 1'b1;
+  end
+
+  function automatic real offsets(input integer k);
+    case (k % 8)
+      0: return 22.0e-3;
+      1: return -3.3e-3;
+      2: return 61.9e-3;
+      3: return -64.5e-3;
+      4: return 70.0e-3;
+      5: return -70.0e-3;
+      6: return 0.7e-3;
+      default: return 33.1e-3;
+    endcase
+  endfunction
+
+  // Place the next assertion at edge n: between edges (37 ns after it) or on it (same time step).
+  task automatic at_edge(input integer n, input bit on_edge);
+    if (on_edge) begin
+      while (cyc < n - 1) begin
+        @(posedge clk);
+        #1;
+      end
+      @(posedge clk);
+    end else after_edge(n, 37.0);
+  endtask
+
+  // A frame: start high 10 ns after the first edge at or after edge n, for `high` edges; returns the
+  // edge of frame cycle 0.
+  task automatic frame_from(input integer n, input integer high, output integer e0);
+    after_edge(n, 10.0);
+    start = 1'b1;
+    e0 = cyc + 1;
+    after_edge(cyc + high, 10.0);
+    start = 1'b0;
+  endtask
+
+  function automatic string where(input string state, input integer n, input bit on_edge);
+    return $sformatf("%s %0d, %s", state, n, pick(on_edge, "on the clock edge", "between edges"));
+  endfunction
+  function automatic string pick(input bit c, input string a, input string b);
+    if (c) return a;
+    return b;
+  endfunction
+
+  integer e0, hold;
+  initial begin : run
+    hold = 1;
+    // from time 0: rst_n and start unknown; rst_n falls from x between the second and third edge
+    #130.0;
+    start = 1'b0;
+    reset_here("power-up: rst_n from unknown to low, between edges", 3);
+
+    // calibration: before edge 0 (synchroniser), then every edge 0..62 after the release
+    for (int on = 0; on < 2; on++) begin
+      #10.0;                                          // 40 ns after the release: before edge 0
+      reset_here($sformatf("calibration before edge 0 (synchroniser), between edges, held %0d edges", 1 + on), 1 + on);
+      for (int e = 0; e <= 62; e++) begin
+        at_edge(e_rel + 1 + e, on[0]);
+        reset_here(where("calibration edge", e, on[0]), 1 + (e % 3));
+      end
+    end
+
+    // idle after cal_done (edge 59): 1, 2, 5, 50 cycles on
+    for (int on = 0; on < 2; on++) begin
+      int ms [4];
+      ms[0] = 1; ms[1] = 2; ms[2] = 5; ms[3] = 50;
+      for (int a = 0; a < 4; a++) begin
+        at_edge(e_rel + 1 + 59 + ms[a], on[0]);
+        reset_here(where("idle cycle", ms[a], on[0]), 2);
+      end
+    end
+    // idle with start high: held from a cycle before the assertion through the release, dropped at
+    // calibration edge 30; and rising in the same time step as rst_n falls
+    for (int on = 0; on < 2; on++) begin
+      after_edge(e_rel + 1 + 59 + 3, 10.0);
+      start = 1'b1;
+      at_edge(e_rel + 1 + 59 + 5, on[0]);
+      reset_here(where("idle with start high, idle cycle", 5, on[0]), 2);
+      after_edge(e_rel + 1 + 30, 10.0);
+      start = 1'b0;
+    end
+    at_edge(e_rel + 1 + 59 + 4, 1'b1);
+    start = 1'b1;
+    reset_here("idle, start rising with rst_n falling, on the clock edge", 1);
+    after_edge(cyc + 1, 10.0);
+    start = 1'b0;
+
+    // every frame cycle, between and on edges; frames start 2 cycles after cal_done
+    for (int on = 0; on < 2; on++)
+      for (int f = 0; f <= 125; f++) begin
+        frame_from(e_rel + 1 + 61, 1, e0);
+        at_edge(e0 + f, on[0]);
+        reset_here(where("frame cycle", f, on[0]), 1 + (f % 3));
+      end
+    // frames with start held high from the frame's start through the assertion and the release,
+    // dropped at calibration edge 30
+    for (int on = 0; on < 2; on++) begin
+      int fs [3];
+      fs[0] = 10; fs[1] = 60; fs[2] = 121;
+      for (int a = 0; a < 3; a++) begin
+        after_edge(e_rel + 1 + 61, 10.0);
+        start = 1'b1;
+        e0 = cyc + 1;
+        at_edge(e0 + fs[a], on[0]);
+        reset_here(where("frame with start held high, frame cycle", fs[a], on[0]), 2);
+        after_edge(e_rel + 1 + 30, 10.0);
+        start = 1'b0;
+      end
+    end
+
+    // release glitches: rst_n high for 20 ns, and for 1 ns, between two edges
+    after_edge(e_rel + 1 + 70, 37.0);
+    reset_here("idle cycle 11, between edges (before a release glitch)", 1);
+    #20.0;
+    reset_here("release glitch of 20 ns between edges", 2);
+    #1.0;
+    reset_here("release glitch of 1 ns between edges", 2);
+
+    // the last calibration to its end
+    after_edge(e_rel + 1 + 70, 25.0);
+    finish_assertion();
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("reset_state_errors = %0d", reset_state_errors);
+    $display("assertions = %0d", assertions);
+    $display("samples = %0d", samples);
+    $display("checks = %0d", assertions);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // A bench that hangs is a failure too.
+  initial begin
+    #20_000_000;
+    $display("FAIL reset_test: time-out at %0.1f us", $realtime / 1000.0);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("reset_state_errors = %0d", reset_state_errors);
+    $display("assertions = %0d", assertions);
+    $display("samples = %0d", samples);
+    $display("checks = %0d", assertions);
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+endmodule
