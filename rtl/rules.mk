@@ -3,6 +3,8 @@
 #                     the clock guard of tests/logic/arclume_ctrl_cosim.sv (same ports, same order)
 #   make test-logic   the self-checking Icarus bench (tests/logic), around the behavioural comparator
 #   make synth-logic  a check that the controller synthesises (yosys, read_slang)
+#   make flow         the controller through the kit's stock OpenROAD flow, timed at both corners
+#                     (flow/run.sh; results, logs and reports in build/flow)
 IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
@@ -31,3 +33,8 @@ synth-logic: $(LOGIC_SRC)
 	@mkdir -p build/logic
 	TMPDIR=/tmp $(YOSYS) -q -l build/logic/synth.log -p 'read_slang $(LOGIC_SRC); synth -top arclume_ctrl'
 	@grep -E '^ +[0-9]+ +(cells|.*DFF.*)$$' build/logic/synth.log
+
+# The whole flow from the RTL each time (about 2 minutes on 2 threads); figures: python3 -m arclume.bench.flow
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
