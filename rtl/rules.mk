@@ -5,6 +5,8 @@
 #   make synth-logic  a check that the controller synthesises (yosys, read_slang)
 #   make flow         the controller through the kit's stock OpenROAD flow, timed at both corners
 #                     (flow/run.sh; results, logs and reports in build/flow)
+#   make flow-png     the datasheet's picture of the routed logic, doc/img/arclume_ctrl.png, from the
+#                     GDS of the last `make flow` (generated: arclume/layout_png.py)
 IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
@@ -35,6 +37,12 @@ synth-logic: $(LOGIC_SRC)
 	@grep -E '^ +[0-9]+ +(cells|.*DFF.*)$$' build/logic/synth.log
 
 # The whole flow from the RTL each time (about 2 minutes on 2 threads); figures: python3 -m arclume.bench.flow
-.PHONY: flow
+.PHONY: flow flow-png
 flow:
 	bash flow/run.sh build/flow
+
+FLOW_GDS := build/flow/results/sky130hd/arclume_ctrl/base/6_final.gds
+flow-png:
+	@test -s $(FLOW_GDS) || { echo "no routed logic in $(FLOW_GDS): run make flow first"; exit 1; }
+	cp $(FLOW_GDS) build/flow/arclume_ctrl.gds
+	$(PYTHON_EXE) -m arclume.layout_png doc/img build/flow/arclume_ctrl.gds

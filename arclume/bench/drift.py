@@ -263,6 +263,16 @@ def measure(folder, header, netlist, cal_temp_c, root=ROOT, hold_temps_c=HOLD_TE
     return fig
 
 
+def signoff_env(keys, error=DriftError):
+    """{key: value} of the SIGNOFF_<key> variables that signoff sets for a command bench; a missing
+    or empty one raises `error`."""
+    env = {k: os.environ.get(f"SIGNOFF_{k}") for k in keys}
+    missing = [f"SIGNOFF_{k}" for k, v in env.items() if not v]
+    if missing:
+        raise error("not set: " + ", ".join(missing))
+    return env
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
@@ -270,10 +280,7 @@ def main(argv=None):
               file=sys.stderr)
         return 2
     try:
-        env = {k: os.environ.get(f"SIGNOFF_{k}") for k in ("DIR", "HEADER", "NETLIST", "TEMP")}
-        missing = [f"SIGNOFF_{k}" for k, v in env.items() if not v]
-        if missing:
-            raise DriftError("not set: " + ", ".join(missing))
+        env = signoff_env(("DIR", "HEADER", "NETLIST", "TEMP"))
         fig = measure(env["DIR"], env["HEADER"], env["NETLIST"], float(env["TEMP"]))
     except (DriftError, WaveformError, ValueError) as exc:
         print(f"drift: {exc}", file=sys.stderr)

@@ -37,7 +37,6 @@ Prints `name = number`; exits 1 when a run fails or a figure cannot be read.
 """
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -45,7 +44,8 @@ from pathlib import Path
 
 import numpy as np
 
-from arclume.bench.drift import LOG_FAILURES, TRIM_NETS, DriftError, project_text, start_run, trim_code
+from arclume.bench.drift import (LOG_FAILURES, TRIM_NETS, DriftError, project_text, signoff_env,
+                                 start_run, trim_code)
 from arclume.measure import readout
 from arclume.measure.waveform import WaveformError, column, print_figures, read_wrdata
 
@@ -489,10 +489,7 @@ def main(argv=None):
               file=sys.stderr)
         return 2
     try:
-        env = {k: os.environ.get(f"SIGNOFF_{k}") for k in ("DIR", "HEADER", "NETLIST")}
-        missing = [f"SIGNOFF_{k}" for k, v in env.items() if not v]
-        if missing:
-            raise ModelError("not set: " + ", ".join(missing))
+        env = signoff_env(("DIR", "HEADER", "NETLIST"), ModelError)
         fig = measure(env["DIR"], env["HEADER"], env["NETLIST"])
     except (ModelError, WaveformError, ValueError, OSError, subprocess.TimeoutExpired) as exc:
         print(f"model: {exc}", file=sys.stderr)
