@@ -5,6 +5,13 @@
 #   make mismatch    20 mismatch seeds each: the comparator's offset, the trim step and DNL, the drawn
 #                    charge amplifier's gain, and the residual offset at ss and at ff
 #                    (signoff/parts/mismatch.toml) -> build/records/mismatch/, doc/mismatch.md
+#   make model-records  the real-number model (model/arclume_channel_model.sv) with the controller in
+#                    Icarus, on the parameters of the model bench run at tt, ss and ff by the target:
+#                    linearity over 0-75 fC in 0.25 fC steps, the residual offset over 10,000 drawn
+#                    channels at tt, calibration against rst_n released 1-12 us after the supplies;
+#                    beside the transistors' range, early, noise and cal (20 seeds) runs of the same
+#                    target, one `signoff sim` at a time on 2 cores -> build/records/model/,
+#                    doc/model-records.md, doc/img/residual_hist.png (arclume/model_records.py)
 # The runs are made in a copy of the tree (DIR/tree) taken when the target starts. Every run is one
 # `signoff sim` with a folder of its own (--out), each ngspice run on one thread. Its printed output
 # is kept as NAME.log, and NAME.status holds its command, exit code and CPU and wall seconds: a run
@@ -70,7 +77,7 @@ record_stamp = { \
   for c in $(CROSSING_UNLISTED); do echo "unlisted $$c"; done; \
   true; } > $(1)/stamp.txt
 
-.PHONY: crossings crossings-runs mismatch mismatch-runs
+.PHONY: crossings crossings-runs mismatch mismatch-runs model-records model-records-runs
 
 crossings: setup netlist logic layout
 	rm -rf $(CROSSINGS_DIR)
@@ -106,3 +113,31 @@ mismatch-runs: $(MISMATCH_RUNS:%=$(MISMATCH_DIR)/%.status)
 # One item's 20 seeds, RECORD_JOBS simulations at a time inside signoff; the items one after another.
 $(MISMATCH_DIR)/%.status:
 	@$(call record_run,$(MISMATCH_DIR),$*,$(RECORD_JOBS),signoff/parts/mismatch.toml $(call mismatch_args,$*))
+
+# The model's records: the model bench (its parameters from the block benches, and its gain row) at
+# each corner first, then the transistors' runs that the records compare with; one `signoff sim` at a
+# time, each on MODEL_CORES cores. The Icarus runs follow (two at a time), then the generator. The
+# stamp also names uncommitted changes to the model and to doc/mismatch.md, which the draws read.
+MODEL_DIR := $(RECORDS)/model
+MODEL_CORES := 2
+MODEL_CORNERS := tt ss ff
+MODEL_RUNS := $(MODEL_CORNERS:%=model.%) noise.tt cal.tt $(MODEL_CORNERS:%=range.%) $(MODEL_CORNERS:%=early.%)
+# NAME -> the arguments of its `signoff sim`: the cal bench with 20 mismatch seeds, the others nominal.
+model_args = signoff/arclume.toml $(basename $(1)) --corner $(patsubst .%,%,$(suffix $(1)))$(if $(filter cal.%,$(1)), --samples 20)
+
+model-records: setup netlist logic layout
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	@$(call record_stamp,$(MODEL_DIR),model-records)
+	@git status --porcelain -- model doc/mismatch.md 2>/dev/null | sed 's/^/changed /' >> $(MODEL_DIR)/stamp.txt
+	@$(call record_tree,$(MODEL_DIR))
+	@printf '%s\n' $(foreach n,$(MODEL_RUNS),"$(n) signoff/arclume.toml") > $(MODEL_DIR)/runs.txt
+	$(MAKE) --no-print-directory -j1 model-records-runs
+	$(PYTHON) -m arclume.model_records runs $(MODEL_DIR)
+	echo "finished $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(MODEL_DIR)/stamp.txt
+	$(PYTHON) -m arclume.model_records write $(MODEL_DIR) doc/model-records.md doc/img/residual_hist.png
+
+model-records-runs: $(MODEL_RUNS:%=$(MODEL_DIR)/%.status)
+
+$(MODEL_DIR)/%.status:
+	@$(call record_run,$(MODEL_DIR),$*,$(MODEL_CORES),$(call model_args,$*))

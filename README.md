@@ -138,9 +138,12 @@ Verilog, Yosys (a synthesis check, `make synth-logic`), and the sky130A kit unde
 | `spice/arclume_channel.spice` | the channel top (`arclume_readout`: clamp to comparator; `arclume_channel`: with bias, pixel and column line) |
 | `spice/ctrl_io.spice` | the logic in a bench: d_cosim with its kit input and output cells |
 | `rtl/arclume_ctrl.sv` | the sequencer, offset search and its check transfer (synthesisable SystemVerilog) |
+| `model/arclume_channel_model.sv` | the real-number model of one channel (SystemVerilog, Icarus): its equations and parameters with units in their names |
+| `flow/` | the logic through the kit's stock OpenROAD flow: `run.sh`, `config.mk`, `constraint.sdc`, the corner timing `corners.tcl` (doc/flow.md) |
 | `layout/*.tcl` | the drawn blocks (charge_amp, cds_clamp, trim_dac): one Magic Tcl script each |
-| `benches/*.sp` | plain ngspice decks, one a bench; `benches/common/fixture.spice` is the whole-channel benches' supplies, references, clock and reset |
-| `arclume/measure/` | measurements (numpy) that the benches' post scripts run; `arclume/bench/drift.py` the drift bench |
+| `benches/*.sp` | plain ngspice decks, one a bench; `benches/common/fixture.spice` is the whole-channel benches' supplies, references, clock and reset; `benches/model/` the model's Icarus tops and its pixel power-up deck; `benches/logic/` the logic bench around the model and the reset test |
+| `arclume/measure/` | measurements (numpy) that the benches' post scripts run |
+| `arclume/bench/` | the command benches: `drift`, `model` (block runs, parameters, model against transistors), `logic` (the logic bench and the reset test), `flow` (the stock OpenROAD flow) |
 | `arclume/plot.py`, `arclume/layout_png.py`, `arclume/records.py` | the plots, the layout pictures, the crossings and mismatch tables |
 | `tests/` | pytest tests of the measurements, plots, records and the search logic (Icarus); `tests/faults/` the planted faults' patches |
 | `signoff/` | the configurations CI runs (arclume, and each drawn block's), the locked limits' copy and the pending list; `signoff/parts/` the fragments they include, and the crossings and mismatch configurations |

@@ -32,7 +32,14 @@ core extracted unless said) and from each drawn block's own `signoff run signoff
   stays closed (1.5 us for the CTIA to settle the reset switch's injection); 20 clamp opens, integration
   10 us; 120 S3 opens; 121 S1 opens; 122 S2 closes with the code; OUT is valid 400 ns later (12.6 us
   after start). From 123 the channel idles: pixel reset and clamp closed, S2 holding OUT.
-- start is ignored during calibration and during a frame.
+- **start** is sampled on the clock: a frame starts at the edge that first sees it high after an edge
+  that saw it low, in idle only. An edge seen during calibration (also at the edge where cal_done
+  rises) or during a frame (also at its last cycle, 123) is ignored, and a start held high across the
+  end of calibration or of a frame starts nothing until it falls and rises again. The logic bench
+  (`logic`) holds each of these cases.
+- **Idle.** After calibration and after each frame the channel idles with the pixel in reset, the
+  clamp closed and S2 holding OUT with the code; the comparator idles. A lit pixel never saturates
+  while it waits.
 
 ```
  rst_n   ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
