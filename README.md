@@ -20,15 +20,16 @@ signals. Its key figure is the column offset after start-up calibration: at most
 
 ## Results
 
-Every figure below comes from one whole simulation of `signoff/arclume.toml` on 2026-12-23 at commit
-d7cdf61: the clean run that `signoff run signoff/arclume.toml --only faults` makes of every row before
-it plants its fault (build/signoff/arclume/faults/clean-spec). The `make test` of `.ci/run` on a clean
-clone of commit 220c6b6 the same day gave every figure of this table again. The **core is extracted**
-(charge_amp, cds_clamp and trim_dac drawn in Magic, capacitance only); the other blocks (pixel, bias
-bank, comparator, shifters, kit cells) are **schematic**, with junction areas and estimated wire
-loads; the logic acts in ngspice's d_cosim where a row needs it. signoff's own table labels such a
-mixed netlist "schematic". Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors high, DVDD
-1.62 V); ff 3.6 V 85 C (low, DVDD 1.98 V).
+Every figure below comes from one whole simulation of `signoff/arclume.toml`: the `make test` of
+`.ci/run` on a clean clone of commit 6d65378 (2026-12-23, 05:21-05:44 UTC, 23 minutes on 8 cores),
+whose verdict is **SIGNOFF PASS** for arclume and for each drawn block. The earlier clean runs at
+commits d7cdf61 and 220c6b6 gave every transistor figure of this table too. The **core is
+extracted** (charge_amp, cds_clamp and trim_dac drawn in Magic, capacitance only); the other blocks
+(pixel, bias bank, comparator, shifters, kit cells) are **schematic**, with junction areas and
+estimated wire loads; the logic acts in ngspice's d_cosim where a row needs it. signoff's own table
+labels such a mixed netlist "schematic". Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors
+high, DVDD 1.62 V); ff 3.6 V 85 C (low, DVDD 1.98 V). The model, logic and flow rows are marked with
+what they come from.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -50,11 +51,20 @@ mixed netlist "schematic". Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resis
 | calibration flags at the datasheet's power-up timing (own row) | 0 | 0 | 0 | 0 | `frame` |
 | rst_n released 2, 4.5, 6, 8 us after the supplies: flagged, or dark offset (own row) | <= 4 mV | flagged / 0.97 / 0.97 / 0.97 mV | flagged / flagged / 2.17 / 0.03 mV | flagged / 0.51 / 0.51 / 0.51 mV | `early` |
 | settling at ss, 85 C, a crossing kept as a row (own row) | <= 400 ns | | 297 ns | | `settle` |
-| model against transistors on conversion gain | <= 2 % | not built yet | | | (pending) |
-| logic bench, reset test, flow slack and violations | | not built yet | | | (pending) |
+| real-number model against transistors on conversion gain (model: Icarus; transistors: core extracted) | <= 2 % | 0.10 % | 0.24 % | 0.06 % | `model` |
+| failed checks of the logic bench around the model (Icarus; 3,013 checks, 23 listed misses) | 0 | 0 | | | `logic` |
+| outputs unknown after reset, rst_n in every state (Icarus; 401 resets) | 0 | 0 | | | `logic` |
+| worst setup slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 91.78 ns | | | `flow` |
+| worst hold slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 0.186 ns | | | `flow` |
+| router violations of the routed logic | 0 | 0 | | | `flow` |
 
 (*) The range bench tops at 75 fC; the figure is the whole measured span, every point within 1 % INL.
-In the `early` row "flagged" means cal_err or cal_sat rose (the figure is then 0).
+In the `early` row "flagged" means cal_err or cal_sat rose (the figure is then 0). The rows of the
+`logic` and `flow` benches sit at one corner: no process corner bears on an RTL simulation, and the
+flow times its own slow and fast Liberty corners (ss 1.60 V -40 C, ff 1.95 V -40 C; slack at each in
+doc/flow.md). The logic bench's listed misses are cases that fail by design and stay in without
+failing the row: a front end settling exponentially in about 2 us, released early
+(doc/notes/check-transfer-decaying-climb.md).
 
 Read noise is an estimate, as the specification says: ngspice has no periodic noise analysis, so the
 `noise` bench runs `.noise` with every switch open for the amplifiers and counts closed switches as
@@ -65,19 +75,25 @@ gives 491.4 uV (`signoff sim signoff/arclume.toml noise --corner tt --at temp=85
 
 The drawn blocks pass their own configurations (DRC zero in KLayout and Magic, LVS match, a row on
 the block alone): `signoff run signoff/charge_amp.toml`, `cds_clamp.toml`, `trim_dac.toml`, each
-**SIGNOFF PASS** on 2026-12-23. Both planted faults are caught: a trim unit wired to the wrong bit
-fails LVS (signoff/trim_dac.toml), the bias block's OTA diode drawn ten times too wide fails the
-settling row (signoff/arclume.toml).
+**SIGNOFF PASS** in the same CI run. The four planted faults are caught in it: a trim unit wired to
+the wrong bit fails LVS (signoff/trim_dac.toml); the bias block's OTA diode drawn ten times too wide
+fails the settling row (1942 ns); the channel top's wire load on B typed 20p for 20f leaves the block
+benches, and so the model, unchanged and fails the model's gain row (185 to 233 %); the half unit's
+drop typed at cycle 42 instead of 24 fails the logic bench (2,221 checks) (signoff/arclume.toml).
 
-What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
-Block figures, the noise budget, the crossings and the mismatch records are in `doc/datasheet.md`,
-`doc/crossings.md` and `doc/mismatch.md`.
+What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints;
+it is empty: every row of the specification is met. Block figures, the noise budget, the model and
+its records, the logic and its flow, the crossings and the mismatch records are in
+`doc/datasheet.md`, `doc/model-records.md`, `doc/flow.md`, `doc/crossings.md` and `doc/mismatch.md`.
 
-Plots (from the same run's waveforms; core extracted): the channel at tt through power-up,
-calibration with the detector lit, a dark, a 40 pA and a 4 nA frame, 100 us of idle and one more 4 nA
-frame (`doc/img/frame_tt.png`); OUT above dark against charge at the three corners
-(`doc/img/range.png`). The drawn blocks, from their GDS (`make layout-png`): `doc/img/charge_amp.png`,
-`doc/img/cds_clamp.png`, `doc/img/trim_dac.png`.
+Plots (drawn by `make plots` from the same CI run's waveforms; core extracted): the channel at tt
+through power-up, calibration with the detector lit, a dark, a 40 pA and a 4 nA frame, 100 us of idle
+and one more 4 nA frame (`doc/img/frame_tt.png`); OUT above dark against charge at the three corners
+(`doc/img/range.png`); the charge amplifier's settling and the calibration at ss
+(`doc/img/settle_ss.png`, `doc/img/cal_ss.png`). The residual offset over 10,000 channels of the model
+with the transistor seeds marked (`doc/img/residual_hist.png`, `make model-records`). The drawn blocks
+and the routed logic, from their GDS (`make layout-png`, `make flow-png`): `doc/img/charge_amp.png`,
+`doc/img/cds_clamp.png`, `doc/img/trim_dac.png`, `doc/img/arclume_ctrl.png`.
 
 ![frame at tt](doc/img/frame_tt.png)
 ![range](doc/img/range.png)
@@ -86,22 +102,30 @@ frame (`doc/img/frame_tt.png`); OUT above dark against charge at the three corne
 
     make channel     # the main job: the whole channel at typical, its figures, and build/frame_tt.png
     make test        # the tests: netlists, logic and layouts from source, pytest (measurements,
-                     # search logic, plots), then `signoff run` whole on every configuration in
+                     # search logic, model bench, logic bench, flow, records, plots), then
+                     # `signoff run` whole on every configuration in
                      # signoff/ (arclume, charge_amp, cds_clamp, trim_dac), then signoff/pending
 
 Both install the Python packages they import first (`make setup`, requirements.txt). `make test` is
-what `.ci/run` calls. A whole `make test` took 13 minutes on 8 cores (`.ci/run` on a clean clone, 2026-12-23).
+what `.ci/run` calls. A whole `make test` took 23 minutes on 8 cores (`.ci/run` on a clean clone of
+commit 6d65378, 2026-12-23): the whole simulation of signoff/arclume.toml 16 minutes, its planted
+faults 6 minutes (the model bench again at three corners), the drawn blocks' configurations and
+pytest the rest.
 
 Other targets: `make layout` (the GDS of the drawn blocks, build/layout/), `make layout-png` (their
-pictures in doc/img/), `make crossings` and `make mismatch` (records too long for CI, written to
-doc/crossings.md and doc/mismatch.md), `make test-logic`, `make synth-logic`.
+pictures in doc/img/), `make plots` (the datasheet's curves from a whole sign-off run's waveforms),
+`make crossings`, `make mismatch` and `make model-records` (records too long for CI, written to
+doc/crossings.md, doc/mismatch.md and doc/model-records.md), `make flow` (the logic through the stock
+OpenROAD flow into build/flow) and `make flow-png` (its picture), `make test-logic`, `make synth-logic`.
 
 The project needs `signoff`, the sign-off tool installed on this machine, and runs it whole: its
 last line is the verdict, and only **SIGNOFF PASS** is signed off. While parts are still open it says
 SIGNOFF OPEN: all that failed stands in `signoff/pending`. Other tools it uses where they lie:
 xschem (netlists from the schematics, with the kit's xschemrc), Magic (the layouts, from Tcl scripts),
 KLayout's Python module in `$PYTHON_EXE` (the layout pictures), ngspice with d_cosim and Icarus
-Verilog, Yosys (a synthesis check, `make synth-logic`), and the sky130A kit under `PDK_ROOT`.
+Verilog (the logic's benches and the real-number model), Yosys (a synthesis check, `make
+synth-logic`), the kit's stock OpenROAD flow under `$FLOW_HOME` (the logic's route), and the sky130A
+kit under `PDK_ROOT`.
 
 ## Using the channel
 
