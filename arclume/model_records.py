@@ -265,63 +265,20 @@ def release_list(toml_path):
 # --- the signoff runs ----------------------------------------------------------------------------
 
 def read_signoff(folder, name):
-    """One `signoff sim` of the record: its end, CPU time, printed figures at each point ('tt',
-    'tt trel=3.02u', 'tt mismatch'), rows, the netlists signoff said it ran, and values.csv."""
-    bench, _, corner = name.partition(".")
-    run = {"name": name, "bench": bench, "corner": corner, "state": "ended", "fault": "",
-           "exit": None, "cpu_s": None, "wall_s": None, "figures": {}, "rows": [], "netlists": "",
-           "values": {}, "cells": None, "command": ""}
-    log_path = os.path.join(folder, name + ".log")
-    status = records.read_status(os.path.join(folder, name + ".status"))
-    if not os.path.exists(log_path):
-        run.update(state="not run", fault="no log: the run was never started")
-        return run
-    if status is None:
-        run.update(state="stopped", fault="no status: the run was stopped before it ended")
-    else:
-        run.update(exit=status["exit"], cpu_s=status["cpu_s"], wall_s=status["wall_s"],
-                   command=status["command"])
-    label = re.compile(rf"{re.escape(bench)} (\w+(?: [\w.+-]+=[\w.+-]+)*(?: mismatch)?): (.*)")
-    for line in open(log_path, errors="replace").read().splitlines():
-        if m := label.fullmatch(line):
-            figures = records.parse_figures(m[2])
-            run["figures"][m[1]] = figures if figures is not None else {}
-            if figures is None:
-                run["fault"] = run["fault"] or m[2]
-        elif records.ROW.fullmatch(line):
-            run["rows"].append(records.parse_row(line, log_path))
-        elif m := records.NETLISTS.fullmatch(line):
-            run["netlists"] = m[1]
-        elif line.startswith("SIGNOFF ERROR: "):
-            run["fault"] = line.removeprefix("SIGNOFF ERROR: ")
-        elif line.startswith("Traceback (most recent call last)"):
-            run["fault"] = run["fault"] or "signoff stopped with a Python traceback (see the log)"
-    run["cells"] = records.netlist_cells(os.path.join(folder, "run", name, "netlists"))
-    if run["rows"]:
-        values = os.path.join(folder, "run", name, "spec", "values.csv")
-        if not os.path.exists(values):
-            raise RecordError(f"{values}: missing, yet {log_path} printed rows")
-        run["values"] = records.read_values(values)
-        for row in run["rows"]:
-            records.check_values(row, run["values"].get(row["name"], []), os.path.dirname(values))
-    if run["state"] == "stopped":
-        return run
-    if run["fault"] or status["exit"] not in (0, 1):
-        run["state"] = "crashed"
-        run["fault"] = run["fault"] or f"signoff ended with exit code {status['exit']} and no figures"
-    elif not run["figures"] or not run["netlists"]:
-        raise RecordError(f"{log_path}: exit {status['exit']}, yet no figures or no closing line")
-    return run
+    """One `signoff sim` of the record, as arclume.records reads every record's runs: its end, CPU
+    time, printed figures at each point ('tt', 'tt trel=3.02u', 'tt mismatch') under 'summaries',
+    rows, the netlists signoff said it ran, and values.csv."""
+    return records.read_run(folder, name, CONFIG)
 
 
 def figure(run, where, name):
     """A printed figure as a number; None if the run has no figures there (a failed run)."""
     if run["state"] != "ended":
         return None
-    figs = run["figures"].get(where)
+    figs = run["summaries"].get(where)
     if figs is None:
         raise RecordError(f"{run['name']}: no figures printed at {where!r} "
-                          f"(printed at: {', '.join(run['figures']) or 'none'})")
+                          f"(printed at: {', '.join(run['summaries']) or 'none'})")
     if name not in figs:
         raise RecordError(f"{run['name']}: no figure {name} at {where!r}")
     value = figs[name]
@@ -334,7 +291,7 @@ def range_points(run):
     """The transistors' range frames at the run's corner: [(charge fC, OUT V)], in frame order."""
     if run["state"] != "ended":
         return None
-    figs = run["figures"].get(run["corner"])
+    figs = run["summaries"].get(run["corner"])
     if figs is None:
         raise RecordError(f"{run['name']}: no figures at {run['corner']}")
     ks = sorted(int(m[1]) for key in figs if (m := re.fullmatch(r"frame(\d+)_charge_fc", key)))
@@ -423,7 +380,7 @@ def residual_inputs(folder):
     noise = read_signoff(folder, "noise.tt")
     if noise["state"] != "ended":
         return None, f"the noise run at tt {noise['state']}: {records.short(noise['fault'], 200)}"
-    where = next((w for w in noise["figures"] if w.startswith("tt")), None)
+    where = next((w for w in noise["summaries"] if w.startswith("tt")), None)
     if where is None:
         return None, "the noise run printed no figures at tt"
     read_uv, ctia_uv = figure(noise, where, "read_noise_uv"), figure(noise, where, "noise_ctia_uv")
@@ -1079,8 +1036,8 @@ def early_section(sruns, iruns, failures, times):
             where = f"{c} trel={x['trel_ns'] / 1e3:.2f}u"
             same = "-"
             if tr_ok:
-                if where not in tr["figures"]:
-                    raise RecordError(f"early.{c}: no figures at {where!r} (printed at: {', '.join(tr['figures'])})")
+                if where not in tr["summaries"]:
+                    raise RecordError(f"early.{c}: no figures at {where!r} (printed at: {', '.join(tr['summaries'])})")
                 t_flag = figure(tr, where, "cal_flagged")
                 t_dark = figure(tr, where, "dark_offset_signed_mv")
                 t_cls = classify_release(int(figure(tr, where, "cal_sat")), int(figure(tr, where, "cal_err")), t_dark)

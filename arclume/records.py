@@ -160,11 +160,13 @@ def read_values(path):
 
 
 def read_run(folder, name, config):
-    """One run: what it printed, how it ended, and its rows' verdicts as signoff gave them."""
+    """One run: what it printed, how it ended, and its rows' verdicts as signoff gave them. Its
+    printed figures are kept under the point they were printed at: the corner ('tt'), with the
+    bench's at-parameters ('tt trel=3.02u') and ' mismatch' where signoff adds them."""
     bench, _, corner = name.partition(".")
     run = {"name": name, "bench": bench, "corner": corner, "config": config, "state": "ended",
            "fault": "", "exit": None, "cpu_s": None, "wall_s": None, "summaries": {},
-           "rows": [], "netlists": "", "values": {}}
+           "rows": [], "netlists": "", "values": {}, "command": ""}
     log_path = os.path.join(folder, name + ".log")
     status = read_status(os.path.join(folder, name + ".status"))
     if not os.path.exists(log_path):
@@ -173,8 +175,9 @@ def read_run(folder, name, config):
     if status is None:
         run.update(state="stopped", fault="no status: the run was stopped before it ended")
     else:
-        run.update(exit=status["exit"], cpu_s=status["cpu_s"], wall_s=status["wall_s"])
-    label = re.compile(rf"{re.escape(bench)} ([\w.+-]+)( mismatch)?: (.*)")
+        run.update(exit=status["exit"], cpu_s=status["cpu_s"], wall_s=status["wall_s"],
+                   command=status["command"])
+    label = re.compile(rf"{re.escape(bench)} ([\w.+-]+(?: [\w.+-]+=[\w.+-]+)*)( mismatch)?: (.*)")
     lines = open(log_path, errors="replace").read().splitlines()
     for line in lines:
         if m := label.fullmatch(line):

@@ -210,3 +210,18 @@ def test_mismatch_seed_count_must_agree(tmp_path):
     folder = make_record(tmp_path, {name: (config, log, stat, table, "".join(csv.splitlines(True)[:2]))})
     with pytest.raises(RecordError):
         records.mismatch_md(folder)
+
+
+def test_read_run_keeps_figures_under_their_point(tmp_path):
+    """A bench with at-parameters prints 'early tt trel=3.02u: ...'; mismatch samples add ' mismatch'.
+    Each point keeps its own figures, and the status's command is kept."""
+    log = ("early tt trel=3.02u: unflagged_offset_mv=0, cal_sat=1\n"
+           "early tt trel=5.52u: unflagged_offset_mv=0.97, cal_sat=0\n"
+           "early tt mismatch: unflagged_offset_mv=0.5\n"
+           "Not a sign-off. Schematic of bias; runs in build/x/spec\n")
+    folder = make_record(tmp_path, {"early.tt": ("signoff/arclume.toml", log, status(), None, None)})
+    run = records.read_run(folder, "early.tt", "signoff/arclume.toml")
+    assert run["summaries"]["tt trel=5.52u"] == {"unflagged_offset_mv": "0.97", "cal_sat": "0"}
+    assert run["summaries"]["tt trel=3.02u"]["cal_sat"] == "1"
+    assert run["summaries"]["tt mismatch"] == {"unflagged_offset_mv": "0.5"}
+    assert run["command"] == "signoff sim x"
