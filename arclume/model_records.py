@@ -85,7 +85,8 @@ BENCHES = {
     "residual": ("benches/model/model_residual.sv", "model_residual"),
     "early": ("benches/model/model_early.sv", "model_early"),
 }
-CONTROL_SRC = ("rtl/arclume_ctrl.sv", "model/arclume_channel_model.sv")
+# compiled with every record top (charge_window serves the linearity bench)
+CONTROL_SRC = ("rtl/arclume_ctrl.sv", "model/arclume_channel_model.sv", "benches/model/charge_window.sv")
 ICARUS_TIMEOUT_S = 1800
 
 

@@ -68,7 +68,8 @@ PIXEL_T0_US, PIXEL_T1_US = 3.9, 14.0 # benches/pixel.sp reads the CTIA and the c
 CA_DV_V = (-0.8, -0.2, 0.2, 0.6, 1.6)   # charge_amp_block input steps: ends for the limits, middle three
                                         # for the transfer's fit
 
-MODEL_SRC = ("rtl/arclume_ctrl.sv", "model/arclume_channel_model.sv", "benches/model/model_run.sv")
+MODEL_SRC = ("rtl/arclume_ctrl.sv", "model/arclume_channel_model.sv", "benches/model/charge_window.sv",
+             "benches/model/model_run.sv")
 
 
 class ModelError(Exception):

@@ -108,17 +108,9 @@ module model_run;
   end
 
   // --- readings ------------------------------------------------------------------------------------
-  // charge from the clamp's opening to S3's, as the transistor benches measure it
-  real q_win = 0.0, t_q = 0.0, i_q = 0.0;
-  logic in_win = 1'b0;
-  always @(iph_a or in_win) begin
-    if (in_win) q_win = q_win + i_q * ($realtime - t_q) * 1.0e-9;
-    t_q = $realtime; i_q = iph_a;
-  end
-  always @(negedge clamp) if (cal_done) begin q_win = 0.0; t_q = $realtime; in_win = 1'b1; end
-  always @(negedge s3) if (in_win) begin
-    q_win = q_win + i_q * ($realtime - t_q) * 1.0e-9; t_q = $realtime; in_win = 1'b0;
-  end
+  // charge from the clamp's opening to S3's, as the transistor benches measure it (charge_window.sv)
+  real q_win;
+  charge_window window (.iph_a, .clamp, .s3, .armed(cal_done), .q_c(q_win));
 
   integer frame_k = 0;
   always @(posedge s2) if (cal_done) begin

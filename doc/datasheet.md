@@ -245,7 +245,8 @@ To use the model on its own: run the model bench at a corner, then compile with 
 
     signoff sim signoff/arclume.toml model --corner tt --out build/model_tt
     iverilog -g2012 -I build/model_tt/spec/model/tt -s model_run \
-        rtl/arclume_ctrl.sv model/arclume_channel_model.sv benches/model/model_run.sv
+        rtl/arclume_ctrl.sv model/arclume_channel_model.sv benches/model/charge_window.sv \
+        benches/model/model_run.sv
     vvp -n a.out +stim=STIMULUS      # the stimulus format is in benches/model/model_run.sv's head
 
 or instantiate `arclume_channel_model #(`include "params.svh") chan (...)` in a bench of your own.
