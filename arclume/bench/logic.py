@@ -32,11 +32,13 @@ exits 1.
 Usage (signoff runs it from the project's root with SIGNOFF_DIR set):  python3 -m arclume.bench.logic
 """
 
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from arclume.bench.drift import signoff_env
+from arclume.measure.waveform import print_figures
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ("rtl/arclume_ctrl.sv", "model/arclume_channel_model.sv")
@@ -204,15 +206,11 @@ def main(argv=None):
         print("usage: python3 -m arclume.bench.logic   (from signoff, which sets SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise LogicError("not set: SIGNOFF_DIR")
-        fig = measure(folder)
+        fig = measure(signoff_env(("DIR",), LogicError)["DIR"])
     except (LogicError, OSError) as exc:
         print(f"logic: {exc}", file=sys.stderr)
         return 1
-    for name, value in fig.items():
-        print(f"{name} = {value}")
+    print_figures(fig)
     return 0
 
 
