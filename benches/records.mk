@@ -24,7 +24,8 @@ CROSSINGS_DIR := $(RECORDS)/crossings
 MISMATCH_DIR := $(RECORDS)/mismatch
 
 # The crossings: slow and hot; fast and hot at the lowest supplies; fast and cold; passives low and
-# high against slow and fast devices (their definitions are in signoff/parts/crossings.toml).
+# high against slow and fast devices (defined once, in signoff/parts/crossing_corners.toml, which
+# signoff/parts/crossings.toml and each signoff/parts/crossings_<cell>.toml include).
 CROSSING_CORNERS := ss_hot ff_lowv_hot ff_cold ss_rc_low ff_rc_high
 # Each block's shortest bench in the channel's configuration, and the whole channel's cal and frame;
 # the longest first, so that the last runs to start are short.
