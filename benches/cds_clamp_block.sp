@@ -1,16 +1,24 @@
 * cds_clamp_block: the clamp CDS alone, its transfer ratio alpha = dV(B)/dV(COL) and the clamp's settling
 * COL is driven from a bench source with 20 ns edges through the column line (2 kohm, 2 pF in four
 * sections); the block's sink M3 takes its bias from a bench diode (kit nfet W=10 L=2 fed 5 uA, so the
-* sink draws ~10 uA through the line). VCDS comes through 100 ohm with 100 pF of decoupling. B carries
-* what the channel hangs on it: C1 (1 pF MIM) to a held node standing for the summing node, plus 20 fF.
+* sink draws ~10 uA through the line). VCDS and VCDS4 come through 100 ohm with 100 pF of decoupling. B
+* carries what the channel hangs on it: C1 (1 pF MIM in x2, 2 pF in x4) to a held node standing for the
+* summing node, plus 20 fF.
+* Gain: .param gain4 (0: x2, default; 1: x4, a row's at = {gain4 = 1}) sets G4 and G4_B (static AVDD
+* levels through 1 kohm), so the clamp takes VCDS4 in place of VCDS, and doubles C1 on B.
 * Timing: clamp closed 0-1 us (B at VCDS); clamp open at 1 us; column step +0.5 V at 1.5 us;
 * clamp closed again at 2.2 us, and B settles back to VCDS.
 *   alpha        = (V(B) after - before the step) / (V(COL) after - before), both 50 ns before the
 *                  step and 450 ns after it, the clamp open throughout
-*   b_settle_ns  = time from the clamp's closing edge until B stays within 1 mV of VCDS's source level
+*   b_open_mv    = B just before the column step against its reference's source level: what the clamp's
+*                  opening leaves on B (its charge injection), in mV
+*   b_settle_ns  = time from the clamp's closing edge until B stays within 1 mV of its reference's source
+*                  level (VCDS, or VCDS4 in x4)
 
 .param avdd={vdd}
-.param vcol0=1.0 dvcol=0.5 vcds0=1.088 vsum=1.30
+.param gain4=0
+.param vcol0=1.0 dvcol=0.5 vcds0=1.088 vcds4=1.19 vsum=1.30
+.param vref_b={vcds0 + gain4*(vcds4 - vcds0)}
 
 Vavdd AVDD 0 {avdd}
 Vavss AVSS 0 0
@@ -19,6 +27,9 @@ Vavss AVSS 0 0
 Vcds vcds_s 0 {vcds0}
 Rcds vcds_s VCDS 100
 Ccds VCDS 0 100p
+Vcds4 vcds4_s 0 {vcds4}
+Rcds4 vcds4_s VCDS4 100
+Ccds4 VCDS4 0 100p
 Vsum vsum_s 0 {vsum}
 Rsum vsum_s SUMH 100
 Csum SUMH 0 100p
@@ -45,11 +56,17 @@ Vcl cl_s 0 pwl(0 {avdd} 1u {avdd} 1.005u 0 2.2u 0 2.205u {avdd})
 Rcl cl_s CLAMP 1k
 Vclb clb_s 0 pwl(0 0 1u 0 1.005u {avdd} 2.2u {avdd} 2.205u 0)
 Rclb clb_s CLAMP_B 1k
+Vg4 g4_s 0 dc {gain4*avdd}
+Rg4 g4_s G4 1k
+Vg4b g4b_s 0 dc {(1 - gain4)*avdd}
+Rg4b g4b_s G4_B 1k
 
-Xdut COL B VCDS CLAMP CLAMP_B VBN_COL AVDD AVSS cds_clamp
+Xdut COL B VCDS VCDS4 CLAMP CLAMP_B G4 G4_B VBN_COL AVDD AVSS cds_clamp
 
-* B's load in the channel: C1 (1 pF MIM, its bottom plate on B through S1) to the held summing node, wiring
-XC1 SUMH B sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+* B's load in the channel: C1 (a 1 pF MIM, its bottom plate on B through S1) to the held summing node,
+* wiring; in x4 C1 with C1x, 2 pF (a MIM of sqrt(2) the side)
+.param wc1={22.2*sqrt(1 + gain4)}
+XC1 SUMH B sky130_fd_pr__cap_mim_m3_1 W={wc1} L={wc1} MF=1
 Cwb B 0 20f
 
 .options method=gear
@@ -60,10 +77,11 @@ Cwb B 0 20f
 .meas tran vb2 find v(B) at=1.97u
 .meas tran vc2 find v(COL) at=1.97u
 .meas tran alpha param='(vb2 - vb1) / (vc2 - vc1)'
+.meas tran b_open_mv param='(vb1 - vref_b) * 1e3'
 .meas tran icol find i(Vcol) at=1.45u
 .meas tran i_sink_ua param='-icol * 1e6'
 .meas tran vb_end find v(B) at=3.15u
 .meas tran t_close when v(CLAMP)='avdd/2' rise=1
-.meas tran t_in when v(B)='vcds0 + 1m' fall=last
+.meas tran t_in when v(B)='vref_b + 1m' fall=last
 .meas tran b_settle_ns param='(t_in - t_close) * 1e9'
 .end

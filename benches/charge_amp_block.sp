@@ -1,22 +1,26 @@
 * charge_amp_block: the charge amplifier alone, settling of a ~1 V output step after S2 closes
 *
-* Device: charge_amp (OTA, C1 = 2 C2, CL, S1-S3), extracted layout or schematic as signoff supplies it.
+* Device: charge_amp (OTA, C1 = 2 C2, CL, S1-S3; C1x and the mode switches for x4), extracted layout
+* or schematic as signoff supplies it. Gain: .param gain4 (0: x2, default; 1: x4, a row's at = {gain4 = 1}).
 * Loads as in the channel: next stage 1 pF and comparator input 0.7 pF as kit MIMs on OUT; the trim
 * array on SUM stands as 0.33 pF of kit MIM (its units' top plates are SUM, the bottom plates sit on
 * driven, quiet nets at rest).
 * Bias: VBIAS 1.30 V through 100 ohm with 100 pF decoupling; VBN_OTA from a kit nfet diode W=7 L=1
 * nf=5 fed 5 uA (as the bias block does), so the W=100 tail draws 71 uA.
-* B: the clamp node, a source at VBIAS + dv through 1 kohm with 8 pF (the clamp capacitor seen from B).
-* Controls: S1 S1_B S2 S2_B S3 S3_B as AVDD-level pulses with 2 ns edges, each through 1 kohm.
+* B: the clamp node, a source at VBIAS + dv through 1 kohm with 8 pF (the clamp capacitor seen from B);
+* dv = 0.5 V in x2, 0.25 V in x4, so that OUT steps by about 1 V in either gain.
+* Controls: S1 S1_B S2 S2_B S3 S3_B as AVDD-level pulses with 2 ns edges, each through 1 kohm; G4 and
+* G4_B static AVDD levels through 1 kohm.
 * Sequence (as benches/settle.sp): reset with S1 and S3 closed to 1.0 us; S3 opens at 1.0 us
 * (bottom-plate sampling), S1 at 1.1 us, S2 closes at 1.2 us; the record ends at 2.4 us.
 * Transfer: OUT steps by about (C1/C2) dv = 1 V from its reset level.
 * Figures: the post script (arclume.measure.settling) reads settle.txt of the first run (dv = 0.5 V)
 * and prints settling_ns, step_v and out_final_v; the deck prints gain = dOUT/dB, from a second run
-* at dv = 0.4 V: the difference of OUT's final levels over the difference of B's sampled levels.
+* at 0.8 dv: the difference of OUT's final levels over the difference of B's sampled levels.
 
 .param avdd={vdd}
-.param vbias=1.30 dv=0.5
+.param gain4=0 dvfrac=1
+.param vbias=1.30 dv={dvfrac*0.5/(1 + gain4)}
 .param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n
 
 Vavdd AVDD 0 {avdd}
@@ -52,7 +56,14 @@ Rs2b s2b_s S2_B 1k
 Rs3 s3_s S3 1k
 Rs3b s3b_s S3_B 1k
 
-Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B AVDD AVSS charge_amp
+* gain: G4 and G4_B from gain4 (0: x2, 1: x4; signoff's --at gain4=1), static AVDD levels through
+* 1 kohm like the level shifters' outputs, changed only between runs
+Vg4 g4_s 0 dc {gain4*avdd}
+Rg4 g4_s G4 1k
+Vg4b g4b_s 0 dc {(1 - gain4)*avdd}
+Rg4b g4b_s G4_B 1k
+
+Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B G4 G4_B AVDD AVSS charge_amp
 
 * loads as kit MIMs (top plate on the node): next stage 1 pF (W=L=22), comparator 0.7 pF (W=L=18.5),
 * trim array on SUM 0.33 pF (W=L=12.7)
@@ -71,7 +82,7 @@ meas tran out_hi avg v(out) from=2.2u to=2.4u
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(out) v(s2)
-alterparam dv=0.4
+alterparam dvfrac=0.8
 reset
 tran 0.1n 2.4u 0 0.5n
 meas tran vb_lo find v(b) at=1.09u

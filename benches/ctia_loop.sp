@@ -18,6 +18,8 @@
 * and the light's DC current through it sets CTO = PD + Iph * 1 Gohm. B gets 1 Gohm to VCDS likewise.
 
 .param avdd={vdd}
+* gain: 0 x2 (default), 1 x4 (signoff's --at gain4=1): the clamp takes VCDS4, B carries 2 pF of C1
+.param gain4=0
 
 Vavdd AVDD 0 {avdd}
 Vavss AVSS 0 0
@@ -29,6 +31,9 @@ Cpix VPIX 0 100p
 Vcds vcds_s 0 1.125
 Rcds vcds_s VCDS 100
 Ccds VCDS 0 100p
+Vcds4 vcds4_s 0 1.19
+Rcds4 vcds4_s VCDS4 100
+Ccds4 VCDS4 0 100p
 Vdet vdet_s 0 1.0
 Rdet vdet_s DETCOM 100
 Cdet DETCOM 0 100p
@@ -54,6 +59,10 @@ Vcl cl_s 0 dc {avdd}
 Rcl cl_s CLAMP 1k
 Vclb clb_s 0 dc 0
 Rclb clb_s CLAMP_B 1k
+Vg4 g4_s 0 dc {gain4*avdd}
+Rg4 g4_s G4 1k
+Vg4b g4b_s 0 dc {(1 - gain4)*avdd}
+Rg4b g4b_s G4_B 1k
 
 Xbias IBIAS VBP VBN_COL VBN_OTA VBP_CMP AVDD AVSS bias
 Xpix PD COLP VPIX VBP RST RST_B SEL SEL_B AVDD AVSS ctia_pixel
@@ -68,9 +77,10 @@ Cw3 cw3 0 0.5p
 Rw4 cw3 COL 500
 Cw4 COL 0 0.5p
 
-Xcds COL B VCDS CLAMP CLAMP_B VBN_COL AVDD AVSS cds_clamp
-* the charge amplifier's C1 (1 pF MIM) on B
-XC1 B AVSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+Xcds COL B VCDS VCDS4 CLAMP CLAMP_B G4 G4_B VBN_COL AVDD AVSS cds_clamp
+* the charge amplifier's C1 (1 pF MIM) on B; in x4 C1 with C1x, 2 pF (a MIM of sqrt(2) the side)
+.param wc1={22.2*sqrt(1 + gain4)}
+XC1 B AVSS sky130_fd_pr__cap_mim_m3_1 W={wc1} L={wc1} MF=1
 Rbdc B VCDS 1g
 
 * DC path for the integrate phases (see above)

@@ -1,6 +1,8 @@
 * ota_loop: phase margin of the charge amplifier's loop in its reset and amplify phases
 *
-* Device: charge_amp (ota, C1, C2, S1-S3) with trim_dac on SUM, biased by the bias block; schematic.
+* Device: charge_amp (ota, C1, C2, S1-S3, C1x and the mode switches) with trim_dac on SUM, biased by the
+* bias block. Gain: .param gain4 (0: x2, default; 1: x4, signoff's --at gain4=1); B sits at VCDS in x2,
+* at VCDS4 in x4.
 * Load on OUT: next stage 1 pF, comparator input 0.7 pF, wiring 0.1 pF; wiring on SUM 20 fF, on B 50 fF.
 *
 * Method: the return ratio of the OTA's transconductance, by double injection at the loop's two
@@ -23,7 +25,8 @@
 * standing in for the level shifters' outputs.
 
 .param avdd={vdd}
-.param vbias=1.30 vcds=1.10 vstep=0.193
+.param gain4=0
+.param vbias=1.30 vcds=1.10 vcds4=1.19 vstep=0.193
 
 Vavdd AVDD 0 {avdd}
 Vavss AVSS 0 0
@@ -36,8 +39,8 @@ Vvstep vstep_s 0 {vstep}
 Rvstep vstep_s VSTEP 100
 Cvstep VSTEP 0 100p
 
-* B: the clamp node, VCDS through the clamp gate's ~1 kohm, Cc ~8 pF to the column
-Vvb vb_s 0 {vcds}
+* B: the clamp node, VCDS (VCDS4 in x4) through the clamp gate's ~1 kohm, Cc ~8 pF to the column
+Vvb vb_s 0 {vcds + gain4*(vcds4 - vcds)}
 Rvb vb_s B 1k
 Ccc B 0 8p
 Cw_b B 0 50f
@@ -66,6 +69,14 @@ Cs3 S3 0 20f
 Vs3b s3b_s 0 dc 0
 Rs3b s3b_s S3_B 1k
 Cs3b S3_B 0 20f
+* gain: G4 and G4_B from gain4 (0: x2, 1: x4; signoff's --at gain4=1), static AVDD levels through
+* 1 kohm like the level shifters' outputs, 20 fF of wiring each
+Vg4 g4_s 0 dc {gain4*avdd}
+Rg4 g4_s G4 1k
+Cg4 G4 0 20f
+Vg4b g4b_s 0 dc {(1 - gain4)*avdd}
+Rg4b g4b_s G4_B 1k
+Cg4b G4_B 0 20f
 
 * trim code 32 at rest: T5 = 1, T4..T0 = 0, H = 1
 Vthi thi_s 0 dc {avdd}
@@ -73,7 +84,7 @@ Rthi thi_s THI 1k
 Vtlo tlo_s 0 dc 0
 Rtlo tlo_s TLO 1k
 
-Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B AVDD AVSS charge_amp
+Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B G4 G4_B AVDD AVSS charge_amp
 Xdac SUM VSTEP TLO THI TLO THI TLO THI TLO THI TLO THI THI TLO THI TLO AVDD AVSS trim_dac
 
 * loads: next stage 1 pF, comparator input 0.7 pF, wiring

@@ -1,10 +1,12 @@
 * pixel: one frame of the front end at the top of the range (75 fC), CTIA to node B
 * Bias bank -> ctia_pixel -> column wire (4-section RC, 2 kohm / 2 pF) -> cds_clamp -> 1 pF load on B
-* (the charge amplifier's C1). Photodiode: 100 fF to DETCOM and 7.5 nA pulled out of PD.
+* (the charge amplifier's C1; 2 pF, C1 with C1x, in x4). Photodiode: 100 fF to DETCOM and 7.5 nA pulled
+* out of PD. Gain: .param gain4 (0: x2, default; 1: x4, signoff's --at gain4=1) sets G4 and G4_B: the
+* clamp then takes VCDS4.
 * Timing: reset 0-3 us (power-up and reset), clamp open at 4 us, sample at 14 us: 75 fC integrated.
 
 .param avdd={vdd}
-.param iph=7.5n
+.param iph=7.5n gain4=0
 
 * supplies
 Vavdd AVDD 0 {avdd}
@@ -17,6 +19,9 @@ Cpix VPIX 0 100p
 Vcds vcds_s 0 1.125
 Rcds vcds_s VCDS 100
 Ccds VCDS 0 100p
+Vcds4 vcds4_s 0 1.19
+Rcds4 vcds4_s VCDS4 100
+Ccds4 VCDS4 0 100p
 Vdet vdet_s 0 1.0
 Rdet vdet_s DETCOM 100
 Cdet DETCOM 0 100p
@@ -43,6 +48,11 @@ Vcl cl_s 0 pwl(0 {avdd} 4u {avdd} 4.002u 0)
 Rcl cl_s CLAMP 1k
 Vclb clb_s 0 pwl(0 0 4u 0 4.002u {avdd})
 Rclb clb_s CLAMP_B 1k
+* gain: static AVDD levels through 1 kohm
+Vg4 g4_s 0 dc {gain4*avdd}
+Rg4 g4_s G4 1k
+Vg4b g4b_s 0 dc {(1 - gain4)*avdd}
+Rg4b g4b_s G4_B 1k
 
 Xbias IBIAS VBP VBN_COL VBN_OTA VBP_CMP AVDD AVSS bias
 * the bias outputs' other loads: OTA tail (W=100 L=1) and comparator tail (W=20 L=1) are not in this bench
@@ -58,9 +68,10 @@ Cw3 cw3 0 0.5p
 Rw4 cw3 COL 500
 Cw4 COL 0 0.5p
 
-Xcds COL B VCDS CLAMP CLAMP_B VBN_COL AVDD AVSS cds_clamp
-* the charge amplifier's C1 (1 pF MIM) on B
-XC1 B AVSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+Xcds COL B VCDS VCDS4 CLAMP CLAMP_B G4 G4_B VBN_COL AVDD AVSS cds_clamp
+* the charge amplifier's C1 (1 pF MIM) on B; in x4 C1 with C1x, 2 pF (a MIM of sqrt(2) the side)
+.param wc1={22.2*sqrt(1 + gain4)}
+XC1 B AVSS sky130_fd_pr__cap_mim_m3_1 W={wc1} L={wc1} MF=1
 
 .options method=gear
 .tran 10n 14.2u

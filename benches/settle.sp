@@ -4,9 +4,11 @@
 * VSTEP), VBN_OTA from the bias block; schematic with estimated wiring (SUM 20 fF, OUT 100 fF,
 * B 50 fF, 20 fF on each switch control). OUT drives the next stage (1 pF) and the comparator's input
 * (0.7 pF).
-* Transfer: B holds V1 = VBIAS + 0.5 V (the clamp node: 8 pF of Cc, fed through the clamp gate's
-* ~1 kohm), so OUT steps by (C1/C2) x 0.5 V = 1 V, from its reset level (VBIAS + OTA offset) to
-* about VBIAS + 1 V = 2.3 V, the top of the linear range.
+* Transfer: B holds V1 = VBIAS + 0.5 V in x2, VBIAS + 0.25 V in x4 (the clamp node: 8 pF of Cc, fed
+* through the clamp gate's ~1 kohm), so OUT steps by (C1/C2) x (V1 - VBIAS) = 1 V, from its reset level
+* (VBIAS + OTA offset) to about VBIAS + 1 V = 2.3 V, the top of the linear range.
+* Gain: .param gain4 (0: x2, default; 1: x4, signoff's --at gain4=1) drives G4 and G4_B through a kit
+* buffer and the level shifter, as the gain register does in the channel, static through the run.
 * Sequence: reset (S1, S3 closed) to 1.0 us; S3 opens at 1.0 us (bottom-plate sampling), S1 at
 * 1.1 us, S2 closes at 1.2 us; the record ends at 4.4 us (3.2 us after S2: a starved amplifier still
 * settles inside it and reads as slow, rather than leave no final value). The switch controls come
@@ -15,7 +17,8 @@
 * out_final_v.
 
 .param avdd={vdd}
-.param vbias=1.30 vstep=0.193 v1={vbias + 0.5}
+.param gain4=0
+.param vbias=1.30 vstep=0.193 v1={vbias + 0.5/(1 + gain4)}
 .param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n tstop=4.4u
 
 Vavdd AVDD 0 {avdd}
@@ -53,12 +56,17 @@ Xb3 s3_l 0 0 DVDD DVDD s3_d sky130_fd_sc_hd__buf_2
 Xls1 s1_d S1 S1_B DVDD 0 AVDD AVSS level_shifter
 Xls2 s2_d S2 S2_B DVDD 0 AVDD AVSS level_shifter
 Xls3 s3_d S3 S3_B DVDD 0 AVDD AVSS level_shifter
+Vg4 g4_l 0 dc {gain4*dvdd}
+Xb4 g4_l 0 0 DVDD DVDD g4_d sky130_fd_sc_hd__buf_2
+Xls4 g4_d G4 G4_B DVDD 0 AVDD AVSS level_shifter
 Cs1 S1 0 20f
 Cs1b S1_B 0 20f
 Cs2 S2 0 20f
 Cs2b S2_B 0 20f
 Cs3 S3 0 20f
 Cs3b S3_B 0 20f
+Cg4 G4 0 20f
+Cg4b G4_B 0 20f
 
 * trim code 32 at rest: T5 = 1, T4..T0 = 0, H = 1
 Vthi thi_s 0 dc {avdd}
@@ -66,7 +74,7 @@ Rthi thi_s THI 1k
 Vtlo tlo_s 0 dc 0
 Rtlo tlo_s TLO 1k
 
-Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B AVDD AVSS charge_amp
+Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B G4 G4_B AVDD AVSS charge_amp
 Xdac SUM VSTEP TLO THI TLO THI TLO THI TLO THI TLO THI THI TLO THI TLO AVDD AVSS trim_dac
 
 * loads: next stage 1 pF, comparator input 0.7 pF, wiring

@@ -2,6 +2,7 @@
 *
 * Device: charge_amp with trim_dac on SUM, VBN_OTA from the bias block; schematic with estimated
 * wiring (SUM 20 fF, OUT 100 fF, B 50 fF, 20 fF on each control). OUT drives 1 pF + 0.7 pF.
+* Gain: .param gain4 (0: x2, default; 1: x4, signoff's --at gain4=1); B at VCDS in x2, VCDS4 in x4.
 * One dark transfer (B at VCDS = 1.10 V: OUT = VREF = 0.9 V at code 32), then, with S2 still closed,
 * the code steps every 400 ns; charge on SUM is conserved, so each code moves OUT by
 * (32 - code) x step. Sequence from 1.8 us (code 32 before), one slot each:
@@ -18,7 +19,8 @@
 * shifters' outputs.
 
 .param avdd={vdd}
-.param vbias=1.30 vcds=1.10 vstep=0.193
+.param gain4=0
+.param vbias=1.30 vcds=1.10 vcds4=1.19 vstep=0.193
 .param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n
 
 Vavdd AVDD 0 {avdd}
@@ -33,7 +35,7 @@ Rvstep vstep_s VSTEP 100
 Cvstep VSTEP 0 100p
 
 * B: the clamp node at VCDS (dark), through the clamp gate's ~1 kohm, Cc ~8 pF to the column
-Vvb vb_s 0 {vcds}
+Vvb vb_s 0 {vcds + gain4*(vcds4 - vcds)}
 Rvb vb_s B 1k
 Ccc B 0 8p
 Cw_b B 0 50f
@@ -62,6 +64,14 @@ Cs3 S3 0 20f
 Vs3b s3b_s 0 PWL(0 0 {ts3} 0 {ts3 + tr} {avdd})
 Rs3b s3b_s S3_B 1k
 Cs3b S3_B 0 20f
+* gain: G4 and G4_B from gain4 (0: x2, 1: x4; signoff's --at gain4=1), static AVDD levels through
+* 1 kohm like the level shifters' outputs, 20 fF of wiring each
+Vg4 g4_s 0 dc {gain4*avdd}
+Rg4 g4_s G4 1k
+Cg4 G4 0 20f
+Vg4b g4b_s 0 dc {(1 - gain4)*avdd}
+Rg4b g4b_s G4_B 1k
+Cg4b G4_B 0 20f
 
 * trim code sequence (see above)
 Vt0 t0_s 0 PWL(0 0 1.8u 0 {1.8u + tr} {avdd} 2.6u {avdd} {2.6u + tr} 0 3.0u 0 {3.0u + tr} {avdd} 3.4u {avdd} {3.4u + tr} 0 3.8u 0 {3.8u + tr} {avdd} 4.2u {avdd} {4.2u + tr} 0 5.0u 0 {5.0u + tr} {avdd} 5.4u {avdd} {5.4u + tr} 0 5.8u 0 {5.8u + tr} {avdd} 6.2u {avdd} {6.2u + tr} 0 6.6u 0 {6.6u + tr} {avdd} 7.0u {avdd} {7.0u + tr} 0 7.4u 0 {7.4u + tr} {avdd} 7.8u {avdd} {7.8u + tr} 0 8.2u 0 {8.2u + tr} {avdd} 8.6u {avdd} {8.6u + tr} 0)
@@ -107,7 +117,7 @@ Vhb h_b_s 0 PWL(0 0 8.6u 0 {8.6u + tr} {avdd} 9.0u {avdd} {9.0u + tr} 0)
 Rhb h_b_s H_B 1k
 Chb H_B 0 20f
 
-Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B AVDD AVSS charge_amp
+Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B G4 G4_B AVDD AVSS charge_amp
 Xdac SUM VSTEP T0 T0_B T1 T1_B T2 T2_B T3 T3_B T4 T4_B T5 T5_B H H_B AVDD AVSS trim_dac
 
 * loads: next stage 1 pF, comparator input 0.7 pF, wiring

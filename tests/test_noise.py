@@ -143,6 +143,22 @@ def test_held_switch_through_the_amplify_loop():
         noise.held_switch_rms(FREQ, z_a, k, 0.0, gain, 85.0)
 
 
+def test_switch_in_series_with_a_load_capacitor_is_kt_over_c_of_the_loop():
+    # OUT with C0 to ground and the branch (switch 1/gds, CL): the loop's kT/C, Cs = CL C0 / (CL + C0),
+    # reaches OUT as q / C0; the grid's 1 GHz top leaves out the part above it
+    c0, cl, gds = 1e-12, 1e-12, 1e-4
+    w = 2 * np.pi * FREQ
+    y_branch = 1j * w * cl / (1 + 1j * w * cl / gds)
+    z_a = 1 / (1j * w * c0 + y_branch)
+    got = noise.branch_switch_rms(FREQ, z_a, cl, gds, 85.0)
+    cs = cl * c0 / (cl + c0)
+    fp = gds / (2 * np.pi * cs)
+    expected = math.sqrt(KT85 * cs / c0 ** 2 * (2 / math.pi) * math.atan(1e9 / fp))
+    assert got == pytest.approx(expected, rel=0.01)
+    with pytest.raises(noise.NoiseError):
+        noise.branch_switch_rms(FREQ, z_a, cl, 0.0, 85.0)
+
+
 # --- the gain from B to OUT -----------------------------------------------------------------
 
 def test_gain_from_two_transients_in_either_order():
@@ -241,7 +257,7 @@ def write_table(path, columns, freq, data):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_run(folder, freq=FREQ):
+def write_run(folder, freq=FREQ, g4=0):
     """A complete run folder with a known answer: white OTA current 5 pA/sqrt(Hz)."""
     fe_names = NAMES
     write_raw(folder / "noise_fe.raw", fe_names, fe_rows(freq))
@@ -259,10 +275,11 @@ def write_run(folder, freq=FREQ):
                 [z_rs.real, z_rs.imag, z_ro.real, z_ro.imag])
     write_table(folder / "noise_za.txt", ["za_re", "za_im"], freq, [z_a.real, z_a.imag])
     (folder / "noise_cap.txt").write_text(
-        "cb = 9.3e-12\nc1 = 1.0e-12\nc2 = 0.5e-12\ncu = 5e-15\nch = 2.65e-15\n")
+        "cb = 9.3e-12\nc1 = 1.0e-12\nc2 = 0.5e-12\ncu = 5e-15\nch = 2.65e-15\nccl = 1.47e-12\n"
+        f"c1x = 1.0e-12\ng4 = {g4}\n")
     (folder / "noise_gds.txt").write_text("out_dark = 0.9\n" + "".join(
         f"{n} = 1e-3\n" for n in ("gds_s2", "gds_t5", "gds_t4", "gds_t3", "gds_t2", "gds_t1",
-                                  "gds_t0", "gds_th")))
+                                  "gds_t0", "gds_th", "gds_g2", "gds_cl")))
     (folder / "noise_gain_p.txt").write_text("b_p = 1.12\nout_p = 0.98\n")
     (folder / "noise_gain_m.txt").write_text("b_m = 1.08\nout_m = 0.90\n")
 
@@ -288,6 +305,24 @@ def test_whole_run_known_answer(tmp_path, monkeypatch, capsys):
              if k.startswith("noise_") and k.endswith("_uv")
              and k not in ("noise_ota_frozen_uv", "noise_ota_transfer_uv")]
     assert figs["read_noise_uv"] == pytest.approx(math.sqrt(sum(v * v for v in terms)), rel=1e-5)
+
+
+def test_mode_term_follows_the_gain(tmp_path, monkeypatch, capsys):
+    # x2: MCL in series with CL on OUT; x4: MG2 held with C1x, as S2 with C1 (gain B to OUT 2.0 here)
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    write_run(tmp_path, g4=0)
+    assert noise.main([str(tmp_path)]) == 0
+    x2 = figures(capsys.readouterr().out)
+    assert x2["gain4"] == 0
+    write_run(tmp_path, g4=1)
+    assert noise.main([str(tmp_path)]) == 0
+    x4 = figures(capsys.readouterr().out)
+    assert x4["gain4"] == 1
+    s2_x4 = math.sqrt(4 * KT85 / 1e-3 * (2.0 * 1.0 / 1.0) ** 2 * pole_power_integral(F_AMP))
+    assert x4["noise_mode_uv"] == pytest.approx(1e6 * s2_x4, rel=0.01)
+    assert x2["noise_mode_uv"] != pytest.approx(x4["noise_mode_uv"], rel=0.01)
+    write_run(tmp_path, g4=0.5)
+    assert noise.main([str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("name", ["noise_fe.raw", "noise_ota_rst.raw", "noise_ota_amp.raw",

@@ -47,6 +47,11 @@ Charge amplifier (deck runs 3 to 6):
     amplify phase's operating point) through their plate capacitance, referred by G_B C_plate / C1
     and shaped by the amplify loop, L(f) = Z_a(f) / Z_a(F_FLAT). The trim term is the rss of its
     frozen and held parts.
+  * the gain's mode switches that a frame holds closed (noise_mode): in x4 (g4 = 1 in noise_cap.txt,
+    where C1 already includes C1x) MG2 in series with C1x, as S2 with C1 (referred by G_B C1x / C1);
+    in x2 MCL in series with CL on OUT, whose noise reaches OUT through the branch's admittance
+    Y = j w CL / (1 + j w CL / gds) and the amplify phase's Z_a: |Y Z_a|^2 4kT/gds. The switches whose
+    both ends sit on one capacitor's loop (MG1 in x2, MCX in x4) move no charge and have no term.
 
 Usage, as a bench's post:
 
@@ -93,7 +98,7 @@ PART_O = ("xota_n", "rn")
 # Replicas of the switches that a frame holds closed (S2, the trim plates' switches), biased as in
 # the amplify phase, for their on-conductance: the drawn blocks are extracted, and their devices do
 # not keep the schematic's names. Fully-on nfets: kept out of every spectrum.
-PART_R = ("xrep_s2n", "xrep_s2p", "xrep_tu", "xrep_td")
+PART_R = ("xrep_s2n", "xrep_s2p", "xrep_tu", "xrep_td", "xrep_g2n", "xrep_g2p", "xrep_cl")
 OTA_DEVICES = ("xota_n", "xbias")          # the ota and its bias (VBN_OTA) from the bias bank
 
 # Front-end devices grouped into the budget's terms (first match wins).
@@ -230,6 +235,22 @@ def held_switch_rms(freq, z_a_used, k_flat, gds, gain, temp_c, points=200_000):
     fine = fine_grid(freq, points)
     power = 4 * BOLTZMANN * kelvin(temp_c) / gds * gain ** 2 * loglog(freq, shape, fine)
     return math.sqrt(np.trapezoid(power, fine))
+
+
+def branch_switch_rms(freq, z_a_used, cap, gds, temp_c, points=200_000):
+    """rms (V) at OUT of a closed switch's channel noise 4kT/gds in series with a capacitor `cap` from
+    OUT to a quiet node: v_out = v_n Y Z_a with Y = j w C / (1 + j w C / gds), the branch's
+    admittance, and Z_a the impedance at OUT (which includes the branch)."""
+    if not gds > 0:
+        raise NoiseError(f"switch conductance {gds!r} is not positive")
+    if not cap > 0:
+        raise NoiseError(f"capacitance {cap!r} is not positive")
+    freq = check_grid(freq, z_a_used)
+    w = 2 * np.pi * freq
+    y = 1j * w * cap / (1 + 1j * w * cap / gds)
+    fine = fine_grid(freq, points)
+    shape = loglog(freq, np.abs(y * np.asarray(z_a_used, complex)) ** 2, fine)
+    return math.sqrt(np.trapezoid(4 * BOLTZMANN * kelvin(temp_c) / gds * shape, fine))
 
 
 def gain_b_to_out(b_p, out_p, b_m, out_m):
@@ -429,12 +450,19 @@ def amplifier_terms(folder, freq, caps, gain, temp_c):
         plate = ch if units == "half" else units * cu
         trim_power += held_switch_rms(freq, ota["z_a"], ota["k_flat"], read_scalar(gds_path, name),
                                       gain * plate / c1, temp_c) ** 2
+    if caps["g4"] > 0.5:        # x4: MG2 holds C1x (half of C1) on c1l
+        c1x = caps["c1x"]
+        mode = held_switch_rms(freq, ota["z_a"], ota["k_flat"], read_scalar(gds_path, "gds_g2"),
+                               gain * c1x / c1, temp_c)
+    else:                       # x2: MCL holds CL's plate on AVSS
+        mode = branch_switch_rms(freq, ota["z_a"], caps["ccl"], read_scalar(gds_path, "gds_cl"), temp_c)
     terms = {
         "ota": ota["combined"],
         "s1": gain * kt_over_c(c1, temp_c),
         "s3": gain * c2 / c1 * kt_over_c(c2, temp_c),
         "s2": s2,
         "trim": math.sqrt(trim_power),
+        "mode": mode,
     }
     parts = {"noise_ota_frozen_uv": 1e6 * ota["frozen"],
              "noise_ota_transfer_uv": 1e6 * ota["transfer"],
@@ -457,10 +485,13 @@ def main(argv=None):
         freq = check_grid(freq)
         fe = group_terms(device_spectra(vectors, drop=PART_A + PART_O + PART_R))
         cap_path = os.path.join(folder, FILES["cap"])
-        caps = {n: read_scalar(cap_path, n) for n in ("cb", "c1", "c2", "cu", "ch")}
+        caps = {n: read_scalar(cap_path, n) for n in ("cb", "c1", "c2", "cu", "ch", "ccl", "c1x")}
         for n, c in caps.items():
             if not 0 < c < 1e-9:
                 raise NoiseError(f"{FILES['cap']}: {n} = {c!r} F is not a capacitance of this deck")
+        caps["g4"] = read_scalar(cap_path, "g4")
+        if caps["g4"] not in (0.0, 1.0):
+            raise NoiseError(f"{FILES['cap']}: g4 = {caps['g4']!r}, not 0 (x2) or 1 (x4)")
         gain = gain_b_to_out(read_scalar(os.path.join(folder, FILES["gain_p"]), "b_p"),
                              read_scalar(os.path.join(folder, FILES["gain_p"]), "out_p"),
                              read_scalar(os.path.join(folder, FILES["gain_m"]), "b_m"),
@@ -471,6 +502,7 @@ def main(argv=None):
         print(f"noise: {exc}", file=sys.stderr)
         return 1
     print(f"noise_temp_c = {temp_c:.6g}")
+    print(f"gain4 = {caps['g4']:.0f}")
     print(f"c_b_pf = {caps['cb'] * 1e12:.6g}")
     print(f"c1_pf = {caps['c1'] * 1e12:.6g}")
     print(f"c2_pf = {caps['c2'] * 1e12:.6g}")

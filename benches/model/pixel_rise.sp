@@ -10,6 +10,8 @@
 * PIX_RISE_* parameters to it: the climb's size, its start and slew, and the tail's time constant.
 .param avdd={vdd}
 .param tramp=1u
+* gain: 0 x2 (default), 1 x4 (--at gain4=1): the clamp takes VCDS4, B carries 2 pF of C1
+.param gain4=0
 
 * supplies: 1 ohm source, 1 nF decoupling, ramping as the fixture's
 Vavdd avdd_s 0 PWL(0 0 {tramp} {avdd})
@@ -24,6 +26,9 @@ Cpix VPIX 0 100p
 Vcds vcds_s 0 PWL(0 0 {tramp} 1.088)
 Rcds vcds_s VCDS 100
 Ccds VCDS 0 100p
+Vcds4 vcds4_s 0 PWL(0 0 {tramp} 1.19)
+Rcds4 vcds4_s VCDS4 100
+Ccds4 VCDS4 0 100p
 Vdet vdet_s 0 PWL(0 0 {tramp} 1.0)
 Rdet vdet_s DETCOM 100
 Cdet DETCOM 0 100p
@@ -36,7 +41,7 @@ Rib AVDD IBIAS 100meg
 Cpd PD DETCOM 100f
 
 * AVDD-level controls through 1 kohm (the level shifters' outputs follow AVDD during the ramp):
-* reset, select and clamp on
+* reset, select and clamp on; G4 and G4_B from gain4
 Brst rst_s 0 V = v(AVDD)
 Rrst rst_s RST 1k
 Vrstb RST_B 0 0
@@ -46,6 +51,10 @@ Vselb SEL_B 0 0
 Bcl cl_s 0 V = v(AVDD)
 Rcl cl_s CLAMP 1k
 Vclb CLAMP_B 0 0
+Bg4 g4_s 0 V = {gain4}*v(AVDD)
+Rg4 g4_s G4 1k
+Bg4b g4b_s 0 V = {1 - gain4}*v(AVDD)
+Rg4b g4b_s G4_B 1k
 
 Xbias IBIAS VBP VBN_COL VBN_OTA VBP_CMP AVDD AVSS bias
 Xpix PD COLP VPIX VBP RST RST_B SEL SEL_B AVDD AVSS ctia_pixel
@@ -60,8 +69,10 @@ Cw3 cw3 0 0.5p
 Rw4 cw3 COL 500
 Cw4 COL 0 0.5p
 
-Xcds COL B VCDS CLAMP CLAMP_B VBN_COL AVDD AVSS cds_clamp
-XC1 B AVSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+Xcds COL B VCDS VCDS4 CLAMP CLAMP_B G4 G4_B VBN_COL AVDD AVSS cds_clamp
+* in x4 C1 with C1x, 2 pF (a MIM of sqrt(2) the side)
+.param wc1={22.2*sqrt(1 + gain4)}
+XC1 B AVSS sky130_fd_pr__cap_mim_m3_1 W={wc1} L={wc1} MF=1
 
 .options method=gear
 .control
