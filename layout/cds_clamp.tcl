@@ -6,22 +6,26 @@
 #       -> via3 -> met4 -> bottom of capm2), COL the outer ones (met3 below, met5 above): the sampled
 #       node sits shielded between the driven column's plates, and met3's substrate capacitance
 #       hangs on COL, which the column's follower drives.
-#   M1, M2  clamp TG (B to VCDS) in a column at B's right edge; CLAMP and CLAMP_B leave it on the
-#       far side of the gates, outward, never alongside B.
+#   M1, M2  clamp TG (B to its far side vc) in a column at B's right edge; CLAMP and CLAMP_B leave it
+#       on the far side of the gates, outward, never alongside B.
+#   MV2, MV4  the gain's static mode gates (vc to VCDS in x2, to VCDS4 in x4) in a second column to
+#       the right: their junctions sit on vc and the references, none on B.
 #   M3  column sink beside COL's via stack, at the array's left edge.
-# Port order (the schematic's .subckt): COL B VCDS CLAMP CLAMP_B VBN_COL AVDD AVSS.
+# Port order (the schematic's .subckt): COL B VCDS VCDS4 CLAMP CLAMP_B G4 G4_B VBN_COL AVDD AVSS.
 
 # ---- sizes, um: the schematic's W, L and nf (LVS compares them within 1 %) ----
 set cc_side   32.0   ;# one MIM of Cc; 4 of them give 8.3 pF
 set cc_gap     2.0   ;# between stacks: capm and capm2 spacing (1.2 um) with margin
 set m1_size  {w 2  l 0.5 nf 1}   ;# clamp nfet: Ron ~5 kohm, tau 45 ns on 9.3 pF
 set m2_size  {w 4  l 0.5 nf 1}   ;# clamp pfet: twice M1, its charge offsets part of M1's
+set mv_size  {w 8  l 0.5 nf 1}   ;# mode gates MV2, MV4: ~1.2 kohm in series with the clamp TG
 set sink_w   20.0                ;# column sink, total W (may change)
 set sink_l    2.0
 set sink_nf   2
 
 # ---- placement, um ----
 set sw_x    72.0     ;# TG column: 5 um right of the array's plates
+set mv_x    80.0     ;# mode-gate column
 set sink_gap 1.0     ;# column sink's tap ring to COL's met3 spine (left of the array)
 set rail_y  -2.5     ;# AVSS rail (met2) under the block
 
@@ -133,16 +137,37 @@ switch_row $sw_x $bus_x [list \
 rect m4 [expr {$ax2 - 0.5}] [expr {$ay - 1.0}] [expr {$bus_x + 0.4}] [expr {$ay + 1.0}]
 stack $bus_x $ay {via3 via2 via1}
 rect m1 [expr {$bus_x - 0.15}] [expr {$ay - 5.15}] [expr {$bus_x + 0.15}] [expr {$ay + 5.15}]
-# VCDS: met2 over the switches' right diffusions, out to the right edge
+# vc: met2 over the switches' right diffusions, out to the mode gates' met1 bus
+set mv_bus [expr {$mv_x - 2.0}]
 set xr [expr {$sw_x + [sd_x $m1_size 1]}]
 rect m2 [expr {$xr - 0.16}] [expr {$ay - 5.16}] [expr {$xr + 0.16}] [expr {$ay + 5.16}]
-rect m2 [expr {$xr - 0.16}] [expr {$ay - 0.3}] [expr {$sw_x + 4.0}] [expr {$ay + 0.3}]
+rect m2 [expr {$xr - 0.16}] [expr {$ay - 0.3}] [expr {$mv_bus + 0.16}] [expr {$ay + 0.3}]
+set tg_tips $gate_tips
+set tg_rings $ring_x
 # taps: the nfet's ring to AVSS (down to the rail), the pfet's ring to AVDD (out to the right)
-lassign $ring_x rn rp
+lassign $tg_rings rn rp
 rect m1 [expr {$rn - 0.115}] [expr {$ay - 5.3}] [expr {$sw_x + 2.8}] [expr {$ay - 4.7}]
 rect m1 [expr {$sw_x + 2.2}] $rail_y [expr {$sw_x + 2.8}] [expr {$ay - 4.7}]
 via via1 [expr {$sw_x + 2.5}] $rail_y
 rect m1 [expr {$rp - 0.115}] [expr {$ay + 4.7}] [expr {$sw_x + 4.0}] [expr {$ay + 5.3}]
+
+# ---- mode gates: MV2 (x2, G4_B) below, MV4 (x4, G4) above; vc on their left (met1 bus), the
+# references on their right (met2 out to the right edge), gates led outward like the clamp's ----
+set gate_tips {}
+set ring_x {}
+set ymv2 [expr {$ay - 5.5}]
+set ymv4 [expr {$ay + 5.5}]
+switch_row $mv_x $mv_bus [list \
+    [list ${cell}_mv2 sky130_fd_pr__nfet_g5v0d10v5 $mv_size $ymv2 -1] \
+    [list ${cell}_mv4 sky130_fd_pr__nfet_g5v0d10v5 $mv_size $ymv4  1] ]
+via via1 $mv_bus $ay
+rect m1 [expr {$mv_bus - 0.15}] [expr {$ymv2 - 0.15}] [expr {$mv_bus + 0.15}] [expr {$ymv4 + 0.15}]
+set xrv [expr {$mv_x + [sd_x $mv_size 1]}]
+foreach y [list $ymv2 $ymv4] { rect m2 [expr {$xrv - 0.16}] [expr {$y - 0.3}] [expr {$mv_x + 4.0}] [expr {$y + 0.3}] }
+# both rings (AVSS) joined on their right side and down to the rail
+set rv [lindex $ring_x 0]
+rect m1 [expr {$rv - 0.115}] $rail_y [expr {$rv + 0.115}] $ymv4
+via via1 $rv $rail_y
 
 # ---- column sink M3 beside COL: middle diffusion COL, outer ones AVSS, gate contacts on top ----
 set sink [dict create w [expr {$sink_w / $sink_nf}] l $sink_l nf $sink_nf]
@@ -170,18 +195,26 @@ set xring [expr {$sink_x - [sd_x $sink $sink_nf] - 0.67}]
 via via1 $xring [expr {$ay - 2.0}]
 rect m2 [expr {$xring - 1.2}] [expr {$ay - 2.16}] [expr {$sink_x + [sd_x $sink $sink_nf] + 0.16}] [expr {$ay - 1.84}]
 rect m2 [expr {$xring - 1.2}] [expr {$rail_y - 0.5}] [expr {$xring - 0.6}] [expr {$ay - 1.84}]
-rect m2 [expr {$xring - 1.2}] [expr {$rail_y - 0.5}] [expr {$sw_x + 2.8}] [expr {$rail_y + 0.5}]
+rect m2 [expr {$xring - 1.2}] [expr {$rail_y - 0.5}] [expr {$rv + 0.5}] [expr {$rail_y + 0.5}]
 
 # ---- ports, on metal, in the schematic's order ----
-lassign $gate_tips tn tp
+lassign $tg_tips tn tp
+lassign $gate_tips t2 t4
+proc tip_pin {name t dir idx} {
+    lassign $t x y
+    pin $name m1 [expr {$x - 0.15}] [expr {min($y, $y + 0.6 * $dir)}] [expr {$x + 0.15}] [expr {max($y, $y + 0.6 * $dir)}] $idx
+}
 pin COL     m3 -4.2 $cc_side -1.0 [expr {$cc_side + 1.0}] 1
 pin B       m4 [expr {$ax2 + 0.5}] [expr {$ay - 1.0}] [expr {$ax2 + 1.5}] [expr {$ay + 1.0}] 2
-pin VCDS    m2 [expr {$sw_x + 3.4}] [expr {$ay - 0.3}] [expr {$sw_x + 4.0}] [expr {$ay + 0.3}] 3
-pin CLAMP   m1 [expr {[lindex $tn 0] - 0.15}] [expr {[lindex $tn 1]}] [expr {[lindex $tn 0] + 0.15}] [expr {[lindex $tn 1] + 0.6}] 4
-pin CLAMP_B m1 [expr {[lindex $tp 0] - 0.15}] [expr {[lindex $tp 1] - 0.6}] [expr {[lindex $tp 0] + 0.15}] [expr {[lindex $tp 1]}] 5
-pin VBN_COL m1 [expr {$sink_x - 0.15}] [expr {$cc_side + 2.4}] [expr {$sink_x + 0.15}] [expr {$cc_side + 3.0}] 6
-pin AVDD    m1 [expr {$sw_x + 3.4}] [expr {$ay + 4.7}] [expr {$sw_x + 4.0}] [expr {$ay + 5.3}] 7
-pin AVSS    m2 [expr {$xring - 1.2}] [expr {$rail_y - 0.5}] [expr {$xring}] [expr {$rail_y + 0.5}] 8
+pin VCDS    m2 [expr {$mv_x + 3.4}] [expr {$ymv2 - 0.3}] [expr {$mv_x + 4.0}] [expr {$ymv2 + 0.3}] 3
+pin VCDS4   m2 [expr {$mv_x + 3.4}] [expr {$ymv4 - 0.3}] [expr {$mv_x + 4.0}] [expr {$ymv4 + 0.3}] 4
+tip_pin CLAMP   $tn  1 5
+tip_pin CLAMP_B $tp -1 6
+tip_pin G4      $t4 -1 7
+tip_pin G4_B    $t2  1 8
+pin VBN_COL m1 [expr {$sink_x - 0.15}] [expr {$cc_side + 2.4}] [expr {$sink_x + 0.15}] [expr {$cc_side + 3.0}] 9
+pin AVDD    m1 [expr {$sw_x + 3.4}] [expr {$ay + 4.7}] [expr {$sw_x + 4.0}] [expr {$ay + 5.3}] 10
+pin AVSS    m2 [expr {$xring - 1.2}] [expr {$rail_y - 0.5}] [expr {$xring}] [expr {$rail_y + 0.5}] 11
 
 select top cell
 drc check

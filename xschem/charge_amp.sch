@@ -123,20 +123,20 @@ T {C1xd: W=L=11 -- x4 bank, as C1xa} 900 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -550 0 0 {name=C1xd model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -580 0 1 {name=p106 lab=SUM}
 C {lab_pin.sym} 1000 -520 0 1 {name=p107 lab=c1x}
-T {MG1N: W=2 L=0.5 nf=1 -- x2: ties c1x to SUM (C1x shorted). c1x sits at SUM ~1.3 V, where the nfet alone conducts; no current but the plate parasitic, so minimum size: small junction on SUM in x4} 800 210 0 0 0.2 0.2 {}
+T {MG1N: W=2 L=0.5 nf=1 -- x2: ties c1x to SUM (C1x shorted). c1x sits at SUM ~1.3 V, where the nfet conducts; it carries no current but the plate parasitic's, so small: little junction on SUM in x4} 800 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 300 0 0 {name=MG1N L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=p110 lab=c1x}
 C {lab_pin.sym} 880 300 0 0 {name=p111 lab=G4_B}
 C {lab_pin.sym} 920 330 0 1 {name=p112 lab=SUM}
 C {lab_pin.sym} 920 300 0 1 {name=p113 lab=AVSS}
-T {MG2N: W=4 L=0.5 nf=1 -- x4: joins c1x to c1l, in series with S1 (reset, B 1.1..1.6 V) and S2 (transfer): as MS1N; ~1.5 kohm with C1x: 1.5 ns} 1100 210 0 0 0.2 0.2 {}
+T {MG2N: W=4 L=0.5 nf=1 -- x4: joins c1x to c1l, in series with S1 (reset, B 1.1..1.6 V) and S2 (transfer): ~1.5 kohm at VBIAS with C1x: 1.5 ns in the transfer} 1100 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=MG2N L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=p114 lab=c1x}
 C {lab_pin.sym} 1180 300 0 0 {name=p115 lab=G4}
 C {lab_pin.sym} 1220 330 0 1 {name=p116 lab=c1l}
 C {lab_pin.sym} 1220 300 0 1 {name=p117 lab=AVSS}
-T {MG2P: W=8 L=0.5 nf=1 -- x4: passes B up to 2.0 V where the nfet is off, as MS1P} 1400 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 300 0 0 {name=MG2P L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MG2P: W=4 L=0.5 nf=1 -- x4: passes B up to 2.0 V where the nfet is off; only C1x's tracking in reset (us) goes through it} 1400 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 300 0 0 {name=MG2P L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 1 {name=p118 lab=c1l}
 C {lab_pin.sym} 1480 300 0 0 {name=p119 lab=G4_B}
 C {lab_pin.sym} 1520 330 0 1 {name=p120 lab=c1x}
@@ -159,3 +159,9 @@ C {lab_pin.sym} 1520 570 0 1 {name=p130 lab=OUT}
 C {lab_pin.sym} 1480 600 0 0 {name=p131 lab=G4_B}
 C {lab_pin.sym} 1520 630 0 1 {name=p132 lab=cll}
 C {lab_pin.sym} 1520 600 0 1 {name=p133 lab=AVDD}
+T {MG1P: W=2 L=0.5 nf=1 -- x2: the gate's pfet, on at G4 = 0; passes little at 1.3 V (|Vt| ~1.3 V), kept minimum} 500 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 600 0 0 {name=MG1P L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 1 {name=p140 lab=SUM}
+C {lab_pin.sym} 580 600 0 0 {name=p141 lab=G4}
+C {lab_pin.sym} 620 630 0 1 {name=p142 lab=c1x}
+C {lab_pin.sym} 620 600 0 1 {name=p143 lab=AVDD}
