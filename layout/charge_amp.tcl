@@ -19,8 +19,10 @@
 # SUM is the MIMs' top plate (capm, contacted from metal4): the plate far from the substrate sits on
 # the amplifier's summing node. SUM stays on metal4 from the array to S3, the OTA's INN line and the
 # cell's left edge (for the trim DAC), between AVSS metal4 (the dummies' plates and two shield strips).
-# The bottom plates (metal3) of each array column are one strip; the strips meet the c1x, c1l and OUT
-# buses (metal2) in a channel between the two unit rows.
+# The bottom plates (metal3) of each array column's two units are joined by a narrow neck across a
+# channel between the unit rows, where they meet the c1x and c1l buses (metal2). OUT's column (C2) goes straight down on metal1
+# under its own plate and the dummies to the OTA's output line, which takes OUT to S3, CL and the
+# pin: no OUT bus passes under C1x's plates, which are SUM in x2.
 
 # --- device sizes: the schematic's, not to be changed here ----------------------------------------
 set CU    11.0    ;# C1/C2 unit MIM side (W=L=11: 0.249 pF)
@@ -175,19 +177,23 @@ set AX2 [expr {$capx($NC) + $CU + 0.2}]            ;# right edge of the array's 
 set AY2 [expr {$capy(3) + $CU + 0.2}]              ;# top edge
 set ych0 [expr {$capy(1) + $CU}]                   ;# channel: from the top of row 1's capm
 set YC1X [expr {$ych0 + 0.9}]                      ;# c1x bus (metal2)
-set YC1L [expr {$ych0 + 2.1}]                      ;# c1l bus (metal2)
-set YOUT [expr {$ych0 + 3.3}]                      ;# OUT bus (metal2)
+set YOUT [expr {$ych0 + 2.1}]                      ;# OUT's column leaves the channel here
+set YC1L [expr {$ych0 + 3.3}]                      ;# c1l bus (metal2), 1.8 from c1x's
 
 # the pattern table: inner columns 1..5 carry C1x C1 C2 C1 C1x in both unit rows, so C1, C1x, their
 # sum and C2 share one centroid; OUT's column has C1's on both sides (its couplings stay off SUM)
 set PATTERN {1 c1x 2 c1l 3 OUT 4 c1l 5 c1x}
 foreach {c net} $PATTERN {
-    # one metal3 strip per column holds its two units (rows 1 and 2): the bottom plate
-    rect m3 [expr {$capx($c)-0.2}] [expr {$capy(1)-0.2}] [expr {$capx($c)+$CU+0.2}] [expr {$capy(2)+$CU+0.2}]
-    mim $capx($c) $capy(1) $CU
-    mim $capx($c) $capy(2) $CU
+    # each unit's bottom plate (metal3), the column's two joined by a 0.6 um neck across the channel:
+    # the buses pass under the other columns' necks only, not under their plates
     set xm [expr {$capx($c) + $CU/2.0}]
+    foreach r {1 2} {
+        rect m3 [expr {$capx($c)-0.2}] [expr {$capy($r)-0.2}] [expr {$capx($c)+$CU+0.2}] [expr {$capy($r)+$CU+0.2}]
+        mim $capx($c) $capy($r) $CU
+    }
+    rect m3 [expr {$xm - 0.3}] $ych0 [expr {$xm + 0.3}] $capy(2)
     via2 $xm [dict get [dict create c1x $YC1X c1l $YC1L OUT $YOUT] $net]
+    if {$net eq "OUT"} { set XOC $xm }
 }
 # SUM: one metal4 strap along each unit row over the top-plate contacts, joined by one strap up the
 # gap between columns 1 and 2 (no metal3 under it), which also leaves the array downward
@@ -248,23 +254,23 @@ rect m3 [expr {$XOUT - 0.5}] -11.0 [expr {$XOUT + 0.5}] [expr {$YOUT + 0.5}]
 rect m4 [expr {$CLX + $CLW - 1.0}] [expr {$CLY + $CLW/2.0 - 1.0}] [expr {$XOUT + 0.3}] [expr {$CLY + $CLW/2.0 + 1.0}]
 via3 $XOUT [expr {$CLY + $CLW/2.0}]
 
-# buses in the channel: c1l to the left (S2, MG2, S1), c1x to the left (MG1, MG2), OUT both ways
-# (S3; CL and the OTA)
+# buses in the channel: c1l to the left (S2, MG2, S1), c1x to the left (MG1, MG2)
 set XC1L 15.3           ;# c1l riser (metal3) up to MG2 and S1
-set XOUTL 16.4          ;# OUT riser (metal3) down to S3
 set XC1X 17.45          ;# c1x riser (metal3) down to MG1, up to MG2 (1.4 from the dummies' capm)
+set XOUTL 17.2          ;# OUT riser (metal3) from the OTA's output line up to S3
 hline 7.0 [expr {$capx(4) + $CU/2.0 + 0.3}] $YC1L 0.6
 hline [expr {$XC1X - 0.3}] [expr {$capx(5) + $CU/2.0 + 0.3}] $YC1X 0.6
-hline [expr {$XOUTL - 0.3}] [expr {$XOUT + 0.3}] $YOUT 0.6
-via2 $XOUT $YOUT
-via2 $XOUTL $YOUT
 via2 $XC1L $YC1L
 via2 $XC1X $YC1X
+# OUT's column: metal1 from the channel down to y -6, then metal2 to the OTA's output line
+via1 $XOC $YOUT
+rect m1 [expr {$XOC - 0.15}] -6.0 [expr {$XOC + 0.15}] $YOUT
+via1 $XOC -6.0
 
 # --- switches: S2 in line with the c1l bus (its right line is the bus), MG2 and S1 above, MG1 and S3
 # below; the mode rows' controls: MG2 nfet G4 / pfet G4_B, MG1 nfet G4_B / pfet G4 ----------------
-set ysw(S1) 47.2                ;# rows 2 um apart in their HV n-wells (nwell.8)
-set ysw(MG2) 36.3
+set ysw(S1) 48.1                ;# rows 2 um apart in their HV n-wells (nwell.8)
+set ysw(MG2) 37.4
 set ysw(S2) [expr {$YC1L + 0.6}]
 set ysw(MG1) 16.9
 set ysw(S3) 8.0
@@ -291,7 +297,6 @@ hline 0 12.4 [lindex $l2 0]
 pin VBIAS m2 0 [expr {[lindex $l2 0]-0.25}] 0.5 [expr {[lindex $l2 0]+0.25}]
 # S3: OUT from its riser, SUM to its metal4 drop
 hline 7.0 [expr {$XOUTL + 0.3}] [lindex $l3 1]
-rect m3 [expr {$XOUTL - 0.3}] [lindex $l3 1] [expr {$XOUTL + 0.3}] $YOUT
 via2 $XOUTL [lindex $l3 1]
 hline 7.0 15.6 [lindex $l3 0]
 via23 15.3 [lindex $l3 0]
@@ -373,8 +378,12 @@ via2 $xg $yg
 rect m3 [expr {$xg - 0.3}] $YD1 [expr {$xg + 0.3}] $yg
 via2 $xg $YD1
 hline [expr {[cx $dpair 1] - 0.2}] [expr {[cx $dmir 7] + 0.2}] $YD1
-hline [expr {[cx $dpair 3] - 0.2}] [expr {$XOUT + 0.3}] $YO
+hline [expr {$XOUTL - 0.3}] [expr {$XOUT + 0.3}] $YO
 via2 $XOUT $YO
+rect m2 [expr {$XOC - 0.25}] $YO [expr {$XOC + 0.25}] -6.0
+# OUT up to S3 (its right line) on a metal3 riser
+rect m3 [expr {$XOUTL - 0.3}] $YO [expr {$XOUTL + 0.3}] [lindex $l3 1]
+via2 $XOUTL $YO
 # tail: sources to the p-tap ring (AVSS), drains to the tail line, gates on one metal1 bar (VBN_OTA)
 set YTT [expr {$YT - 0.3}]
 for {set k 0} {$k <= 50} {incr k} {
