@@ -17,7 +17,7 @@
 
 .param avdd={vdd}
 .param gain4=0
-.param vcol0=1.0 dvcol=0.5 vcds0=1.088 vcds4=1.19 vsum=1.30
+.param vcol0=1.0 dvcol=0.5 vcds0=1.088 vcds4=1.193 vsum=1.30
 .param vref_b={vcds0 + gain4*(vcds4 - vcds0)}
 
 Vavdd AVDD 0 {avdd}

@@ -16,7 +16,9 @@
 * Transfer: OUT steps by about (C1/C2) dv = 1 V from its reset level.
 * Figures: the post script (arclume.measure.settling) reads settle.txt of the first run (dv = 0.5 V)
 * and prints settling_ns, step_v and out_final_v; the deck prints gain = dOUT/dB, from a second run
-* at 0.8 dv: the difference of OUT's final levels over the difference of B's sampled levels.
+* at 0.8 dv: the difference of OUT's final levels over the difference of B's sampled levels; and
+* i_amp_ua, the block's AVDD current (the OTA's tail and mirror) averaged over the last 200 ns of the
+* first run, less the 5 uA that the bench feeds its bias diode from AVDD.
 
 .param avdd={vdd}
 .param gain4=0 dvfrac=1
@@ -74,9 +76,12 @@ XCtrim SUM AVSS sky130_fd_pr__cap_mim_m3_1 W=12.7 L=12.7 MF=1 m=1
 .options reltol=1e-4
 .control
 set noaskquit
-save v(out) v(s2) v(b)
+save v(out) v(s2) v(b) i(vavdd)
 tran 0.1n 2.4u 0 0.5n
 meas tran out_reset_v find v(out) at=1.19u
+meas tran iavdd avg i(vavdd) from=2.2u to=2.4u
+let i_amp_ua = -iavdd*1e6 - 5
+print i_amp_ua
 meas tran vb_hi find v(b) at=1.09u
 meas tran out_hi avg v(out) from=2.2u to=2.4u
 set wr_singlescale

@@ -31,7 +31,7 @@ Cpix VPIX 0 100p
 Vcds vcds_s 0 1.125
 Rcds vcds_s VCDS 100
 Ccds VCDS 0 100p
-Vcds4 vcds4_s 0 1.19
+Vcds4 vcds4_s 0 1.193
 Rcds4 vcds4_s VCDS4 100
 Ccds4 VCDS4 0 100p
 Vdet vdet_s 0 1.0

@@ -66,7 +66,7 @@
 .options sparse
 .param avdd={vdd}
 .param gain4=0
-.param vbias=1.30 vref=0.9 vcds0={(vref + vbias)/2} vcds4=1.19 dvcds=0 vstep=0.193
+.param vbias=1.30 vref=0.9 vcds0={(vref + vbias)/2} vcds4={vbias - (vbias - vref)/4} dvcds=0 vstep=0.193
 * part A's switch states (1 = closed), the amplify phase's SUM current (lsum = 1), part O's output level
 .param lcl=1 ls1=1 ls2=0 ls3=1 lsum=0 vhold=1.30
 * transient: clamp opens, S3 opens, S1 opens, S2 closes (OUT is read at 1.0 us, B at 0.39 us); 2 ns edges

@@ -26,7 +26,8 @@
 
 .param avdd={vdd}
 .param gain4=0
-.param vbias=1.30 vcds=1.10 vcds4=1.19 vstep=0.193
+* B at the dark level of an ideal gain: (VREF + VBIAS)/2 in x2, (VREF + 3 VBIAS)/4 in x4
+.param vbias=1.30 vcds=1.10 vcds4=1.20 vstep=0.193
 
 Vavdd AVDD 0 {avdd}
 Vavss AVSS 0 0

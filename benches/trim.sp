@@ -20,7 +20,8 @@
 
 .param avdd={vdd}
 .param gain4=0
-.param vbias=1.30 vcds=1.10 vcds4=1.19 vstep=0.193
+* B at the dark level of an ideal gain: (VREF + VBIAS)/2 in x2, (VREF + 3 VBIAS)/4 in x4
+.param vbias=1.30 vcds=1.10 vcds4=1.20 vstep=0.193
 .param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n
 
 Vavdd AVDD 0 {avdd}
