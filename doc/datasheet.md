@@ -133,10 +133,15 @@ the amplify phase's bias, since the extracted devices lose their names); sparse 
 | | front end's AVDD current in reset | 38.3 uA | 37.9 uA | 38.6 uA | `pixel` |
 | | CTIA loop, least phase margin | 89.1 deg | 88.8 deg | 89.1 deg | `ctia_loop` (whole run) |
 | cds_clamp | alpha = dB / dCOL with C1 on B | 0.893 | 0.893 | 0.894 | signoff/cds_clamp.toml (extracted) |
+| | alpha in x4 (C1 and C1x, 2 pF, on B) | 0.810 | 0.810 | 0.811 | signoff/cds_clamp.toml (extracted) |
 | | node B at 75 fC | 2.16 V | 2.03 V | 2.31 V | `pixel` |
-| charge_amp | settling of a 1 V step, block alone | 228 ns | 225 ns | 222 ns | signoff/charge_amp.toml (extracted) |
-| | closed-loop gain dOUT/dB | 1.861 | 1.878 | 1.840 | signoff/charge_amp.toml (extracted) |
-| | loop, least phase margin | 76.0 deg | 75.2 deg | 76.0 deg | `ota_loop` (whole run) |
+| charge_amp | settling of a 1 V step, block alone | 233 ns | 229 ns | 228 ns | signoff/charge_amp.toml (extracted) |
+| | closed-loop gain dOUT/dB | 1.876 | 1.891 | 1.857 | signoff/charge_amp.toml (extracted) |
+| | loop, least phase margin | 76.2 deg | 75.4 deg | 76.2 deg | `ota_loop` |
+| | x4: settling of a 1 V step, block alone | 204 ns | 202 ns | 199 ns | signoff/charge_amp.toml (extracted) |
+| | x4: closed-loop gain dOUT/dB | 3.716 | 3.749 | 3.675 | signoff/charge_amp.toml (extracted) |
+| | x4: loop, least phase margin | 80.0 deg | 80.7 deg | 79.0 deg | `ota_loop --at gain4=1` |
+| | OTA supply current, either gain | 67.6 uA | 63.2 uA | 70.9 uA | `charge_amp_block` |
 | trim_dac | step, in the channel | 2.002 mV | 2.190 mV | 1.823 mV | `trim` |
 | | worst DNL / INL | 0.012 / 0.040 LSB | 0.010 / 0.024 LSB | 0.014 / 0.064 LSB | `trim` |
 | | worst DNL, block alone | 0.012 LSB | 0.010 LSB | 0.015 LSB | signoff/trim_dac.toml (extracted) |
@@ -149,6 +154,19 @@ the amplify phase's bias, since the extracted devices lose their names); sparse 
 | | static AVDD current | 0.03 nA | 0.01 nA | 1.1 nA | `shifters` |
 | down_shifter | delay rise / fall | 0.19 / 0.73 ns | 0.28 / 1.05 ns | 0.14 / 0.57 ns | `shifters` |
 
+**Gain x4 (blocks).** G4 high (static, AVDD level, changed only in the reset state) joins a second C1
+bank C1x to C1 (C1/C2 = 4 with C2 unchanged, so the trim step and S3's injection at OUT stay as in x2),
+switches the band limit CL out (x4 then settles faster than x2), and makes the clamp take VCDS4 =
+1.193 V (the dark level before trim then sits where x2's does: trim bench, code 32, +16.2 / +7.2 /
++26.8 mV at tt / ss / ff against x2's +15.8 / +7.5 / +25.7 mV). Settling of a 1 V step in the channel's
+`settle` bench at ss: 194 ns at -40 C and 268 ns at 85 C (x2 225 and 303 ns). The gain ratio x4/x2 as
+measured: 1.98 for the charge amplifier alone, 1.80 from the column with alpha (tt). Read noise in
+x4, tt 85 C: 819 uV against 600 uV x 1.80 = 1078 uV (`noise --at gain4=1`, an estimate; x2 490.5 uV in
+the same run). The charge_amp and cds_clamp rows above and these figures come from runs of 2026-12-23
+on the design with the x4 gain (core extracted); the channel top does not carry G4 and VCDS4 yet, so
+no whole-channel figure exists in x4, and the channel's figures elsewhere in this datasheet are those
+of the design before it (doc/notes/charge-amp-x4.md).
+
 The trim step follows the MIM corner (the kit widens every MIM side by a fixed amount, which moves a
 1.4 um unit far more than C2, and the drawn array adds 0.69 fF of wiring to every unit): the search
 still ends within half a step, +-1.1 mV at ss (doc/notes/trim-step-mim-corner.md,
@@ -158,12 +176,13 @@ trim-dac-layout.md).
 
 | block | size | DRC | LVS | picture |
 |---|---|---|---|---|
-| charge_amp (OTA, C1/C2 2 x 3 common-centroid in 14 dummies, CL, S1-S3) | 111.6 x 75.6 um | 0 | match (18 devices, 13 ports) | doc/img/charge_amp.png |
-| cds_clamp (Cc as two stacked MIM pairs, B in the middle; clamp TG; column sink) | 88.5 x 38.0 um | 0 | match (7 devices, 8 ports) | doc/img/cds_clamp.png |
+| charge_amp (OTA; C1x C1 C2 C1 C1x in 2 x 5 common-centroid in 18 dummies; CL; S1-S3; mode switches MG1, MG2, MCL, MCX) | 136.8 x 82.5 um | 0 | match (29 devices, 15 ports) | doc/img/charge_amp.png |
+| cds_clamp (Cc as two stacked MIM pairs, B in the middle; clamp TG; mode gates to VCDS, VCDS4; column sink) | 96.5 x 38.0 um | 0 | match (9 devices, 11 ports) | doc/img/cds_clamp.png |
 | trim_dac (63 units and the half unit in an 8 x 8 common-centroid grid, dummy ring, 14 switches in a row) | 42.5 x 48.5 um | 0 | match | doc/img/trim_dac.png |
 
 DRC is the kit's KLayout deck and Magic's full rules, LVS Magic and netgen, both from each block's
-`signoff run signoff/CELL.toml` of 2026-12-23 (SIGNOFF PASS). The pictures are drawn from the GDS by
+`signoff run signoff/CELL.toml` of 2026-12-23 (SIGNOFF PASS; charge_amp and cds_clamp again after the
+x4 gain was drawn, same day). The pictures are drawn from the GDS by
 `make layout-png` (arclume/layout_png.py, KLayout's Python module).
 
 ![charge_amp](img/charge_amp.png)
