@@ -8,21 +8,21 @@
 * Bias: VBIAS 1.30 V through 100 ohm with 100 pF decoupling; VBN_OTA from a kit nfet diode W=7 L=1
 * nf=5 fed 5 uA (as the bias block does), so the W=100 tail draws 71 uA.
 * B: the clamp node, a source at VBIAS + dv through 1 kohm with 8 pF (the clamp capacitor seen from B);
-* dv = 0.5 V in x2, 0.25 V in x4, so that OUT steps by about 1 V in either gain.
+* in x4 at VBIAS + dv/2, so that OUT steps by about 1 V in either gain.
 * Controls: S1 S1_B S2 S2_B S3 S3_B as AVDD-level pulses with 2 ns edges, each through 1 kohm; G4 and
 * G4_B static AVDD levels through 1 kohm.
 * Sequence (as benches/settle.sp): reset with S1 and S3 closed to 1.0 us; S3 opens at 1.0 us
 * (bottom-plate sampling), S1 at 1.1 us, S2 closes at 1.2 us; the record ends at 2.4 us.
-* Transfer: OUT steps by about (C1/C2) dv = 1 V from its reset level.
+* Transfer: OUT steps by about (C1/C2) dv / (1 + gain4) = 1 V from its reset level.
 * Figures: the post script (arclume.measure.settling) reads settle.txt of the first run (dv = 0.5 V)
 * and prints settling_ns, step_v and out_final_v; the deck prints gain = dOUT/dB, from a second run
-* at 0.8 dv: the difference of OUT's final levels over the difference of B's sampled levels; and
+* at dv = 0.4 V: the difference of OUT's final levels over the difference of B's sampled levels; and
 * i_amp_ua, the block's AVDD current (the OTA's tail and mirror) averaged over the last 200 ns of the
 * first run, less the 5 uA that the bench feeds its bias diode from AVDD.
 
 .param avdd={vdd}
-.param gain4=0 dvfrac=1
-.param vbias=1.30 dv={dvfrac*0.5/(1 + gain4)}
+.param gain4=0
+.param vbias=1.30 dv=0.5
 .param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n
 
 Vavdd AVDD 0 {avdd}
@@ -39,8 +39,8 @@ Rib AVDD VBN_OTA 20meg
 XMb VBN_OTA VBN_OTA AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=7 nf=5 ad=1.218 as=1.218 pd=11.32 ps=11.32
 + nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
-* B: the clamp node at VBIAS + dv, through 1 kohm with the clamp capacitor's 8 pF
-Vvb vb_s 0 {vbias + dv}
+* B: the clamp node at VBIAS + dv (dv/2 in x4), through 1 kohm with the clamp capacitor's 8 pF
+Vvb vb_s 0 {vbias + dv/(1 + gain4)}
 Rvb vb_s B 1k
 Ccc B 0 8p
 
@@ -87,7 +87,7 @@ meas tran out_hi avg v(out) from=2.2u to=2.4u
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(out) v(s2)
-alterparam dvfrac=0.8
+alterparam dv=0.4
 reset
 tran 0.1n 2.4u 0 0.5n
 meas tran vb_lo find v(b) at=1.09u
