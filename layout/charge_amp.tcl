@@ -17,12 +17,12 @@
 #   below         the OTA: input pair M1/M2 (16 fingers, ABBA in pairs), mirror M3/M4 beside it
 #                 (8 fingers, ABBA), tail M5 (50 fingers) under both
 # SUM is the MIMs' top plate (capm, contacted from metal4): the plate far from the substrate sits on
-# the amplifier's summing node. SUM stays on metal4 from the array to S3, the OTA's INN line and the
-# cell's left edge (for the trim DAC), between AVSS metal4 (the dummies' plates and two shield strips).
-# The bottom plates (metal3) of each array column's two units are joined by a narrow neck across a
-# channel between the unit rows, where they meet the c1x and c1l buses (metal2). OUT's column (C2) goes straight down on metal1
-# under its own plate and the dummies to the OTA's output line, which takes OUT to S3, CL and the
-# pin: no OUT bus passes under C1x's plates, which are SUM in x2.
+# the amplifier's summing node. SUM stays on metal4 from the array to S3 and MG1, the OTA's INN line
+# and the cell's left edge (for the trim DAC), between AVSS metal4 (the dummies' plates and two
+# shield strips). The bottom plates (metal3) of each array column's two units are joined by a narrow
+# neck across a channel between the unit rows, where they meet the c1x and c1l buses (metal2). OUT's
+# column (C2) goes straight down on metal1 under its own plate and the dummies to the OTA's output
+# line, which takes OUT to S3, CL and the pin: no OUT bus passes under C1x's plates (SUM in x2).
 
 # --- device sizes: the schematic's, not to be changed here ----------------------------------------
 set CU    11.0    ;# C1/C2 unit MIM side (W=L=11: 0.249 pF)
