@@ -13,7 +13,7 @@ their top plates (c0) face SUM, the bottom plates (m3, with the substrate parasi
 Gain x4 (G4 high, G4_B low; static, changed only in the reset state): a second bank C1x of four more units joins C1's
 bottom plate c1l through MG2, so S1 and S2 switch 8 units against the same C2: the trim step at OUT and S3's injection
 stay as in x2. In x2 MG1 ties C1x's bottom plate to SUM: C1x is shorted and does not load SUM (beta, settling, noise
-and phase margin as without it). In x4 beta falls from ~0.22 to ~0.155; CL is switched out (MCL opens its AVSS
+and phase margin as without it). In x4 beta falls from ~0.24 to ~0.17; CL is switched out (MCL opens its AVSS
 plate, MCX ties that plate to OUT, so no floating plate) and the x4 transfer settles faster than x2's.
 Switches are transmission gates at L=0.5 with nf=1 (small junctions); nfets' bodies at AVSS, pfets' at AVDD.
 The trim_dac's plates share SUM outside this cell.
