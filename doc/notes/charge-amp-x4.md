@@ -75,7 +75,7 @@ KLayout and Magic, LVS match).
 - **Gain ratio x4/x2**, as measured: the charge amplifier alone 1.981 / 1.982 / 1.979 (tt / ss / ff,
   block bench), 1.977 in the noise bench at tt 85 C; for the signal from the column, with alpha,
   (3.716 x 0.810) / (1.876 x 0.893) = 1.797 at tt. It is not 2: C1x's share of the loop's finite gain
-  (beta 0.155 against 0.24, 1/(A beta) ~2 % instead of ~1.3 %) and alpha's fall (B carries 2 pF of C1).
+  (beta ~1/5.8 against ~1/4.1: the loop's gain error grows) and alpha's fall (B carries 2 pF of C1).
 - **x4 read noise** 819 uV against 600 uV x 1.797 = 1078 uV (the ratio with alpha, the stricter:
   the specification's noise is input-referred) or 600 x 1.977 = 1186 uV with the noise bench's own
   B-to-OUT ratio. Its terms at OUT: CTIA 443, OTA 468 (frozen 417, transfer 233), bias bank 328,
