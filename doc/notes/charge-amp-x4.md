@@ -14,7 +14,7 @@ the route, its budget, the figures and the failures met on the way. Ports:
   quantisation. Halving C2 instead would double both and take beta to ~0.11-0.125 (M4).
 - **x2: C1x shorted on SUM.** MG1 (TG, W = 2/2) ties C1x's bottom plate c1x to SUM, so C1x carries no
   charge and does not load SUM as a capacitor to ground would (beta would fall from ~0.24 to ~0.16
-  in x2 too). What it still adds to SUM is its plates' substrate capacitance and its coupling to
+  in x2 too, by estimate). What it still adds to SUM is its plates' substrate capacitance and its coupling to
   C1's plates (below). **x4:** MG2 (TG, W = 4/4) joins c1x to c1l, so S1 and S2 switch both banks;
   S1 and S2 keep their sizes (MG2 and S2 in series put ~2 kohm on C1x at tt 85 C, replicas of the
   noise bench: ~2 ns in the transfer).
@@ -29,11 +29,12 @@ the route, its budget, the figures and the failures met on the way. Ports:
   budget 600 uV times the gain ratio.
 - **How CL is switched.** MCL (nfet W = 20, nf = 2, at Vgs = AVDD) holds CL's bottom plate cll on
   AVSS in x2: 0.12 kohm at tt 85 C (the noise bench's replica), whose zero with CL lies near 0.9 GHz,
-  far above the loop (fu 13-17 MHz, `ota_loop`; mirror pole ~40 MHz). In x4 MCX (TG, W = 2/2) ties cll to OUT, so CL is shorted rather than left
-  floating: a floating bottom plate follows OUT, and after an idle at a bright level, where its
-  junction has leaked it towards AVSS, a fall of OUT at the next reset would take it below AVSS and
-  forward-bias MCL's drain, putting CL back on OUT through the diode during the transfer. The
-  switch at the bottom plate keeps the x2 path low-ohmic and at a fixed level (0 V).
+  far above the loop (fu 13-17 MHz, `ota_loop`; mirror pole ~40 MHz). In x4 MCX (TG, W = 2/2) ties
+  cll to OUT, so CL is shorted rather than left floating: a floating bottom plate follows OUT, and
+  after an idle at a bright level, where its junction has leaked it towards AVSS, a fall of OUT at
+  the next reset would take it below AVSS and forward-bias MCL's drain, putting CL back on OUT
+  through the diode during the transfer (reasoning; not simulated). The switch at the bottom plate
+  keeps the x2 path low-ohmic and at a fixed level (0 V).
 - **The clamp**: the clamp TG on B is kept; its far side vc goes to VCDS through MV2 (x2, G4_B) or to
   VCDS4 through MV4 (x4, G4), nfets W = 8 (1.1-1.2 V: a pfet would not conduct). Being static, they
   switch no charge onto B, and their junctions sit on vc and the references, not on B. Their series
@@ -41,8 +42,9 @@ the route, its budget, the figures and the failures met on the way. Ports:
   264 ns at ss in x2, 301 ns in x4 (`cds_clamp_block`); the clamp is closed for at least 300 ns (the
   check transfer), where the pixel has stayed in reset and B starts near its reference.
 - **VCDS4 = 1.193 V.** The plan's arithmetic gives VBIAS - (VBIAS - VREF)/G4 = 1.192 V with the
-  measured G4. The dark level before trim, OUT - VREF at code 32 (trim bench, B held at the reference),
-  at tt / ss / ff: x2 with VCDS 1.088 V +15.8 / +7.5 / +25.7 mV; x4 with VCDS4 1.193 V
+  measured G4. The dark level before trim, OUT - VREF at code 32 (trim bench, B held at the reference:
+  `signoff sim signoff/arclume.toml trim --corner C --at vcds=1.088`, and `--at gain4=1 --at
+  vcds4=1.193`), at tt / ss / ff: x2 with VCDS 1.088 V +15.8 / +7.5 / +25.7 mV; x4 with VCDS4 1.193 V
   +16.2 / +7.2 / +26.8 mV. x4 thus sits where x2 sits, on the same side, 35 mV or more inside the
   trim's +-62 mV; the channel's own additions (the clamp's injection, under 0.3 mV at OUT; S3's
   edges through the level shifters) do not scale with the gain. The channel's x4 offset before trim
@@ -109,9 +111,9 @@ step is unchanged.
    Fix: C2's column goes straight down on metal1 under its own plate and the dummies to the OTA's
    output line, which also feeds S3 (no OUT bus in the channel); the c1x and c1l buses lie 1.8 um
    apart; and each column's two plates are joined by a 0.6 um neck, so a bus passes only under other
-   columns' necks. Extracted: OUT-c1x 0.8 fF, c1l-c1x 7.7 fF; trim step 2.001 mV. What is left of c1l-c1x (adjacent columns, the risers
-   and the two mode rows' lines) is the +0.8 % of x2 gain above; widening the gaps between C1x's and
-   C1's columns by 1.2 um took off 1 fF of it and was not kept.
+   columns' necks. Extracted: OUT-c1x 0.8 fF, c1l-c1x 7.7 fF; trim step 2.001 mV. What is left of
+   c1l-c1x (adjacent columns, the risers and the two mode rows' lines) is the +0.8 % of x2 gain above;
+   widening the gaps between C1x's and C1's columns by 1.2 um took off 1 fF of it and was not kept.
 
 ## Not run here
 
