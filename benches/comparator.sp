@@ -42,7 +42,8 @@ XLS lat_1v8 latch latch_b DVDD DVSS AVDD AVSS level_shifter
 
 * the comparator's own supply current is read in VCMP
 VCMP AVDD avdd_cmp 0
-XCMP inp inn latch latch_b outp vbp avdd_cmp AVSS comparator
+* awake throughout (EN_B low), as through a calibration
+XCMP inp inn latch latch_b AVSS outp vbp avdd_cmp AVSS comparator
 
 XDS outp cmp AVDD AVSS DVDD DVSS down_shifter
 XLOAD cmp DVSS DVSS DVDD DVDD cmp_buf sky130_fd_sc_hd__buf_1

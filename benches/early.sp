@@ -13,12 +13,13 @@
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/spice/arclume_channel.spice
 .include $ROOT/spice/ctrl_io.spice
+.include $ROOT/benches/common/inputs_static.spice
 
 * the release of rst_n: the fixture's default (10 us after the supplies) replaced by the row's instant
 .param trst={trel}
 
-Xch avdd 0 dvdd 0 pd vpixc vcdsc vbiasc vrefc vstepc ibias rst_pix sel clamp s1 s2 s3 latch
-+ trim5 trim4 trim3 trim2 trim1 trim0 half cmp out arclume_channel
+Xch avdd 0 dvdd 0 pd vpixc vcdsc vcds4c vbiasc vrefc vstepc ibias rst_pix sel clamp s1 s2 s3 latch
++ trim5 trim4 trim3 trim2 trim1 trim0 half g4 cmp_en cmp out arclume_channel
 
 * photodiode: 100 fF to the detector common, lit at 4 nA until calibration is done (6 us after trel)
 Cpd pd detc 100f

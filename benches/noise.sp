@@ -12,7 +12,7 @@
 *  F  the front end: bias -> ctia_pixel -> column wire -> cds_clamp -> B.
 *  A  the real charge-amplifier path: a second ctia_pixel (held in reset: its follower drives the
 *     column) -> column wire -> cds_clamp -> charge_amp (ota, C1, C2, S1-S3) with trim_dac on SUM at
-*     code 32, OUT loaded by the comparator cell itself (its preamp input), 1 pF of next stage and
+*     code 32, OUT loaded by the comparator cell itself (asleep, as in a frame), 1 pF of next stage and
 *     100 fF of wiring.
 *  O  one more ota, alone, both inputs on VBIAS, its output held through 100 ohm (noiseless) at the
 *     level OUT has in a phase: its short-circuit output noise current, from .noise.
@@ -236,8 +236,9 @@ Cw_sum SUM 0 10f
 * SUM's DC path with S3 open (switch leakage made explicit) and the amplify phase's set current
 Rsum OUT SUM 1g noisy=0
 Isum 0 SUM dc {lsum*(vbias - vref)/1g}
-* OUT's load: the comparator (idle, its preamp on), 1 pF of next stage, 100 fF of wiring
-Xcmp OUT VREF LO HI cmp_q VBP_CMP AVDD AVSS comparator
+* OUT's load: the comparator asleep (LATCH = 0, EN_B high: its preamplifier's tail cut), as through
+* every frame, 1 pF of next stage, 100 fF of wiring
+Xcmp OUT VREF LO HI HI cmp_q VBP_CMP AVDD AVSS comparator
 Cnext OUT 0 1p
 Cw_out OUT 0 100f
 * 1 A into OUT for Z_rs and Z_a (zero except in runs 4 and 5)

@@ -7,9 +7,10 @@
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/spice/arclume_channel.spice
 .include $ROOT/spice/ctrl_io.spice
+.include $ROOT/benches/common/inputs_static.spice
 
-Xch avdd 0 dvdd 0 pd vpixc vcdsc vbiasc vrefc vstepc ibias rst_pix sel clamp s1 s2 s3 latch
-+ trim5 trim4 trim3 trim2 trim1 trim0 half cmp out arclume_channel
+Xch avdd 0 dvdd 0 pd vpixc vcdsc vcds4c vbiasc vrefc vstepc ibias rst_pix sel clamp s1 s2 s3 latch
++ trim5 trim4 trim3 trim2 trim1 trim0 half g4 cmp_en cmp out arclume_channel
 
 Cpd pd detc 100f
 Vphm pd pdm 0

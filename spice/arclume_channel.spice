@@ -5,8 +5,12 @@
 *
 * Every 1.8 V control from the logic enters through a level_shifter, which makes the AVDD-level true
 * and complement drives that the switches need (nets <name>_a and <name>_ab; SPICE names are not
-* case-sensitive, so they must differ from the 1.8 V ports' names). References (VPIX VCDS VBIAS VREF VSTEP) and the bias
-* current (IBIAS, 5 uA into the pin) come from outside through the bench's source impedance.
+* case-sensitive, so they must differ from the 1.8 V ports' names). References (VPIX VCDS VCDS4 VBIAS VREF VSTEP)
+* and the bias current (IBIAS, 5 uA into the pin) come from outside through the bench's source impedance.
+*
+* Modes: G4 (the logic's gain register, 1.8 V) sets the charge amplifier's C1/C2 to 4 and makes the
+* clamp take VCDS4 in place of VCDS; it changes only while a calibration holds the reset state. CMP_EN
+* (1.8 V) wakes the comparator's preamplifier for each calibration; it sleeps otherwise.
 *
 * Estimated wire loads between blocks. The core (cds_clamp, charge_amp, trim_dac) is drawn and
 * simulated extracted, so only the wires that join blocks stay estimated here:
@@ -21,8 +25,8 @@
 * calibration trims, and what the `cal` bench simulates with the logic); arclume_channel adds the bias
 * bank, the pixel with its two control shifters and the column line.
 
-.subckt arclume_readout AVDD AVSS DVDD DVSS COL VCDS VBIAS VREF VSTEP VBN_COL VBN_OTA VBP_CMP
-+ CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CMP OUT
+.subckt arclume_readout AVDD AVSS DVDD DVSS COL VCDS VCDS4 VBIAS VREF VSTEP VBN_COL VBN_OTA VBP_CMP
++ CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF G4 CMP_EN CMP OUT
 
 * --- control level shifters (1.8 V in, AVDD-level true and complement out)
 Xls_clamp CLAMP   clamp_a  clamp_ab  DVDD DVSS AVDD AVSS level_shifter
@@ -37,6 +41,8 @@ Xls_t2    TRIM2   t2_a     t2_ab     DVDD DVSS AVDD AVSS level_shifter
 Xls_t1    TRIM1   t1_a     t1_ab     DVDD DVSS AVDD AVSS level_shifter
 Xls_t0    TRIM0   t0_a     t0_ab     DVDD DVSS AVDD AVSS level_shifter
 Xls_half  HALF    h_a      h_ab      DVDD DVSS AVDD AVSS level_shifter
+Xls_g4    G4      g4_a     g4_ab     DVDD DVSS AVDD AVSS level_shifter
+Xls_cen   CMP_EN  cen_a    cen_ab    DVDD DVSS AVDD AVSS level_shifter
 
 * wire estimate on each switch control (level shifter to the switch gates)
 Cw_cl    clamp_a   AVSS 20f
@@ -49,26 +55,30 @@ Cw_s3    s3_a      AVSS 20f
 Cw_s3b   s3_ab    AVSS 20f
 Cw_la    latch_a   AVSS 20f
 Cw_lab   latch_ab AVSS 20f
+* the gain control runs to both the clamp and the charge amplifier: twice a switch wire
+Cw_g4    g4_a      AVSS 40f
+Cw_g4b   g4_ab    AVSS 40f
+Cw_cen   cen_ab   AVSS 20f
 
 * --- clamp CDS: Cc from the column to B, clamp to VCDS, column sink
-Xcds COL B VCDS clamp_a clamp_ab VBN_COL AVDD AVSS cds_clamp
+Xcds COL B VCDS VCDS4 clamp_a clamp_ab g4_a g4_ab VBN_COL AVDD AVSS cds_clamp
 Cw_b B AVSS 20f
 
 * --- charge amplifier (OTA, C1 = 2 C2, S1 S2 S3) and the trim DAC on its summing node
-Xamp B SUM OUT VBIAS VBN_OTA s1_a s1_ab s2_a s2_ab s3_a s3_ab AVDD AVSS charge_amp
+Xamp B SUM OUT VBIAS VBN_OTA s1_a s1_ab s2_a s2_ab s3_a s3_ab g4_a g4_ab AVDD AVSS charge_amp
 Xdac SUM VSTEP t0_a t0_ab t1_a t1_ab t2_a t2_ab t3_a t3_ab t4_a t4_ab t5_a t5_ab h_a h_ab AVDD AVSS trim_dac
 Cw_sum SUM AVSS 10f
 Cw_out OUT AVSS 100f
 
 * --- decision: comparator (OUT vs VREF), back to 1.8 V
-Xcmp OUT VREF latch_a latch_ab dec VBP_CMP AVDD AVSS comparator
+Xcmp OUT VREF latch_a latch_ab cen_ab dec VBP_CMP AVDD AVSS comparator
 Xds dec CMP AVDD AVSS DVDD DVSS down_shifter
 
 .ends arclume_readout
 
 
-.subckt arclume_channel AVDD AVSS DVDD DVSS PD VPIX VCDS VBIAS VREF VSTEP IBIAS
-+ RST_PIX SEL CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CMP OUT
+.subckt arclume_channel AVDD AVSS DVDD DVSS PD VPIX VCDS VCDS4 VBIAS VREF VSTEP IBIAS
++ RST_PIX SEL CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF G4 CMP_EN CMP OUT
 
 * --- bias bank: IBIAS 5 uA mirrored to the pixel load, column sink, OTA tail and preamp tail
 Xbias IBIAS VBP VBN_COL VBN_OTA VBP_CMP AVDD AVSS bias
@@ -95,7 +105,7 @@ Rcol4 col3 COL 500
 Ccol4 COL AVSS 0.5p
 
 * --- readout: clamp, charge amplifier, trim DAC, comparator
-Xro AVDD AVSS DVDD DVSS COL VCDS VBIAS VREF VSTEP VBN_COL VBN_OTA VBP_CMP
-+ CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF CMP OUT arclume_readout
+Xro AVDD AVSS DVDD DVSS COL VCDS VCDS4 VBIAS VREF VSTEP VBN_COL VBN_OTA VBP_CMP
++ CLAMP S1 S2 S3 LATCH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF G4 CMP_EN CMP OUT arclume_readout
 
 .ends arclume_channel

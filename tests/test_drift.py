@@ -206,7 +206,8 @@ PRODUCT_MODEL_LINE = ('.model ctrl_logic d_cosim simulation="ivlng" delay=1n '
 
 
 def fake_root(tmp_path):
-    for rel in ("benches/common/fixture.spice", "spice/arclume_channel.spice", "spice/ctrl_io.spice",
+    for rel in ("benches/common/fixture.spice", "benches/common/inputs_static.spice",
+                "spice/arclume_channel.spice", "spice/ctrl_io.spice",
                 "build/logic/arclume_ctrl.vvp", "build/logic/ctrl_hold.vvp"):
         p = tmp_path / rel
         p.parent.mkdir(parents=True, exist_ok=True)

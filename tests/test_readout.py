@@ -34,6 +34,25 @@ def base(t_end=12e-6, pretrim=5e-3, residual=0.9e-3):
     return w
 
 
+T_WAKE, T_HALF4, T_DONE4 = 12.0e-6, 14.5e-6, 17.9e-6
+
+
+def with_demand(w, pretrim4=-12e-3, residual4=-1.3e-3, err4=0.0, sat4=0.0, g4=1.8, shift=0.0):
+    """A calibration on demand after the first: the comparator wakes at the clock edge of 12.0 us
+    (cmp_en 1 ns after it), the half unit drops at 14.5 us, cal_done falls at 11.0 us and rises again at
+    17.9 us (each `shift` later); the gain register g4 rises with the wake."""
+    t = w["time"]
+    wake, half4, done4, fall = T_WAKE + shift, T_HALF4 + shift, T_DONE4 + shift, 11.0e-6 + shift
+    w["v(cmp_en)"] = logic(t, T_RST + 80e-9, T_DONE) + logic(t, wake + 1e-9, done4)
+    w["v(g4)"] = np.where(t > wake + 1e-9, g4, 0.0)
+    w["v(cal_done)"] = logic(t, T_DONE, fall) + logic(t, done4)
+    w["v(half)"] = w["v(half)"] - logic(t, half4, done4)
+    w["v(out)"] = np.where(t < fall, w["v(out)"], np.where(t < done4, 0.9 + pretrim4, 0.9 + residual4))
+    w["v(cal_err)"] = np.where(t > done4, err4, w["v(cal_err)"])
+    w["v(cal_sat)"] = np.where(t > done4, sat4, w["v(cal_sat)"])
+    return w
+
+
 def add_frame(w, t0, current, out_level):
     """A frame starting at t0: clamp open t0+2us, S3 open t0+12us, S2 closed t0+12.2us."""
     t = w["time"]
@@ -54,27 +73,73 @@ def write(tmp_path, w, name):
 
 
 def test_calibration_known_answer(tmp_path):
-    fig = readout.cal_figures(read_wrdata(write(tmp_path, base(), "cal") / "cal.txt"))
+    fig = readout.cal_figures(read_wrdata(write(tmp_path, with_demand(base(t_end=19e-6)), "cal") / "cal.txt"))
     assert fig["pretrim_signed_mv"] == pytest.approx(5.0, abs=1e-6)
     assert fig["residual_signed_mv"] == pytest.approx(0.9, abs=1e-6)
     assert fig["residual_offset_mv"] == pytest.approx(0.9, abs=1e-6)
     assert fig["cal_cycles"] == 44        # clock edges at 4.1 .. 8.4 us
+    assert (fig["cal_err"], fig["cal_sat"], fig["cal_flagged"]) == (0, 0, 0)
+    # the calibration on demand: edges 12.0 .. 17.9 us, its own offsets and flags
+    assert fig["cal4_cycles"] == 60
+    assert fig["pretrim4_signed_mv"] == pytest.approx(-12.0, abs=1e-6)
+    assert fig["pretrim4_offset_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert fig["residual4_signed_mv"] == pytest.approx(-1.3, abs=1e-6)
+    assert fig["residual4_offset_mv"] == pytest.approx(1.3, abs=1e-6)
+    assert (fig["cal4_err"], fig["cal4_sat"], fig["cal4_flagged"]) == (0, 0, 0)
+
+
+@pytest.mark.parametrize("err4, sat4, flags", [(1.8, 0.0, (1, 0, 1)), (0.0, 1.8, (0, 1, 1))])
+def test_calibration_on_demand_reports_its_flags_alone(tmp_path, err4, sat4, flags):
+    w = with_demand(base(t_end=19e-6), err4=err4, sat4=sat4)
+    fig = readout.cal_figures(read_wrdata(write(tmp_path, w, "cal") / "cal.txt"))
+    assert (fig["cal4_err"], fig["cal4_sat"], fig["cal4_flagged"]) == flags
+    assert fig["cal_flagged"] == 0
+
+
+def test_calibration_on_demand_in_x2_or_missing_fails(tmp_path):
+    w = with_demand(base(t_end=19e-6), g4=0.0)
+    with pytest.raises(WaveformError):
+        readout.cal_figures(read_wrdata(write(tmp_path, w, "cal") / "cal.txt"))
+    w = base(t_end=19e-6)
+    w["v(cmp_en)"] = logic(w["time"], T_RST + 80e-9, T_DONE)
+    w["v(g4)"] = np.zeros_like(w["time"])
+    with pytest.raises(WaveformError):
+        readout.cal_figures(read_wrdata(write(tmp_path, w, "cal") / "cal.txt"))
 
 
 def test_negative_offsets_print_their_size(tmp_path):
-    w = base(pretrim=-3e-3, residual=-1.5e-3)
+    w = with_demand(base(t_end=19e-6, pretrim=-3e-3, residual=-1.5e-3))
     fig = readout.cal_figures(read_wrdata(write(tmp_path, w, "cal") / "cal.txt"))
     assert fig["residual_signed_mv"] == pytest.approx(-1.5, abs=1e-6)
     assert fig["residual_offset_mv"] == pytest.approx(1.5, abs=1e-6)
     assert fig["pretrim_offset_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
-def test_frame_known_answer(tmp_path):
-    w = base(t_end=80e-6)
+def add_short_frame(w, t0, current, out_level):
+    """A frame at tint 25: clamp open t0+2us, S3 open t0+4.5us, S2 closed t0+4.7us."""
+    t = w["time"]
+    w["v(start)"] = np.maximum(w["v(start)"], logic(t, t0, t0 + 100e-9))
+    w["v(clamp)"] = np.maximum(w["v(clamp)"], logic(t, t0, t0 + 2e-6))
+    w["v(s3)"] = np.maximum(w["v(s3)"], logic(t, t0, t0 + 4.5e-6))
+    w["v(s2)"] = np.maximum(w["v(s2)"], logic(t, t0 + 4.7e-6, t0 + 5.4e-6))
+    w["i(vphm)"] = np.where((t >= t0) & (t < t0 + 5.5e-6), current, w["i(vphm)"])
+    w["v(out)"] = np.where(t >= t0 + 4.8e-6, out_level, w["v(out)"])
+
+
+def six_frames(strong25=1.177):
+    """The frame bench's frames: dark, 40 pA, 4 nA, 4 nA after idle (tint 100), dark and 4 nA at 25."""
+    w = base(t_end=100e-6)
     add_frame(w, 10e-6, 0.0, 0.902)
     add_frame(w, 24e-6, 40e-12, 0.913)
     add_frame(w, 38e-6, 4e-9, 2.002)
     add_frame(w, 60e-6, 4e-9, 2.004)
+    add_short_frame(w, 80e-6, 0.0, 0.901)
+    add_short_frame(w, 88e-6, 4e-9, strong25)
+    return w
+
+
+def test_frame_known_answer(tmp_path):
+    w = six_frames()
     fig = readout.frame_figures(read_wrdata(write(tmp_path, w, "frame") / "frame.txt"))
     assert fig["weak_charge_fc"] == pytest.approx(0.4, rel=1e-3)      # 40 pA for 10 us
     assert fig["strong_charge_fc"] == pytest.approx(40.0, rel=1e-3)
@@ -83,22 +148,33 @@ def test_frame_known_answer(tmp_path):
     assert fig["dark_offset_mv"] == pytest.approx(2.0, abs=1e-6)
     assert fig["idle_frame_error_mv"] == pytest.approx(2.0, abs=1e-6)
     assert fig["cal_flagged"] == 0
+    # exposure 2.5 us against 10 us: 0.276 V against 1.100 V is 0.25091, 0.364 % off proportion
+    assert fig["exposure_us"] == pytest.approx(10.0, abs=1e-3)
+    assert fig["exposure25_us"] == pytest.approx(2.5, abs=1e-3)
+    assert fig["signal25_v"] == pytest.approx(0.276, abs=1e-9)
+    assert fig["exposure_error_pct"] == pytest.approx(100 * (0.276 / 1.1 / 0.25 - 1), rel=1e-4)
+
+
+@pytest.mark.parametrize("strong25, error", [(0.901 + 0.275 * 1.02, 2.0), (0.901 + 0.275 * 0.97, 3.0)])
+def test_frame_exposure_error_either_way(tmp_path, strong25, error):
+    fig = readout.frame_figures(read_wrdata(write(tmp_path, six_frames(strong25), "frame") / "frame.txt"))
+    assert fig["exposure_error_pct"] == pytest.approx(error, rel=1e-3)
 
 
 def test_frame_reports_a_flag(tmp_path):
-    w = base(t_end=80e-6)
+    w = six_frames()
     w["v(cal_err)"] = np.where(w["time"] > T_DONE, 1.8, 0.0)
-    for t0, i, level in ((10e-6, 0.0, 0.902), (24e-6, 40e-12, 0.913), (38e-6, 4e-9, 2.0), (60e-6, 4e-9, 2.0)):
-        add_frame(w, t0, i, level)
     fig = readout.frame_figures(read_wrdata(write(tmp_path, w, "frame") / "frame.txt"))
     assert (fig["cal_err"], fig["cal_sat"], fig["cal_flagged"]) == (1, 0, 1)
 
 
 def test_frame_with_a_missing_frame_fails(tmp_path):
-    w = base(t_end=60e-6)
+    w = base(t_end=90e-6)
     add_frame(w, 10e-6, 0.0, 0.902)
     add_frame(w, 24e-6, 40e-12, 0.913)
     add_frame(w, 38e-6, 4e-9, 2.002)
+    add_frame(w, 60e-6, 4e-9, 2.004)
+    add_short_frame(w, 80e-6, 0.0, 0.901)
     with pytest.raises(WaveformError):
         readout.frame_figures(read_wrdata(write(tmp_path, w, "frame") / "frame.txt"))
 
@@ -180,6 +256,45 @@ def test_main_fails_without_the_nets_it_needs(tmp_path):
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    write(tmp_path, base(), "cal")
+    write(tmp_path, with_demand(base(t_end=19e-6)), "cal")
     assert readout.main(["cal", str(tmp_path)]) == 0
     assert "residual_offset_mv = 0.9" in capsys.readouterr().out
+
+
+def modes_wave(weak4=0.9213, g4=1.8):
+    """The modes bench: x2 frames at tint 25 (dark 0.9003 V, 4 nA 1.1803 V: 0.28 V), a calibration on
+    demand 12 us later than with_demand's, then x4 frames: dark 0.9021 V, 4 nA at tint 25 1.4221 V
+    (0.52 V: ratio 0.52 / 0.28), 40 pA at tint 100."""
+    w = base(t_end=70e-6)
+    add_short_frame(w, 9.0e-6, 0.0, 0.9003)
+    add_short_frame(w, 15.0e-6, 4e-9, 1.1803)
+    with_demand(w, shift=12e-6, g4=g4)
+    add_frame(w, 31.0e-6, 0.0, 0.9021)
+    add_short_frame(w, 45.0e-6, 4e-9, 1.4221)
+    add_frame(w, 52.0e-6, 40e-12, weak4)
+    return w
+
+
+def test_modes_known_answer(tmp_path):
+    fig = readout.modes_figures(read_wrdata(write(tmp_path, modes_wave(), "modes") / "modes.txt"))
+    assert fig["signal2_v"] == pytest.approx(0.28, abs=1e-9)
+    assert fig["signal4_v"] == pytest.approx(0.52, abs=1e-9)
+    assert fig["gain_ratio"] == pytest.approx(0.52 / 0.28, rel=1e-4)
+    assert fig["dark4_offset_mv"] == pytest.approx(2.1, abs=1e-6)
+    assert fig["weak4_signal_mv"] == pytest.approx(19.2, abs=1e-6)
+    assert fig["weak4_per_ratio_mv"] == pytest.approx(19.2 * 0.28 / 0.52, rel=1e-4)
+    assert fig["weak4_charge_fc"] == pytest.approx(0.4, rel=1e-3)
+    assert fig["cal4_cycles"] == 60 and fig["cal4_flagged"] == 0
+
+
+def test_modes_without_x4_or_a_frame_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        readout.modes_figures(read_wrdata(write(tmp_path, modes_wave(g4=0.0), "modes") / "modes.txt"))
+    w = base(t_end=70e-6)
+    add_short_frame(w, 9.0e-6, 0.0, 0.9003)
+    with_demand(w, shift=12e-6)
+    add_frame(w, 31.0e-6, 0.0, 0.9021)
+    add_short_frame(w, 45.0e-6, 4e-9, 1.4221)
+    add_frame(w, 52.0e-6, 40e-12, 0.9213)
+    with pytest.raises(WaveformError):
+        readout.modes_figures(read_wrdata(write(tmp_path, w, "modes") / "modes.txt"))

@@ -4,19 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: pfet-input preamp (diode-loaded, gain about 4.5) into a pfet-input StrongARM latch and a NAND SR latch. OUTP high when INP > INN, held until the next latch. LATCH=1 evaluates; LATCH=0 resets the StrongARM low. The preamp tail mirrors the bias block VBP_CMP diode, assumed a pfet W=4 L=1 carrying 5 uA: two such units give 10 uA.} -400 -400 0 0 0.3 0.3 {}
+T {comparator: pfet-input preamp (diode-loaded, gain about 4.5) into a pfet-input StrongARM latch and a NAND SR latch. OUTP high when INP > INN, held until the next latch. LATCH=1 evaluates; LATCH=0 resets the StrongARM low. The preamp tail mirrors the bias block VBP_CMP diode, assumed a pfet W=4 L=1 carrying 5 uA: two such units give 10 uA. EN_B (AVDD level, the complement of the logic's cmp_en; low: awake) wakes the preamplifier: MTS in series at the tail units' sources cuts their current while asleep, their gates left on VBP_CMP, which the bias block also copies into the OTA tail.} -400 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {MT1: W=4 L=1 nf=1 -- tail unit: same W, L as the bias VBP_CMP diode (5 uA)} -100 60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -30 0 0 1 {name=l1 lab=AVDD}
+C {lab_pin.sym} 20 -30 0 0 1 {name=l1 lab=ts}
 C {lab_pin.sym} -20 0 0 0 0 {name=l2 lab=VBP_CMP}
 C {lab_pin.sym} 20 30 0 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 0 1 {name=l4 lab=AVDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MT2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {MT2: W=4 L=1 nf=1 -- second unit: tail 10 uA} 200 60 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -30 0 0 1 {name=l5 lab=AVDD}
+C {lab_pin.sym} 320 -30 0 0 1 {name=l5 lab=ts}
 C {lab_pin.sym} 280 0 0 0 0 {name=l6 lab=VBP_CMP}
 C {lab_pin.sym} 320 30 0 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 0 1 {name=l8 lab=AVDD}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MTS L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MTS: W=8 L=0.5 nf=1 -- sleep switch in series at the tail units' sources, on while EN_B is low: W/L 16 drops ~20 mV at 10 uA, so the tail units stay in saturation and their current (and the preamp's offset) is as before; off, it cuts the 10 uA while VBP_CMP, shared with the OTA tail's copy, is left as it is} -100 -240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -330 0 0 1 {name=l133 lab=AVDD}
+C {lab_pin.sym} -20 -300 0 0 0 {name=l134 lab=EN_B}
+C {lab_pin.sym} 20 -270 0 0 1 {name=l135 lab=ts}
+C {lab_pin.sym} 20 -300 0 0 1 {name=l136 lab=AVDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MI1 L=3 W=320 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {MI1: W=320 L=3 nf=16 -- input pair in its own n-well (body at tail): W*L = 960 um^2 gives sigma 0.55 mV for the pair; W/L 107 keeps 5 uA near weak inversion} 500 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -30 0 0 1 {name=l9 lab=tail}
@@ -195,6 +201,7 @@ C {ipin.sym} -600 0 0 0 {name=p125 lab=INP}
 C {ipin.sym} -600 40 0 0 {name=p126 lab=INN}
 C {ipin.sym} -600 80 0 0 {name=p127 lab=LATCH}
 C {ipin.sym} -600 120 0 0 {name=p128 lab=LATCH_B}
+C {ipin.sym} -600 150 0 0 {name=p138 lab=EN_B}
 C {opin.sym} -600 160 0 0 {name=p129 lab=OUTP}
 C {ipin.sym} -600 200 0 0 {name=p130 lab=VBP_CMP}
 C {iopin.sym} -600 240 0 0 {name=p131 lab=AVDD}

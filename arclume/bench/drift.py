@@ -105,8 +105,9 @@ def deck(header, netlist, temp_c, held_code=None, root=ROOT):
         + project_text("spice/arclume_channel.spice", root)
         + logic
         + "* ---- the channel, its photodiode kept dark, one start pulse after calibration\n"
-        "Xch avdd 0 dvdd 0 pd vpixc vcdsc vbiasc vrefc vstepc ibias rst_pix sel clamp s1 s2 s3 latch\n"
-        "+ trim5 trim4 trim3 trim2 trim1 trim0 half cmp out arclume_channel\n"
+        + project_text("benches/common/inputs_static.spice", root)
+        + "Xch avdd 0 dvdd 0 pd vpixc vcdsc vcds4c vbiasc vrefc vstepc ibias rst_pix sel clamp s1 s2 s3\n"
+        "+ latch trim5 trim4 trim3 trim2 trim1 trim0 half g4 cmp_en cmp out arclume_channel\n"
         "Cpd pd detc 100f\n"
         "Vphm pd pdm 0\n"
         "Iph pdm detc 0\n"

@@ -349,8 +349,9 @@ def path_deck(header, netlist, root=ROOT):
         + project_text("spice/arclume_channel.spice", root)
         + project_text("spice/ctrl_io.spice", root)
         + "* ---- the channel, its photodiode and three start pulses after calibration\n"
-        "Xch avdd 0 dvdd 0 pd vpixc vcdsc vbiasc vrefc vstepc ibias rst_pix sel clamp s1 s2 s3 latch\n"
-        "+ trim5 trim4 trim3 trim2 trim1 trim0 half cmp out arclume_channel\n"
+        + project_text("benches/common/inputs_static.spice", root)
+        + "Xch avdd 0 dvdd 0 pd vpixc vcdsc vcds4c vbiasc vrefc vstepc ibias rst_pix sel clamp s1 s2 s3\n"
+        "+ latch trim5 trim4 trim3 trim2 trim1 trim0 half g4 cmp_en cmp out arclume_channel\n"
         "Cpd pd detc 100f\n"
         "Vphm pd pdm 0\n"
         f"Iph pdm detc PWL({iph_pwl()})\n"

@@ -1,13 +1,14 @@
-"""Figures of the whole-channel benches (range, cal, frame, supply, early), from their waveforms.
+"""Figures of the whole-channel benches (range, cal, frame, supply, early, modes), from their waveforms.
 
 Each bench writes `<bench>.txt` in its run folder ($SIGNOFF_DIR) with ngspice's wrdata; this module
 reads it and prints `name = number` lines that signoff judges. Usage, as a bench's post script:
 
-    python3 -m arclume.measure.readout {range|cal|frame|supply|early} [run folder]
+    python3 -m arclume.measure.readout {range|cal|frame|supply|early|modes} [run folder]
 
 Vectors it reads (1.8 V logic nets at the channel's ports, except OUT, VREF and the currents):
     v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) v(out) v(vrefc)
-    v(cal_sat) v(cal_err)   (frame, early) the calibration's flags
+    v(cal_sat) v(cal_err)   (cal, frame, early) the calibration's flags
+    v(cmp_en) v(g4)         (cal, modes) the comparator's wake and the gain register
     i(vphm)   photocurrent, positive when it is drawn out of the pixel's input
     i(vavdd)  analog supply current (ngspice's sign: negative while the source delivers)
 
@@ -15,9 +16,14 @@ Times follow the logic's own edges, never fixed instants:
   * calibration: rst_n rises at t_rst; cal_done rises at t_done; cal_cycles counts clk rising edges in
     (t_rst, t_done]; the pre-trim offset is OUT - VREF 10 ns before the half unit first drops (code 32,
     half at rest, S2 closed for 3 cycles); the residual is OUT - VREF 400 ns after t_done (final code,
-    half back at rest, S2 still closed).
+    half back at rest, S2 still closed); the flags cal_err and cal_sat are read there too.
+  * a calibration on demand (the cal bench's second): it starts at the clock edge where cmp_en rises
+    (the comparator wakes in a calibration's first cycle) after the one before has ended; its cycles
+    count the clk rising edges from that edge to its cal_done, and its other figures are read as the
+    first's. v(g4), the logic's gain register, must be high when it ends (the bench asks for x4).
   * a frame: its S2 rising edge after t_done; OUT is read 400 ns later (output valid); its charge is
-    the photocurrent integrated from the clamp's opening to S3's opening before that edge.
+    the photocurrent integrated from the clamp's opening to S3's opening before that edge, and its
+    exposure is that interval.
 """
 
 import os
@@ -68,19 +74,35 @@ def offset_at(wave, when):
     return value_at(t, column(wave, "v(out)"), when) - value_at(t, column(wave, "v(vrefc)"), when)
 
 
-def calibration(wave):
-    """{pretrim_offset_mv, residual_offset_mv (signed), cal_cycles, t_done}."""
-    t_rst = first_after(edges(wave, "v(rst_n)"), 0.0, "release of rst_n")
-    t_done = first_after(edges(wave, "v(cal_done)"), t_rst, "rise of cal_done")
+def _calibration_from(wave, t_start, t_count):
+    """The calibration that starts at t_start: {pretrim_mv, residual_mv (signed), cal_cycles, t_done}.
+    Its cycles are the clk rising edges after t_count up to its cal_done."""
+    t_done = first_after(edges(wave, "v(cal_done)"), t_start, "rise of cal_done")
     clk = edges(wave, "v(clk)")
-    cycles = int(np.count_nonzero((clk > t_rst) & (clk <= t_done)))
-    t_half = first_after(edges(wave, "v(half)", rising=False), t_rst, "drop of the half unit")
+    cycles = int(np.count_nonzero((clk > t_count) & (clk <= t_done)))
+    t_half = first_after(edges(wave, "v(half)", rising=False), t_start, "drop of the half unit")
     if t_half > t_done:
         raise WaveformError("the half unit did not drop before cal_done")
     pretrim = offset_at(wave, t_half - PRETRIM_LEAD_NS * 1e-9)
     residual = offset_at(wave, t_done + VALID_NS * 1e-9)
     return {"pretrim_mv": 1e3 * pretrim, "residual_mv": 1e3 * residual,
             "cal_cycles": cycles, "t_done": t_done}
+
+
+def calibration(wave):
+    """The power-up calibration: {pretrim_mv, residual_mv (signed), cal_cycles, t_done}."""
+    t_rst = first_after(edges(wave, "v(rst_n)"), 0.0, "release of rst_n")
+    return _calibration_from(wave, t_rst, t_rst)
+
+
+def calibration_on_demand(wave, t_after):
+    """The first calibration that starts after t_after (where cmp_en rises): the power-up
+    calibration's figures, with its cycles counted from the clock edge that began it."""
+    t_wake = first_after(edges(wave, "v(cmp_en)"), t_after, "rise of cmp_en (a calibration's start)")
+    t_edge = last_before(edges(wave, "v(clk)"), t_wake, "clock edge that starts the calibration")
+    cal = _calibration_from(wave, t_wake, t_edge - 1e-12)
+    cal["t_start"] = t_edge
+    return cal
 
 
 def frames(wave, t_after):
@@ -118,13 +140,37 @@ def range_figures(wave):
 
 
 def cal_figures(wave):
+    """The power-up calibration (x2), then the calibration on demand (x4) that follows it."""
     cal = calibration(wave)
+    err, sat = calibration_flags(wave, cal)
+    cal4 = calibration_on_demand(wave, cal["t_done"])
+    err4, sat4 = calibration_flags(wave, cal4)
+    g4 = flag_at(wave, "v(g4)", cal4["t_done"] + VALID_NS * 1e-9)
+    if not g4:
+        raise WaveformError("the gain register g4 is low after the calibration on demand: it did not run in x4")
     return {"pretrim_offset_mv": abs(cal["pretrim_mv"]), "pretrim_signed_mv": cal["pretrim_mv"],
             "residual_offset_mv": abs(cal["residual_mv"]), "residual_signed_mv": cal["residual_mv"],
-            "cal_cycles": cal["cal_cycles"]}
+            "cal_cycles": cal["cal_cycles"], "cal_err": err, "cal_sat": sat, "cal_flagged": err or sat,
+            "pretrim4_offset_mv": abs(cal4["pretrim_mv"]), "pretrim4_signed_mv": cal4["pretrim_mv"],
+            "residual4_offset_mv": abs(cal4["residual_mv"]), "residual4_signed_mv": cal4["residual_mv"],
+            "cal4_cycles": cal4["cal_cycles"], "cal4_err": err4, "cal4_sat": sat4,
+            "cal4_flagged": err4 or sat4}
 
 
-FRAME_ORDER = ("dark", "weak (40 pA)", "strong (4 nA)", "strong (4 nA) after 100 us idle")
+def exposures(wave, t_after):
+    """[exposure_s] for each frame whose S2 closes after t_after: its clamp-open to S3-open interval."""
+    s2_up = edges(wave, "v(s2)")
+    clamp_down = edges(wave, "v(clamp)", rising=False)
+    s3_down = edges(wave, "v(s3)", rising=False)
+    result = []
+    for t_s2 in s2_up[s2_up > t_after]:
+        t_s3 = last_before(s3_down, t_s2, "opening of S3")
+        result.append(t_s3 - last_before(clamp_down, t_s3, "opening of the clamp"))
+    return result
+
+
+FRAME_ORDER = ("dark", "weak (40 pA)", "strong (4 nA)", "strong (4 nA) after 100 us idle",
+               "dark at tint 25", "strong (4 nA) at tint 25")
 
 
 def frame_figures(wave):
@@ -133,7 +179,11 @@ def frame_figures(wave):
     if len(fr) != len(FRAME_ORDER):
         raise WaveformError(f"{len(fr)} frames read, expected {len(FRAME_ORDER)}: "
                             + ", ".join(FRAME_ORDER))
-    (q0, dark, _), (q1, weak, _), (q2, strong, _), (q3, after_idle, _) = fr
+    (q0, dark, _), (q1, weak, _), (q2, strong, _), (q3, after_idle, _), (_, dark25, _), (q5, strong25, _) = fr
+    ex = exposures(wave, cal["t_done"])
+    # exposure: the 4 nA signal at tint 25 against the one at 100, each over its own dark frame, in
+    # proportion to the two frames' clamp-to-S3 intervals
+    proportion = ((strong25 - dark25) / (strong - dark)) / (ex[5] / ex[2])
     t = column(wave, "time")
     vref = value_at(t, column(wave, "v(vrefc)"), fr[0][2] + VALID_NS * 1e-9)
     err, sat = calibration_flags(wave, cal)
@@ -147,7 +197,10 @@ def frame_figures(wave):
             "weak_signal_mv": 1e3 * (weak - dark),
             "signal_v": strong - dark,
             "signal_after_idle_v": after_idle - dark,
-            "idle_frame_error_mv": abs(1e3 * (after_idle - strong))}
+            "idle_frame_error_mv": abs(1e3 * (after_idle - strong)),
+            "exposure_us": 1e6 * ex[2], "exposure25_us": 1e6 * ex[5],
+            "signal25_v": strong25 - dark25, "dark25_offset_mv": 1e3 * (dark25 - vref),
+            "exposure_error_pct": abs(100.0 * (proportion - 1.0))}
 
 
 def supply_figures(wave):
@@ -197,8 +250,43 @@ def early_figures(wave):
             "unflagged_offset_mv": 0.0 if flagged else abs(dark)}
 
 
+MODES_X2 = ("dark at tint 25", "strong (4 nA) at tint 25")
+MODES_X4 = ("dark at tint 100", "strong (4 nA) at tint 25", "weak (40 pA) at tint 100")
+
+
+def modes_figures(wave):
+    """The modes bench: x2 frames after the power-up calibration, a calibration on demand in x4, x4
+    frames after it. The gain ratio compares the 4 nA frames at tint 25 of both gains, each less its
+    gain's dark frame and scaled by the two frames' exposures; the x4 weak signal is judged over it."""
+    cal = calibration(wave)
+    cal4 = calibration_on_demand(wave, cal["t_done"])
+    fr2 = [f for f in frames(wave, cal["t_done"]) if f[2] < cal4["t_start"]]
+    ex2 = exposures(wave, cal["t_done"])[:len(fr2)]
+    fr4 = frames(wave, cal4["t_done"])
+    ex4 = exposures(wave, cal4["t_done"])
+    for got, want, gain in ((fr2, MODES_X2, "x2"), (fr4, MODES_X4, "x4")):
+        if len(got) != len(want):
+            raise WaveformError(f"{len(got)} {gain} frames read, expected {len(want)}: " + ", ".join(want))
+    g4 = flag_at(wave, "v(g4)", fr4[0][2])
+    if not g4 or flag_at(wave, "v(g4)", fr2[-1][2]):
+        raise WaveformError("the gain register g4 is not low in the x2 frames and high in the x4 frames")
+    (_, dark2, _), (_, strong2, _) = fr2
+    (_, dark4, t_dark4), (_, strong4, _), (q_weak4, weak4, _) = fr4
+    ratio = ((strong4 - dark4) / ex4[1]) / ((strong2 - dark2) / ex2[1])
+    t = column(wave, "time")
+    vref = value_at(t, column(wave, "v(vrefc)"), t_dark4 + VALID_NS * 1e-9)
+    err4, sat4 = calibration_flags(wave, cal4)
+    weak = 1e3 * (weak4 - dark4)
+    return {"cal4_cycles": cal4["cal_cycles"], "pretrim4_signed_mv": cal4["pretrim_mv"],
+            "cal4_err": err4, "cal4_sat": sat4, "cal4_flagged": err4 or sat4,
+            "signal2_v": strong2 - dark2, "signal4_v": strong4 - dark4, "gain_ratio": ratio,
+            "dark4_offset_signed_mv": 1e3 * (dark4 - vref), "dark4_offset_mv": abs(1e3 * (dark4 - vref)),
+            "weak4_charge_fc": 1e15 * q_weak4, "weak4_signal_mv": weak,
+            "weak4_per_ratio_mv": weak / ratio}
+
+
 BENCHES = {"range": range_figures, "cal": cal_figures, "frame": frame_figures,
-           "supply": supply_figures, "early": early_figures}
+           "supply": supply_figures, "early": early_figures, "modes": modes_figures}
 
 
 def main(argv=None):

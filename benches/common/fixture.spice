@@ -1,12 +1,22 @@
 * Bench fixture of the whole-channel benches (range, cal, frame, supply, drift): the supplies ramping
 * up, the references through their source impedance and decoupling, the 5 uA bias current, the
 * 10 MHz clock and the reset, the logic with its kit output cells (ctrl_io) and the next stage's load
-* on OUT. A deck adds the device under test, the start pulses and, with a pixel, the photodiode.
+* on OUT. A deck adds the device under test, the start pulses and, with a pixel, the photodiode, and
+* the logic's mode inputs cal, gain4 and tint13..tint0 at their 50 ohm resistors here: static, from the
+* parameters gain4 and tint, by benches/common/inputs_static.spice, or by sources of its own.
 *
 * Power-up (R3): AVDD and DVDD ramp from 0 over 1 us; rst_n stays low 10 us after they are good and
 * rises between clock edges; the calibration then runs on its own.
 .param tramp=1u trst=11.02u
-.param vref=0.9 vbias=1.30 vcds=1.088 vstep=0.193 vpix=0.45 vdet=1.0
+.param vref=0.9 vbias=1.30 vcds=1.088 vcds4=1.193 vstep=0.193 vpix=0.45 vdet=1.0
+* modes: gain4 (1: the x4 gain) and tint (cycles of exposure, 100: the 10 us frame), read by
+* benches/common/inputs_static.spice; a row's `at` sets them
+.param gain4=0 tint=100
+
+* KLU: the whole-channel transients run ~17 % faster than on ngspice's default sparse solver with the
+* same figures (kit-and-tool notes: the frame bench at tt, 5 m 34 s against 6 m 40 s). Every deck that
+* includes this fixture is a transient; no .noise runs here.
+.options klu
 
 * supplies: 1 ohm source, 1 nF decoupling; i(vavdd) is the analog supply current
 Vavdd avdd_s 0 PWL(0 0 {tramp} {vdd})
@@ -29,6 +39,9 @@ Cvbias vbiasc 0 100p
 Vvref vref_s 0 PWL(0 0 {tramp} {vref})
 Rvref vref_s vrefc 100
 Cvref vrefc 0 100p
+Vvcds4 vcds4_s 0 PWL(0 0 {tramp} {vcds4})
+Rvcds4 vcds4_s vcds4c 100
+Cvcds4 vcds4c 0 100p
 Vvstep vstep_s 0 PWL(0 0 {tramp} {vstep})
 Rvstep vstep_s vstepc 100
 Cvstep vstepc 0 100p
@@ -46,10 +59,27 @@ Rclk clk_s clk 50
 Vrst rst_s 0 PWL(0 0 {trst} 0 {trst + 2n} {dvdd})
 Rrst rst_s rst_n 50
 Rstart start_s start 50
+Rcal cal_s cal 50
+Rgain4 gain4_s gain4 50
+Rtint13 tint13_s tint13 50
+Rtint12 tint12_s tint12 50
+Rtint11 tint11_s tint11 50
+Rtint10 tint10_s tint10 50
+Rtint9 tint9_s tint9 50
+Rtint8 tint8_s tint8 50
+Rtint7 tint7_s tint7 50
+Rtint6 tint6_s tint6 50
+Rtint5 tint5_s tint5 50
+Rtint4 tint4_s tint4 50
+Rtint3 tint3_s tint3 50
+Rtint2 tint2_s tint2 50
+Rtint1 tint1_s tint1 50
+Rtint0 tint0_s tint0 50
 
 * the logic: d_cosim, its kit output cells on DVDD
-Xlogic clk rst_n start cmp rst_pix sel clamp s1 s2 s3 latch trim5 trim4 trim3 trim2 trim1 trim0
-+ half cal_done cal_sat cal_err dvdd 0 ctrl_io
+Xlogic clk rst_n start cal gain4 tint13 tint12 tint11 tint10 tint9 tint8 tint7 tint6 tint5 tint4
++ tint3 tint2 tint1 tint0 cmp rst_pix sel clamp s1 s2 s3 latch trim5 trim4 trim3 trim2 trim1 trim0
++ half g4 cmp_en cal_done cal_sat cal_err dvdd 0 ctrl_io
 
 * next stage on OUT
 Cnext out 0 1p
