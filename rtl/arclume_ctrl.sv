@@ -1,15 +1,27 @@
-// arclume_ctrl -- sequencer and start-up offset search of one arclume readout channel.
+// arclume_ctrl -- sequencer, start-up and on-demand offset search, exposure and gain mode of one
+// arclume readout channel.
 //
 // sky130_fd_sc_hd at 1.8 V, 10 MHz (cycle = 100 ns). Every output is a flip-flop. rst_n resets
 // asynchronously to the reset state; its release passes a two-stage synchroniser, and the cycle
 // numbers below count clock edges from the first edge after the release (edge 0; the synchroniser
 // holds edges 0 and 1 in the reset state, which the table asks for anyway).
 //
-// Reset state (rst_n low, and the first cycles of calibration and of every frame):
-//   rst_pix=1 sel=1 clamp=1 s1=1 s3=1 s2=0 latch=0 trim=32 half=1
+// Pins. start (a frame) is synchronous to clk, as tint is; cal (a calibration) and gain4 (the x4
+// gain asked) are asynchronous and each passes a two-stage synchroniser, so that a change reaches the
+// logic 2 to 3 edges after it; a cal pulse must stay high, and low between pulses, for two cycles.
+// A request is a rising edge of start or cal seen after rst_n's release: a pin already high at the
+// first edge after the release makes none (it must fall and rise again).
 //
-// Calibration (cycle = edge number after the release of rst_n; outputs change at that edge):
-//   0-17    reset state: pixel and column settle, the clamp samples with the pixel in reset
+// Reset state (rst_n low; the switches' state of the first cycles of every calibration and frame):
+//   rst_pix=1 sel=1 clamp=1 s1=1 s3=1 s2=0 latch=0 trim=32 half=1
+//   g4=0 cmp_en=0 cal_done=0 cal_sat=0 cal_err=0; no request pending
+//
+// Calibration (cycle = edge number after the release of rst_n, or after the edge that begins a
+// calibration on demand; outputs change at that edge). Both run this one table:
+//   0-17    reset state: pixel and column settle, the clamp samples with the pixel in reset;
+//           cmp_en = 1 from cycle 0 to cycle 58: the comparator wakes 2.6 us before its first latch
+//   2       g4 = gain4 (synchronised): the gain of this calibration and of every frame after it
+//           (the clamp's reference and the second C1 bank settle while the clamp is closed)
 //   18      clamp opens                      (rst_pix stays closed through the whole calibration:
 //   19      S3 opens                          a lit detector must not integrate between clamp and
 //   20      S1 opens                          S3, or its charge would be trimmed away as offset)
@@ -33,45 +45,86 @@
 //   55      latch: check A, cmp must be 1 (OUT(c-1) > VREF); not made when c = 0
 //   56      trim = c+2 (half stays 0)
 //   58      latch: check B, cmp must be 0 (OUT(c+2) < VREF); not made when c > 61
-//   59      idle (half = 1, clamp = 1, S2 holds with the code c), cal_done = 1,
+//   59      idle (half = 1, clamp = 1, S2 holds with the code c), cmp_en = 0,
 //           cal_sat if the search ended at 0 or 63 (offset beyond the +-62 mV of the trim),
-//           cal_err if a check failed (the front end moved: release rst_n later and calibrate again)
+//           cal_err if a check failed (the front end moved: release rst_n later and calibrate again),
+//           cal_done = 1 unless a cal request came in since this calibration began or gain4 differs
+//           from g4. The power-up calibration thus ends 60 edges after rst_n's release, one on demand
+//           59 edges after the edge that began it (cycle 0). A request held pending begins at 60.
 //
-// Idle (after calibration and after each frame): rst_pix=1 clamp=1 s1=0 s3=0 s2=1 trim=code half=1:
-//   S2 holds OUT; the comparator idles.
+// Idle (after calibration and after each frame): rst_pix=1 clamp=1 s1=0 s3=0 s2=1 trim=code half=1
+// cmp_en=0: S2 holds OUT; the comparator sleeps.
 //
-// Frame (on a rising edge of start, sampled in idle only; frame cycle 0 = the edge that sees it):
-//   0-4     reset state
-//   5-19    rst_pix opens, clamp stays closed 1.5 us (CDS takes the settled reset level: the CTIA
-//           settles the reset switch's injection with tau ~0.3 us at ff, 85 C)
-//   20-119  clamp opens: integrate 10 us
-//   120     S3 opens
-//   121     S1 opens
-//   122     S2 closes with trim = code (OUT valid 400 ns later)
-//   123     idle (rst_pix=1, clamp=1; S2 stays closed and holds OUT until the next start)
+// Frame (N = tint taken into [10, 10000]: values below 10 give 10, above 10000 give 10000; tint is
+// read at the edge of frame cycle 0, the edge that begins the frame; H = HOLD_CYCLES = 15):
+//   0-4               reset state
+//   5..H+4            rst_pix opens, the clamp stays closed H cycles, 1.5 us (CDS takes the settled
+//                     reset level: the CTIA settles the reset switch's injection with tau ~0.3 us at
+//                     ff, 85 C)
+//   H+5..H+N+4        clamp opens (cycle 20): integrate N cycles (N = 100: 10 us)
+//   H+N+5             S3 opens (N+20)
+//   H+N+6             S1 opens (N+21)
+//   H+N+7             S2 closes with trim = code (N+22; OUT valid 400 ns later, from N+26)
+//   H+N+8 on          idle (N+23; rst_pix=1, clamp=1; S2 holds OUT until the next frame or
+//                     calibration)
+//   H+N+15            the earliest cycle 0 of the next frame or calibration (N+30): requests seen up
+//                     to here wait (READ_CYCLES = 8 after S2 closes: OUT valid 400 ns, then held at
+//                     least 400 ns for the next stage), so frames begin at most every N + 30 cycles
+// With N = 100 the frame is today's: S3 at 120, S1 121, S2 122, idle from 123, next from 130.
+//
+// Requests (rising edges of start and cal):
+//   idle         cal begins a calibration, start a frame, at the edge that sees it (cycle 0);
+//                both at once: the calibration, and the start is held pending
+//   calibration  a cal or a start is held pending (power-up or on demand)
+//   frame        a cal or a start is held pending; a start seen after the frame's last edge
+//                (frame cycle N+29, in idle) begins its frame at N+30 all the same
+//   pending      runs at the first edge of idle (one idle cycle after a calibration or a frame):
+//                a pending cal before a pending start; more edges of one pin while its request
+//                is pending merge into it; rst_n clears both
+// cal_done = 0 from the edge where a cal request is seen until that calibration's cycle 59, and
+// while the synchronised gain4 differs from g4 (g4 changes only at cycle 2 of a calibration).
+// cal_sat and cal_err describe the last calibration; each calibration clears them at its cycle 0.
 `timescale 1ns/1ps
 
 module arclume_ctrl (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       cmp,        // 1 when OUT > VREF, held by the comparator until its next latch
-    output logic       rst_pix,
-    output logic       sel,
-    output logic       clamp,
-    output logic       s1,
-    output logic       s2,
-    output logic       s3,
-    output logic       latch,
-    output logic [5:0] trim,
-    output logic       half,
-    output logic       cal_done,
-    output logic       cal_sat,
-    output logic       cal_err
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,      // a frame on its rising edge (synchronous to clk)
+    input  logic        cal,        // a calibration on its rising edge (asynchronous)
+    input  logic        gain4,      // x4 gain asked, taken at the next calibration (asynchronous)
+    input  logic [13:0] tint,       // exposure in cycles, read as a frame begins (synchronous)
+    input  logic        cmp,        // 1 when OUT > VREF, held by the comparator until its next latch
+    output logic        rst_pix,
+    output logic        sel,
+    output logic        clamp,
+    output logic        s1,
+    output logic        s2,
+    output logic        s3,
+    output logic        latch,
+    output logic [5:0]  trim,
+    output logic        half,
+    output logic        g4,         // x4 gain: second C1 bank and the clamp's reference VCDS4
+    output logic        cmp_en,     // comparator awake
+    output logic        cal_done,
+    output logic        cal_sat,
+    output logic        cal_err
 );
 
   localparam logic [1:0] CAL = 2'd0, IDLE = 2'd1, FRAME = 2'd2;
   localparam logic [5:0] REST = 6'd32;         // code of the trim plates at rest
+
+  // The frame's steps (t counts them; it holds at F_CLAMP for the N cycles of the exposure).
+  localparam int          RST_CYCLES  = 5;     // reset state at a frame's start
+  localparam int          HOLD_CYCLES = 15;    // pixel reset open to clamp open
+  localparam int          READ_CYCLES = 8;     // S2 closing to the earliest next frame or calibration
+  localparam logic [13:0] TINT_MIN = 14'd10, TINT_MAX = 14'd10000;
+  localparam logic [5:0]  F_OPEN  = 6'(RST_CYCLES);                // pixel reset opens
+  localparam logic [5:0]  F_CLAMP = 6'(RST_CYCLES + HOLD_CYCLES);  // clamp opens
+  localparam logic [5:0]  F_S3    = F_CLAMP + 6'd1;                // S3 opens
+  localparam logic [5:0]  F_S1    = F_CLAMP + 6'd2;                // S1 opens
+  localparam logic [5:0]  F_S2    = F_CLAMP + 6'd3;                // S2 closes
+  localparam logic [5:0]  F_IDLE  = F_CLAMP + 6'd4;                // idle outputs
+  localparam logic [5:0]  F_END   = F_S2 + 6'(READ_CYCLES) - 6'd2;  // last step: one idle cycle follows
 
   // Release of rst_n, synchronised to clk (assertion stays asynchronous).
   logic [1:0] rsync;
@@ -80,100 +133,139 @@ module arclume_ctrl (
     else        rsync <= {rsync[0], 1'b1};
   wire run = rsync[1];
 
-  logic [1:0] mode;
-  logic [6:0] t;            // cycle number within calibration or frame
-  logic [5:0] code;         // search register; after calibration, the trim code
-  logic [5:0] bit_mask;     // the bit on trial (one-hot)
-  logic       start_q;
+  // The request pins: cal and gain4 through two stages each, then cal's rising edge; start's rising
+  // edge. Reset high, so that a pin high at the first edge after the release makes no request.
+  logic [1:0] cal_sync, g4_sync;
+  logic       cal_q, start_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      cal_sync <= 2'b11; cal_q <= 1'b1; g4_sync <= 2'b00; start_q <= 1'b1;
+    end else begin
+      cal_sync <= {cal_sync[0], cal}; cal_q <= cal_sync[1];
+      g4_sync <= {g4_sync[0], gain4}; start_q <= start;
+    end
+  wire cal_rise   = cal_sync[1] & ~cal_q;
+  wire start_rise = start & ~start_q;
+  wire gain4_s    = g4_sync[1];
 
-  // Switch states of one cycle, as the tables above give them.
-  logic       n_rst_pix, n_clamp, n_s1, n_s2, n_s3, n_latch, n_half, n_use_code;
+  logic [1:0]  mode;
+  logic [5:0]  t;           // cycle number within a calibration; step within a frame
+  logic [13:0] n_int;       // exposure cycles still to run in a frame
+  logic [5:0]  code;        // search register; after calibration, the trim code
+  logic [5:0]  bit_mask;    // the bit on trial (one-hot)
+  logic        check_ok;    // check A's result, until check B is made
+  logic        cal_pend, start_pend;
 
-  always_comb begin
+  // The switches and trim of one cycle, as the tables above give them, from that cycle's mode, step
+  // and search register: {rst_pix, clamp, s1, s3, s2, latch, half, trim}.
+  function automatic logic [12:0] table_out(input logic [1:0] m, input logic [5:0] tt, input logic [5:0] c);
+    logic       rp, cl, a1, a3, a2, la, hf;
+    logic [5:0] tr;
     // reset state
-    n_rst_pix = 1'b1; n_clamp = 1'b1; n_s1 = 1'b1; n_s3 = 1'b1; n_s2 = 1'b0;
-    n_latch = 1'b0; n_half = 1'b1; n_use_code = 1'b0;
-    case (mode)
+    rp = 1'b1; cl = 1'b1; a1 = 1'b1; a3 = 1'b1; a2 = 1'b0; la = 1'b0; hf = 1'b1; tr = REST;
+    case (m)
       CAL: begin
-        if (t < 7'd42) begin          // search transfer
-          if (t >= 7'd18) n_clamp = 1'b0;
-          if (t >= 7'd19) n_s3 = 1'b0;
-          if (t >= 7'd20) n_s1 = 1'b0;
-          if (t >= 7'd21) begin n_s2 = 1'b1; n_use_code = 1'b1; end
-          if (t >= 7'd24) n_half = 1'b0;
-        end else begin                // check transfer, from the reset state at 42
-          if (t >= 7'd45) n_clamp = 1'b0;
-          if (t >= 7'd49) n_s3 = 1'b0;
-          if (t >= 7'd50) n_s1 = 1'b0;
-          if (t >= 7'd51) begin n_s2 = 1'b1; n_use_code = 1'b1; n_half = 1'b0; end
+        if (tt < 6'd42) begin           // search transfer
+          if (tt >= 6'd18) cl = 1'b0;
+          if (tt >= 6'd19) a3 = 1'b0;
+          if (tt >= 6'd20) a1 = 1'b0;
+          if (tt >= 6'd21) begin a2 = 1'b1; tr = c; end
+          if (tt >= 6'd24) hf = 1'b0;
+        end else begin                  // check transfer, from the reset state at 42: c-1, then c+2
+          if (tt >= 6'd45) cl = 1'b0;
+          if (tt >= 6'd49) a3 = 1'b0;
+          if (tt >= 6'd50) a1 = 1'b0;
+          if (tt >= 6'd51) begin
+            a2 = 1'b1; hf = 1'b0;
+            if (tt >= 6'd56) tr = (c > 6'd61) ? 6'd63 : c + 6'd2;
+            else             tr = (c == 6'd0) ? 6'd0 : c - 6'd1;
+          end
         end
-        case (t)
-          7'd26, 7'd29, 7'd32, 7'd35, 7'd38, 7'd41, 7'd55, 7'd58: n_latch = 1'b1;
+        case (tt)
+          6'd26, 6'd29, 6'd32, 6'd35, 6'd38, 6'd41, 6'd55, 6'd58: la = 1'b1;
           default: ;
         endcase
       end
       FRAME: begin
-        if (t >= 7'd5) n_rst_pix = 1'b0;
-        if (t >= 7'd20) n_clamp = 1'b0;
-        if (t >= 7'd120) n_s3 = 1'b0;
-        if (t >= 7'd121) n_s1 = 1'b0;
-        if (t >= 7'd122) begin n_s2 = 1'b1; n_use_code = 1'b1; end
-        if (t >= 7'd123) begin n_rst_pix = 1'b1; n_clamp = 1'b1; end   // idle from here
+        if (tt >= F_OPEN)  rp = 1'b0;
+        if (tt >= F_CLAMP) cl = 1'b0;
+        if (tt >= F_S3)    a3 = 1'b0;
+        if (tt >= F_S1)    a1 = 1'b0;
+        if (tt >= F_S2)    begin a2 = 1'b1; tr = c; end
+        if (tt >= F_IDLE)  begin rp = 1'b1; cl = 1'b1; end   // idle from here
       end
       default: begin  // IDLE
-        n_s1 = 1'b0; n_s3 = 1'b0; n_s2 = 1'b1; n_use_code = 1'b1;
+        a1 = 1'b0; a3 = 1'b0; a2 = 1'b1; tr = c;
       end
     endcase
-  end
+    return {rp, cl, a1, a3, a2, la, hf, tr};
+  endfunction
 
-  // The code that the trim plates take this cycle (the search register holds the trial).
-  wire [5:0] decided = (cmp ? code : (code & ~bit_mask)) | (bit_mask >> 1);
-  // The check transfer's two codes: c-1 until its first latch, c+2 after it (each held at the ends).
-  wire [5:0] code_lo = (code == 6'd0) ? 6'd0 : code - 6'd1;
-  wire [5:0] code_hi = (code > 6'd61) ? 6'd63 : code + 6'd2;
-  wire [5:0] n_code  = (mode == CAL && t >= 7'd42) ? ((t >= 7'd56) ? code_hi : code_lo) : code;
-  logic      check_ok;          // check A's result, until check B is made
+  // the search's trial code after the decision on the bit on trial
+  wire [5:0]  decided = (cmp ? code : (code & ~bit_mask)) | (bit_mask >> 1);
+  wire [13:0] tint_in = (tint < TINT_MIN) ? TINT_MIN : (tint > TINT_MAX) ? TINT_MAX : tint;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Each edge: what ends this cycle (a decision, a step, a request), then the next cycle's outputs
+  // from the table (every output a flip-flop).
+  always_ff @(posedge clk or negedge rst_n) begin : seq
+    logic [1:0]  mode_n;
+    logic [5:0]  t_n, code_n, mask_n;
+    logic [13:0] n_int_n;
+    logic        check_ok_n, cal_pend_n, start_pend_n, sat_n, err_n, g4_n;
     if (!rst_n) begin
-      mode <= CAL; t <= 7'd2;  // edges 0 and 1 pass in the synchroniser
-      code <= REST; bit_mask <= 6'b100000; start_q <= 1'b0;
+      mode <= CAL; t <= 6'd1;  // edges 0 and 1 pass in the synchroniser; edge 2 is cycle 2
+      n_int <= TINT_MIN; code <= REST; bit_mask <= 6'b100000; check_ok <= 1'b1;
+      cal_pend <= 1'b0; start_pend <= 1'b0;
       rst_pix <= 1'b1; sel <= 1'b1; clamp <= 1'b1; s1 <= 1'b1; s2 <= 1'b0; s3 <= 1'b1;
-      latch <= 1'b0; trim <= REST; half <= 1'b1; cal_done <= 1'b0; cal_sat <= 1'b0;
-      cal_err <= 1'b0; check_ok <= 1'b1;
-    end else if (run) begin
-      start_q <= start;
-      // outputs of this cycle
-      rst_pix <= n_rst_pix; sel <= 1'b1; clamp <= n_clamp; s1 <= n_s1; s2 <= n_s2; s3 <= n_s3;
-      latch <= n_latch; half <= n_half;
-      trim <= n_use_code ? n_code : REST;
-      t <= t + 7'd1;
-      case (mode)
-        CAL: begin
-          if (latch && t < 7'd43) begin   // end of a search latch cycle: decide the bit on trial
-            code <= decided;
-            bit_mask <= bit_mask >> 1;
-            if (bit_mask != 6'b000001) trim <= decided;   // after bit 0: rest for the check
+      latch <= 1'b0; trim <= REST; half <= 1'b1; g4 <= 1'b0; cmp_en <= 1'b0;
+      cal_done <= 1'b0; cal_sat <= 1'b0; cal_err <= 1'b0;
+    end else begin
+      mode_n = mode; t_n = t; n_int_n = n_int; code_n = code; mask_n = bit_mask;
+      check_ok_n = check_ok; sat_n = cal_sat; err_n = cal_err; g4_n = g4;
+      cal_pend_n = cal_pend | cal_rise;        // requests are held from the release on
+      start_pend_n = start_pend | start_rise;
+      if (run) begin
+        case (mode)
+          CAL: begin
+            t_n = t + 6'd1;
+            case (t)                           // the end of a latch cycle: the decision is in
+              6'd26, 6'd29, 6'd32, 6'd35, 6'd38, 6'd41: begin code_n = decided; mask_n = bit_mask >> 1; end
+              6'd55: check_ok_n = cmp || (code == 6'd0);           // check A: OUT(c-1) above VREF
+              6'd58: begin                                         // check B: OUT(c+2) below VREF
+                mode_n = IDLE;
+                sat_n = (code == 6'd63) || (code == 6'd0);
+                err_n = !(check_ok && (!cmp || code > 6'd61));
+              end
+              default: ;
+            endcase
           end
-          if (latch && t == 7'd56)        // check A: OUT(c-1) above VREF
-            check_ok <= cmp || (code == 6'd0);
-          if (latch && t == 7'd59) begin  // check B: OUT(c+2) below VREF; then idle
-            mode <= IDLE; half <= 1'b1; clamp <= 1'b1; trim <= code; cal_done <= 1'b1;
-            cal_sat <= (code == 6'd63) || (code == 6'd0);
-            cal_err <= !(check_ok && (!cmp || code > 6'd61));
+          FRAME: begin
+            t_n = t + 6'd1;
+            if (t == F_CLAMP) begin            // the exposure: N cycles at this step
+              n_int_n = n_int - 14'd1;
+              if (n_int != 14'd1) t_n = t;
+            end
+            if (t == F_END) mode_n = IDLE;
           end
-        end
-        FRAME: begin
-          if (t == 7'd123) mode <= IDLE;
-        end
-        default: begin  // IDLE: a rising edge of start begins a frame in its reset state
-          if (start && !start_q) begin
-            mode <= FRAME; t <= 7'd1;
-            rst_pix <= 1'b1; clamp <= 1'b1; s1 <= 1'b1; s3 <= 1'b1; s2 <= 1'b0;
-            trim <= REST; half <= 1'b1;
+          default: begin                       // IDLE: a calibration first, then a frame
+            if (cal_pend_n) begin
+              mode_n = CAL; t_n = 6'd0; cal_pend_n = 1'b0;
+              code_n = REST; mask_n = 6'b100000; check_ok_n = 1'b1; sat_n = 1'b0; err_n = 1'b0;
+            end else if (start_pend_n) begin
+              mode_n = FRAME; t_n = 6'd0; start_pend_n = 1'b0; n_int_n = tint_in;
+            end
           end
-        end
-      endcase
+        endcase
+      end
+      if (mode_n == CAL && t_n == 6'd2) g4_n = gain4_s;   // every calibration's cycle 2
+
+      mode <= mode_n; t <= t_n; n_int <= n_int_n; code <= code_n; bit_mask <= mask_n;
+      check_ok <= check_ok_n; cal_pend <= cal_pend_n; start_pend <= start_pend_n;
+      {rst_pix, clamp, s1, s3, s2, latch, half, trim} <= table_out(mode_n, t_n, code_n);
+      sel <= 1'b1; g4 <= g4_n;
+      cmp_en <= (mode_n == CAL);
+      cal_done <= (mode_n != CAL) && !cal_pend_n && (gain4_s == g4_n);
+      cal_sat <= sat_n; cal_err <= err_n;
     end
   end
 

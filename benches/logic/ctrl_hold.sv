@@ -9,26 +9,31 @@
 // at rest (trim = 32, s2 = 0) the controller's own trim passes. So a frame at another temperature is
 // read with the 27 C code, as a part calibrated once at 27 C would read it.
 //
-// Ports as arclume_ctrl_cosim (d_cosim maps them in this order: inputs, then outputs, trim MSB first).
+// Ports as arclume_ctrl_cosim (d_cosim maps them in this order: inputs, then outputs, buses MSB first).
 `timescale 1ns/1ps
 
 module ctrl_hold (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       cmp,
-    output logic       rst_pix,
-    output logic       sel,
-    output logic       clamp,
-    output logic       s1,
-    output logic       s2,
-    output logic       s3,
-    output logic       latch,
-    output logic [5:0] trim,
-    output logic       half,
-    output logic       cal_done,
-    output logic       cal_sat,
-    output logic       cal_err
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        cal,
+    input  logic        gain4,
+    input  logic [13:0] tint,
+    input  logic        cmp,
+    output logic        rst_pix,
+    output logic        sel,
+    output logic        clamp,
+    output logic        s1,
+    output logic        s2,
+    output logic        s3,
+    output logic        latch,
+    output logic [5:0]  trim,
+    output logic        half,
+    output logic        g4,
+    output logic        cmp_en,
+    output logic        cal_done,
+    output logic        cal_sat,
+    output logic        cal_err
 );
   integer     code_arg;
   logic [5:0] held;
@@ -41,8 +46,9 @@ module ctrl_hold (
     $display("ctrl_hold: trim held at code %0d after calibration", held);
   end
 
-  arclume_ctrl_cosim ctrl (.clk, .rst_n, .start, .cmp, .rst_pix, .sel, .clamp, .s1, .s2, .s3, .latch,
-                           .trim(own_trim), .half, .cal_done, .cal_sat, .cal_err);
+  arclume_ctrl_cosim ctrl (.clk, .rst_n, .start, .cal, .gain4, .tint, .cmp, .rst_pix, .sel, .clamp, .s1,
+                           .s2, .s3, .latch, .trim(own_trim), .half, .g4, .cmp_en, .cal_done, .cal_sat,
+                           .cal_err);
 
   assign trim = (cal_done && s2) ? held : own_trim;
 

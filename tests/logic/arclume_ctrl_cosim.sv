@@ -10,22 +10,27 @@
 `timescale 1ns/1ps
 
 module arclume_ctrl_cosim (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       cmp,
-    output logic       rst_pix,
-    output logic       sel,
-    output logic       clamp,
-    output logic       s1,
-    output logic       s2,
-    output logic       s3,
-    output logic       latch,
-    output logic [5:0] trim,
-    output logic       half,
-    output logic       cal_done,
-    output logic       cal_sat,
-    output logic       cal_err
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        cal,
+    input  logic        gain4,
+    input  logic [13:0] tint,
+    input  logic        cmp,
+    output logic        rst_pix,
+    output logic        sel,
+    output logic        clamp,
+    output logic        s1,
+    output logic        s2,
+    output logic        s3,
+    output logic        latch,
+    output logic [5:0]  trim,
+    output logic        half,
+    output logic        g4,
+    output logic        cmp_en,
+    output logic        cal_done,
+    output logic        cal_sat,
+    output logic        cal_err
 );
   localparam realtime HOLD_NS = 10.0;
 
@@ -38,6 +43,6 @@ module arclume_ctrl_cosim (
       t_last = $realtime;
     end
 
-  arclume_ctrl ctrl (.clk(clk_g), .rst_n, .start, .cmp, .rst_pix, .sel, .clamp, .s1, .s2, .s3,
-                     .latch, .trim, .half, .cal_done, .cal_sat, .cal_err);
+  arclume_ctrl ctrl (.clk(clk_g), .rst_n, .start, .cal, .gain4, .tint, .cmp, .rst_pix, .sel, .clamp,
+                     .s1, .s2, .s3, .latch, .trim, .half, .g4, .cmp_en, .cal_done, .cal_sat, .cal_err);
 endmodule

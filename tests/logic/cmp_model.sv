@@ -7,15 +7,20 @@
 // to its reset level moves B between the clamp's opening and S3's). The comparator decides
 // OUT > VREF on the rising edge of latch, after its decision delay, and holds the decision until the
 // next latch. Voltages are integer microvolts, so that a residual on a boundary compares exactly.
+// Asleep (cmp_en = 0, or awake for less than T_WAKE_NS) the comparator decides wrong: the inverse of
+// the awake decision, so that a latch at such a time shows in the search's code; asleep_latches
+// counts those latches.
 `timescale 1ns/1ps
 
 module cmp_model #(
-    parameter real T_DECIDE_NS = 30.0      // shifter plus latch delay, well inside one cycle
+    parameter real T_DECIDE_NS = 30.0,     // shifter plus latch delay, well inside one cycle
+    parameter real T_WAKE_NS   = 1000.0    // cmp_en rising to decisions that can be trusted
 ) (
     input  logic       s2,
     input  logic [5:0] trim,
     input  logic       half,
     input  logic       latch,
+    input  logic       cmp_en,
     input  logic       clamp,
     input  logic       s3,
     input  integer     pre_uv,             // offset of OUT before trim (code 32, half at rest)
@@ -34,8 +39,16 @@ module cmp_model #(
   always @(negedge clamp) t_clamp_open = $realtime;
   always @(negedge s3) frozen_uv = pre_uv + $rtoi(drift_uv * ($realtime - t_clamp_open) / 100.0);
 
+  realtime t_wake = 0.0;
+  integer  asleep_latches = 0;
+  always @(posedge cmp_en) t_wake = $realtime;
+
   initial cmp = 1'b0;
   always @(posedge latch) begin
-    #(T_DECIDE_NS) cmp = s2 && (out_uv(frozen_uv, trim, half) > 0);
+    bit awake, d;
+    awake = (cmp_en === 1'b1) && ($realtime - t_wake >= T_WAKE_NS);
+    d = s2 && (out_uv(frozen_uv, trim, half) > 0);
+    if (!awake) asleep_latches++;
+    #(T_DECIDE_NS) cmp = awake ? d : !d;
   end
 endmodule
