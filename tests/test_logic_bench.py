@@ -134,6 +134,14 @@ def test_both_benches_pass(tmp_path):
     fig = logic.measure(tmp_path)
     assert fig["failures"] == 0, (tmp_path / "logic_bench.log").read_text()[-3000:]
     assert fig["unknown_outputs"] == 0 and fig["reset_state_errors"] == 0
-    assert fig["checks"] > 3000 and fig["assertions"] > 400
+    assert fig["checks"] > 5000 and fig["assertions"] > 550
     for name in logic.BENCHES:
         assert (Path(tmp_path) / f"{name}.log").stat().st_size > 0
+    # the modes' cases are all there: a request in every state, the known answers in x4, the exposures
+    lines = (Path(tmp_path) / "logic_bench.log").read_text().splitlines()
+    count = lambda head: sum(1 for line in lines if line.startswith(head))
+    assert count("PASS mode [mode lane ") == 708
+    assert count("PASS known answer x4 [") == 10
+    for tint in (0, 9, 10, 100, 10000, 10001, 16383):
+        assert count(f"PASS exposure tint {tint} -> ") == 9
+    assert count("PASS comparator: 0 latches while asleep") == 1

@@ -5,14 +5,15 @@ corner bears on an RTL simulation. In $SIGNOFF_DIR it compiles, with `iverilog -
 the project's sources
 
   logic_bench   rtl/arclume_ctrl.sv, model/arclume_channel_model.sv, benches/logic/logic_bench.sv:
-                the controller with the real-number channel model, self-checking; one "PASS name" or
-                "FAIL name" line for each check ("MISS name" for a case kept as a listed miss, which
-                fails without failing the row), then "checks = M", "failures = N" and
-                "listed_misses = L"
+                the controller with the real-number channel model, self-checking (calibration, frames,
+                exposure, calibration on demand, x4, requests in every state, the comparator's sleep);
+                one "PASS name" or "FAIL name" line for each check ("MISS name" for a case kept as a
+                listed miss, which fails without failing the row), then "checks = M", "failures = N"
+                and "listed_misses = L"
   reset_test    rtl/arclume_ctrl.sv, model/arclume_channel_model.sv, benches/logic/reset_test.sv:
-                rst_n asserted in every state of the controller; one PASS or FAIL line for each
-                assertion, then unknown_outputs, reset_state_errors, assertions, samples, checks and
-                failures
+                rst_n asserted in every state of the controller (calibrations, frames, held requests,
+                x4); one PASS or FAIL line for each assertion, then unknown_outputs,
+                reset_state_errors, assertions, samples, checks and failures
 
 runs each with `vvp -n` under a time-out, and keeps <bench>.vvp, <bench>.build.log and <bench>.log
 there. It prints
@@ -44,7 +45,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ("rtl/arclume_ctrl.sv", "model/arclume_channel_model.sv")
 BENCHES = {"logic_bench": "benches/logic/logic_bench.sv", "reset_test": "benches/logic/reset_test.sv"}
 BUILD_TIMEOUT_S = 120
-RUN_TIMEOUT_S = {"logic_bench": 300, "reset_test": 120}     # about 16 s and 2 s on this machine
+RUN_TIMEOUT_S = {"logic_bench": 300, "reset_test": 120}     # about 47 s and 7 s on this machine
 
 CHECK = re.compile(r"^(PASS|FAIL|MISS) \S")
 SUMMARY = re.compile(r"^([a-z_]+) = (.*)$")
