@@ -1,7 +1,9 @@
 cosim: the logic in d_cosim, through the kit cells and level shifters, decides with the comparator
-* Proves the chain: clock, reset and start sources (1.8 V, 1 ns edges, 50 ohm) -> ctrl_io (Icarus in
-* d_cosim, kit cells at its pins) -> a level_shifter on every control, each loaded by 50 fF of MIM
-* standing in for its switch gates (LATCH and LATCH_B drive the real comparator); the comparator
+* Proves the chain: clock, reset and start sources (1.8 V, 1 ns edges, 50 ohm) and cal, gain4 and
+* tint[13:0] held static through 50 ohm (cal and gain4 low, tint = 100: 0b00000001100100) -> ctrl_io
+* (Icarus in d_cosim, kit cells at its pins) -> a level_shifter on every control, each loaded by 50 fF
+* of MIM standing in for its switch gates (LATCH and LATCH_B drive the real comparator; G4 and CMP_EN
+* drive stand-ins too: the comparator here keeps its ports without a sleep switch); the comparator
 * decides between a PWL "OUT" and VREF, and its decision returns through the down_shifter to CMP.
 * OUT follows what the charge amplifier would give for a pre-trim offset of +4.5 mV along the
 * search's trial codes (32, 48, 40, 36, 34, 35, half unit dropped: +5.5, -26.5, -10.5, -2.5, +1.5,
@@ -12,7 +14,8 @@ cosim: the logic in d_cosim, through the kit cells and level shifters, decides w
 * edge 0 is then at 3.05 us, the latch cycles at edges 26 + 3k, the trials change at edges 27 + 3k.
 * Figures: cal_cycles (rst_n release to cal_done, in 100 ns cycles, on the waveform), final_code,
 * cal_sat and cal_err (0 or 1), cmp_delay_max_ns (latch command to CMP, the slowest of the four decisions that
-* change CMP).
+* change CMP), cmp_en_lead_us (CMP_EN's rise to the first latch: the comparator's time to wake, 2.6 us by
+* the table), cmp_en_after and g4_after (CMP_EN and G4 at the end, 0 and 0: asleep in idle, x2).
 
 .include $ROOT/spice/ctrl_io.spice
 .param vdd=3.3 dvdd=1.8 vref=0.9
@@ -29,10 +32,30 @@ VRST rst_s 0 PWL(0 0 2.999u 0 3.001u {dvdd})
 RRST rst_s rst_n 50
 VSTART start_s 0 0
 RSTART start_s start 50
+* cal, gain4 low; tint = 100 (bits 6, 5 and 2 high), each through 50 ohm from a 1.8 V or a 0 V source
+VLO lo_s 0 0
+VHI hi_s 0 {dvdd}
+RCAL lo_s cal 50
+RGAIN4 lo_s gain4 50
+RT13 lo_s tint13 50
+RT12 lo_s tint12 50
+RT11 lo_s tint11 50
+RT10 lo_s tint10 50
+RT9 lo_s tint9 50
+RT8 lo_s tint8 50
+RT7 lo_s tint7 50
+RT6 hi_s tint6 50
+RT5 hi_s tint5 50
+RT4 lo_s tint4 50
+RT3 lo_s tint3 50
+RT2 hi_s tint2 50
+RT1 lo_s tint1 50
+RT0 lo_s tint0 50
 
 * --- the logic
-XCTRL clk rst_n start cmp rst_pix sel clamp s1 s2 s3 latch t5 t4 t3 t2 t1 t0 half cal_done cal_sat
-+ cal_err DVDD DVSS ctrl_io
+XCTRL clk rst_n start cal gain4 tint13 tint12 tint11 tint10 tint9 tint8 tint7 tint6 tint5 tint4
++ tint3 tint2 tint1 tint0 cmp rst_pix sel clamp s1 s2 s3 latch t5 t4 t3 t2 t1 t0 half g4 cmp_en
++ cal_done cal_sat cal_err DVDD DVSS ctrl_io
 
 * --- level shifters, each with a stand-in gate load
 XLS_rst   rst_pix rst_h   rst_hb   DVDD DVSS AVDD AVSS level_shifter
@@ -49,6 +72,8 @@ XLS_t2    t2      t2_h    t2_hb    DVDD DVSS AVDD AVSS level_shifter
 XLS_t1    t1      t1_h    t1_hb    DVDD DVSS AVDD AVSS level_shifter
 XLS_t0    t0      t0_h    t0_hb    DVDD DVSS AVDD AVSS level_shifter
 XLS_half  half    half_h  half_hb  DVDD DVSS AVDD AVSS level_shifter
+XLS_g4    g4      g4_h    g4_hb    DVDD DVSS AVDD AVSS level_shifter
+XLS_en    cmp_en  en_h    en_hb    DVDD DVSS AVDD AVSS level_shifter
 XC_rst   rst_h    AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC_rstb  rst_hb   AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC_sel   sel_h    AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
@@ -75,6 +100,10 @@ XC_t0    t0_h     AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC_t0b   t0_hb    AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC_h     half_h   AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC_hb    half_hb  AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC_g4    g4_h     AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC_g4b   g4_hb    AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC_en    en_h     AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+XC_enb   en_hb    AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 * the 1.8 V status outputs go to the chip's logic: a kit input cell each
 XL_done cal_done DVSS DVSS DVDD DVDD done_in sky130_fd_sc_hd__buf_1
 XL_sat  cal_sat  DVSS DVSS DVDD DVDD sat_in  sky130_fd_sc_hd__buf_1
@@ -105,6 +134,7 @@ XDS cmp_h cmp AVDD AVSS DVDD DVSS down_shifter
 .control
 set num_threads=1
 save v(rst_n) v(cal_done) v(cal_sat) v(cal_err) v(latch) v(cmp) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(dvdd)
+save v(cmp_en) v(g4)
 tran 0.5n 9.3u 0 0.5n
 let hd = v(dvdd)[0] / 2
 meas tran t_rel when v(rst_n)=$&hd rise=1
@@ -136,6 +166,13 @@ let dl[1] = tc2 - tl2
 let dl[2] = tc5 - tl5
 let dl[3] = tc6 - tl6
 let cmp_delay_max_ns = vecmax(dl) * 1e9
-print cal_cycles final_code cal_sat cal_err cmp_delay_max_ns
+* the comparator awake from the calibration's first edge: CMP_EN's rise to the first latch; asleep after
+meas tran t_en when v(cmp_en)=$&hd rise=1
+let cmp_en_lead_us = (tl1 - t_en) * 1e6
+meas tran en_end find v(cmp_en) at=9.2u
+meas tran g4_end find v(g4) at=9.2u
+let cmp_en_after = en_end gt hd
+let g4_after = g4_end gt hd
+print cal_cycles final_code cal_sat cal_err cmp_delay_max_ns cmp_en_lead_us cmp_en_after g4_after
 .endc
 .end

@@ -35,16 +35,18 @@ module model_residual;
 
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
   real  iph_a = 0.0;
-  wire  rst_pix, sel, clamp, s1, s2, s3, latch, half, cal_done, cal_sat, cal_err, cmp;
+  wire  rst_pix, sel, clamp, s1, s2, s3, latch, half, g4, cmp_en, cal_done, cal_sat, cal_err, cmp;
   wire [5:0] trim;
   real  out_v;
 
-  arclume_ctrl ctrl (.clk, .rst_n, .start, .cmp, .rst_pix, .sel, .clamp, .s1, .s2, .s3, .latch,
-                     .trim, .half, .cal_done, .cal_sat, .cal_err);
+  arclume_ctrl ctrl (.clk, .rst_n, .start, .cal(1'b0), .gain4(1'b0), .tint(14'd100), .cmp, .rst_pix,
+                     .sel, .clamp, .s1, .s2, .s3, .latch, .trim, .half, .g4, .cmp_en, .cal_done, .cal_sat,
+                     .cal_err);
 
   arclume_channel_model #(
 `include "params.svh"
-  ) chan (.iph_a, .rst_pix, .sel, .clamp, .s1, .s2, .s3, .latch, .trim, .half, .cmp, .out_v);
+  ) chan (.iph_a, .rst_pix, .sel, .clamp, .s1, .s2, .s3, .latch, .trim, .half, .g4, .cmp_en, .cmp,
+           .out_v);
 
   initial begin
     #1.0;
