@@ -25,8 +25,8 @@ export FAST_LIB_FILES = $(ARCLUME_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.2
 export SETUP_SLACK_MARGIN = 0
 
-# 42 flip-flops and ~270 gates, 2,700 um2 after synthesis: 40 % utilisation gives a core of 80 um
-# square (86 um die), room for the hold buffers and three met4 and met5 stripes of the platform's
+# 64 flip-flops and ~360 gates, 3,860 um2 after synthesis: 40 % utilisation gives a core of 97 um
+# square (102 um die), room for the hold buffers and the met4 and met5 stripes of the platform's
 # grid (27 um pitch, 13.6 um offset).
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
