@@ -1,0 +1,149 @@
+* glint: overexposure -- frames lit from 4 nA to 1 uA, the front end and the charge amplifier
+*
+* Device: bias bank -> ctia_pixel -> column wire (4-section RC, 2 kohm / 2 pF) -> cds_clamp ->
+* charge_amp with trim_dac on SUM at code 32 (half unit at VSTEP); OUT loaded by the next stage
+* (1 pF), the comparator's input (0.7 pF, as a capacitor: no comparator here) and 100 fF of wiring.
+* Controls: 1.8 V edges (2 ns) into a sky130_fd_sc_hd__buf_2 on DVDD, then the project's
+* level_shifter, whose AVDD-level true and complement outputs drive the switches with 20 fF of wiring
+* each, as in the channel. No logic: each control is a PULSE with the frame's period, in the frame's
+* order of arclume_ctrl (cycle = 100 ns; frame cycle 0 is the start):
+*   0 .. 4                reset state: pixel reset and clamp closed, S1 and S3 closed, S2 open
+*   5                     pixel reset opens; the clamp holds HOLD cycles more
+*   5 + HOLD              clamp opens: integration of TINT cycles
+*   5 + HOLD + TINT       S3 opens; one cycle later S1 opens; one more, S2 closes
+*   ... + 3               idle: pixel reset and clamp closed, S2 holding OUT; OUT read 0.4 us after S2
+* The idle lasts IDLE cycles; the light changes in its last cycle (the pixel is then in reset, as it
+* is in a camera's idle), so each frame sees one photocurrent from its start to its end.
+*
+* Frames: a dark frame that brings the circuit from its operating point into the frame's cycle (not
+* read), a dark frame, 4 nA (the reference: 4 nA for TINT = 25 cycles is 10 fC, well inside the
+* linear range), the glint levels 10, 20, 40, 100, 200, 400, 700 nA and 1 uA, then a dark frame
+* straight after the brightest. The photocurrent is drawn out of PD (metered by Vphm) into the
+* detector common through a 100 fF photodiode model.
+*
+* Figures (arclume.measure.glint, from glint.txt): glint_margin_mv, the worst of OUT(I) - OUT(4 nA)
+* over the glint levels (OUT above the dark frame; must be >= 0), pd_min_v (PD's lowest over the
+* record), lag_mv (the dark frame after the brightest glint against the dark frame before the light),
+* and each frame's OUT above dark.
+
+.param avdd={vdd}
+.param hold=5 tint=25 idle=5
+.param tck=100n tr=2n
+.param tper={(5 + hold + tint + 3 + idle)*tck}
+* the first frame starts at t0; frame k at t0 + k tper
+.param t0=0.2u
+.param nfr=12
+.csparam tstop={t0 + nfr*tper}
+
+Vavdd AVDD 0 {avdd}
+Vavss AVSS 0 0
+Vdvdd DVDD 0 {dvdd}
+
+* references through 100 ohm and a decoupling capacitor
+Vpix vpix_s 0 0.45
+Rpix vpix_s VPIX 100
+Cpix VPIX 0 100p
+Vcds vcds_s 0 1.088
+Rcds vcds_s VCDS 100
+Ccds VCDS 0 100p
+Vdet vdet_s 0 1.0
+Rdet vdet_s DETCOM 100
+Cdet DETCOM 0 100p
+Vvbias vbias_s 0 1.30
+Rvbias vbias_s VBIAS 100
+Cvbias VBIAS 0 100p
+Vvstep vstep_s 0 0.193
+Rvstep vstep_s VSTEP 100
+Cvstep VSTEP 0 100p
+
+* 5 uA bias current from a source with 20 Mohm output resistance
+Ib AVDD IBIAS 5u
+Rib AVDD IBIAS 20meg
+
+* photodiode model: 100 fF, photocurrent drawn out of PD; frame k's light is on from the last idle
+* cycle before it to the last idle cycle of it
+Cpd PD DETCOM 100f
+Vphm PD pdm 0
+.param tl={t0 - tck}
+Iph pdm DETCOM PWL(0 0
++ {tl + 2*tper} 0 {tl + 2*tper + tr} 4n
++ {tl + 3*tper} 4n {tl + 3*tper + tr} 10n
++ {tl + 4*tper} 10n {tl + 4*tper + tr} 20n
++ {tl + 5*tper} 20n {tl + 5*tper + tr} 40n
++ {tl + 6*tper} 40n {tl + 6*tper + tr} 100n
++ {tl + 7*tper} 100n {tl + 7*tper + tr} 200n
++ {tl + 8*tper} 200n {tl + 8*tper + tr} 400n
++ {tl + 9*tper} 400n {tl + 9*tper + tr} 700n
++ {tl + 10*tper} 700n {tl + 10*tper + tr} 1u
++ {tl + 11*tper} 1u {tl + 11*tper + tr} 0)
+
+* 1.8 V commands, one pulse a frame (high = closed), as the controller's flip-flops give them
+Vrst_l rst_l 0 PULSE({dvdd} 0 {t0 + 5*tck} {tr} {tr} {(hold + tint + 3)*tck - tr} {tper})
+Vcl_l cl_l 0 PULSE({dvdd} 0 {t0 + (5 + hold)*tck} {tr} {tr} {(tint + 3)*tck - tr} {tper})
+Vs3_l s3_l 0 PULSE(0 {dvdd} {t0} {tr} {tr} {(5 + hold + tint)*tck - tr} {tper})
+Vs1_l s1_l 0 PULSE(0 {dvdd} {t0} {tr} {tr} {(6 + hold + tint)*tck - tr} {tper})
+Vs2_l s2_l 0 PULSE({dvdd} 0 {t0} {tr} {tr} {(7 + hold + tint)*tck - tr} {tper})
+Vsel_l sel_l 0 {dvdd}
+Xb_rst rst_l 0 0 DVDD DVDD rst_d sky130_fd_sc_hd__buf_2
+Xb_cl cl_l 0 0 DVDD DVDD cl_d sky130_fd_sc_hd__buf_2
+Xb_s1 s1_l 0 0 DVDD DVDD s1_d sky130_fd_sc_hd__buf_2
+Xb_s2 s2_l 0 0 DVDD DVDD s2_d sky130_fd_sc_hd__buf_2
+Xb_s3 s3_l 0 0 DVDD DVDD s3_d sky130_fd_sc_hd__buf_2
+Xb_sel sel_l 0 0 DVDD DVDD sel_d sky130_fd_sc_hd__buf_2
+Xls_rst rst_d RST RST_B DVDD 0 AVDD AVSS level_shifter
+Xls_cl cl_d CLAMP CLAMP_B DVDD 0 AVDD AVSS level_shifter
+Xls_s1 s1_d S1 S1_B DVDD 0 AVDD AVSS level_shifter
+Xls_s2 s2_d S2 S2_B DVDD 0 AVDD AVSS level_shifter
+Xls_s3 s3_d S3 S3_B DVDD 0 AVDD AVSS level_shifter
+Xls_sel sel_d SEL SEL_B DVDD 0 AVDD AVSS level_shifter
+Cw_rst RST 0 20f
+Cw_rstb RST_B 0 20f
+Cw_cl CLAMP 0 20f
+Cw_clb CLAMP_B 0 20f
+Cw_s1 S1 0 20f
+Cw_s1b S1_B 0 20f
+Cw_s2 S2 0 20f
+Cw_s2b S2_B 0 20f
+Cw_s3 S3 0 20f
+Cw_s3b S3_B 0 20f
+Cw_sel SEL 0 20f
+Cw_selb SEL_B 0 20f
+
+* trim code 32: T5 = 1, T4..T0 = 0, H = 1 (static, through 1 kohm)
+Vthi thi_s 0 {avdd}
+Rthi thi_s THI 1k
+Vtlo tlo_s 0 0
+Rtlo tlo_s TLO 1k
+
+Xbias IBIAS VBP VBN_COL VBN_OTA VBP_CMP AVDD AVSS bias
+Xpix PD COLP VPIX VBP RST RST_B SEL SEL_B AVDD AVSS ctia_pixel
+
+* column wire: 2 kohm, 2 pF in four sections (estimated metal load)
+Rw1 COLP cw1 500
+Cw1 cw1 0 0.5p
+Rw2 cw1 cw2 500
+Cw2 cw2 0 0.5p
+Rw3 cw2 cw3 500
+Cw3 cw3 0 0.5p
+Rw4 cw3 COL 500
+Cw4 COL 0 0.5p
+
+Xcds COL B VCDS CLAMP CLAMP_B VBN_COL AVDD AVSS cds_clamp
+Cw_b B 0 20f
+Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B AVDD AVSS charge_amp
+Xdac SUM VSTEP TLO THI TLO THI TLO THI TLO THI TLO THI THI TLO THI TLO AVDD AVSS trim_dac
+Cw_sum SUM 0 10f
+Cnext OUT 0 1p
+Ccmp OUT 0 0.7p
+Cw_out OUT 0 100f
+
+.options method=gear
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+save v(out) v(pd) v(xpix.cto) v(b) v(s2_l) v(s3_l) v(cl_l) i(vphm)
+tran 2n $&tstop 0 5n
+wrdata glint.txt v(out) v(pd) v(xpix.cto) v(b) v(s2_l) v(s3_l) v(cl_l) i(vphm)
+.endc
+.end
