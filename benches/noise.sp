@@ -38,6 +38,14 @@
 *     later, with VCDS 20 mV above and below its level: the gain from B to OUT is the difference of
 *     OUT over the difference of B as S3 opens (noise_gain_p.txt, noise_gain_m.txt). Injection
 *     cancels in the difference.
+*  7. F, .ac in the integrate phase, 1 A into PD: v(PD), v(CTO), v(B) per A (noise_ctia.txt). The post
+*     script takes the CTIA's feedback capacitance C_fb (10 kHz), PD's capacitance C_tot with CTO an
+*     AC ground (10 MHz), the loop's time constant tau (where the transimpedance falls 3 dB below
+*     1/(j w C_fb)) and the gain from CTO to B (100 kHz).
+*  8. F, .noise at PD with the pixel in reset (noise_rst.raw): what the reset's release freezes on PD
+*     besides the reset switch's own kT/C. The frame's clamp opens 0.5 us after the release (5
+*     cycles), before the CTIA has settled that step; the post script keeps exp(-0.5 us / tau) of it
+*     (the reset-release residue).
 * The OTA's noise then reaches OUT twice (post script): frozen on SUM and C2 when S3 opens,
 * i_n (Z_rs/beta - Z_ro) with 1/beta = Z_a/Z_rs at low frequency (i_n Z_rs (C1 + Ctrim + Cp)/C2
 * where S3 carries no current), and during the transfer, i_n Z_a; the two are combined with their
@@ -58,8 +66,9 @@
 .options sparse
 .param avdd={vdd}
 .param vbias=1.30 vref=0.9 vcds0={(vref + vbias)/2} dvcds=0 vstep=0.193
-* part A's switch states (1 = closed), the amplify phase's SUM current (lsum = 1), part O's output level
-.param lcl=1 ls1=1 ls2=0 ls3=1 lsum=0 vhold=1.30
+* part A's switch states (1 = closed), the amplify phase's SUM current (lsum = 1), part O's output level,
+* part F's pixel reset (lrf = 1: closed, run 8 only)
+.param lcl=1 ls1=1 ls2=0 ls3=1 lsum=0 vhold=1.30 lrf=0
 * transient: clamp opens, S3 opens, S1 opens, S2 closes (OUT is read at 1.0 us, B at 0.39 us); 2 ns edges
 .param tcl=0.2u ts3=0.4u ts1=0.5u ts2=0.6u tr=2n
 
@@ -106,7 +115,12 @@ Rlo lo_s LO 1k
 * ---- part F: the front end to B --------------------------------------------------------------
 * photodiode model: 100 fF, dark
 Cpd PD DETCOM 100f
-Xpix PD COLP VPIX VBP LO HI SEL SEL_B AVDD AVSS ctia_pixel
+* part F's pixel reset: open, except in run 8
+Vrf rf_s 0 dc {lrf*avdd}
+Rrf rf_s RSTF 1k
+Vrfb rfb_s 0 dc {(1 - lrf)*avdd}
+Rrfb rfb_s RSTF_B 1k
+Xpix PD COLP VPIX VBP RSTF RSTF_B SEL SEL_B AVDD AVSS ctia_pixel
 * column wire: 2 kohm, 2 pF in four sections (estimated metal load)
 Rw1 COLP cw1 500
 Cw1 cw1 0 0.5p
@@ -126,8 +140,9 @@ Cwb B 0 20f
 * operating point of the open switches (see above)
 Rleak xpix.CTO PD 10g noisy=0
 Rbdc B VCDS 10g noisy=0
-* AC current into B for its capacitance (zero except in run 2)
+* AC current into B for its capacitance (zero except in run 2), into PD for the CTIA (run 7)
 Ib_ac 0 B dc 0 ac 0
+Ipd_ac 0 PD dc 0 ac 0
 
 * replica MIM units for the switches' kT/C: C1 (4 units), C2 (2 units), a trim unit, the half unit
 XC1r_a nc1 AVSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
@@ -335,5 +350,29 @@ tran 0.5n 1.0u 0 1n
 meas tran b_m find v(b2) at=0.39u
 meas tran out_m find v(out) at=1.0u
 print b_m out_m > noise_gain_m.txt
+
+* --- run 7: the CTIA in the integrate phase, 1 A into PD -----------------------------------------
+alterparam dvcds=0
+reset
+op
+alter @vpix[acmag] = 0
+alter @ipd_ac[acmag] = 1
+ac dec 20 1 1g
+let pd_re = real(v(pd))
+let pd_im = imag(v(pd))
+let cto_re = real(v(xpix.cto))
+let cto_im = imag(v(xpix.cto))
+let b_re = real(v(b))
+let b_im = imag(v(b))
+wrdata noise_ctia.txt pd_re pd_im cto_re cto_im b_re b_im
+
+* --- run 8: PD's noise with the pixel in reset ---------------------------------------------------
+alterparam lrf=1
+reset
+op
+print v(pd) v(xpix.cto)
+noise v(pd) vpix dec 20 1 1g 1
+setplot previous
+write noise_rst.raw
 .endc
 .end

@@ -159,6 +159,60 @@ def test_gain_that_cannot_be_taken_fails():
         noise.gain_b_to_out(1.12, float("nan"), 1.08, 0.9)
 
 
+# --- the CTIA and the reset-release residue ------------------------------------------------
+
+C_FB, C_TOT, TAU, G_CB = 60e-15, 240e-15, 0.3e-6, 0.9
+
+
+def ctia(f=FREQ, c_fb=C_FB, c_tot=C_TOT, tau=TAU, g_cb=G_CB):
+    """v(PD), v(CTO), v(B) per A into PD of a one-pole CTIA."""
+    w = 2 * np.pi * np.asarray(f)
+    z_cto = -1 / (1j * w * c_fb) / (1 + 1j * w * tau)
+    return 1 / (1j * w * c_tot), z_cto, g_cb * z_cto
+
+
+@pytest.mark.parametrize("tau", [0.2e-6, 0.45e-6])
+def test_ctia_loop_known_answer(tau):
+    loop = noise.ctia_loop(FREQ, *ctia(tau=tau))
+    assert loop["c_fb"] == pytest.approx(C_FB, rel=0.01)
+    assert loop["c_tot"] == pytest.approx(C_TOT, rel=1e-6)
+    assert loop["tau"] == pytest.approx(tau, rel=0.01)
+    assert loop["g_cb"] == pytest.approx(G_CB, rel=1e-6)
+
+
+def test_ctia_that_does_not_integrate_fails():
+    z_pd, z_cto, z_b = ctia()
+    with pytest.raises(noise.NoiseError):
+        noise.ctia_loop(FREQ, z_pd, -z_cto, z_b)                  # sign lost: -90 deg
+    with pytest.raises(noise.NoiseError):
+        noise.ctia_loop(FREQ, z_pd, np.full_like(z_cto, 1e6), z_b)  # a resistor, not an integrator
+    with pytest.raises(noise.NoiseError):
+        noise.ctia_loop(FREQ, *ctia(c_tot=30e-15))                # PD smaller than the feedback
+    with pytest.raises(noise.NoiseError):
+        noise.ctia_loop(FREQ, *ctia(g_cb=2.0))                    # no follower and clamp gives 2
+
+
+def test_reset_residue_known_answer():
+    # the amplifiers: white 50 nV/sqrt(Hz) through a pole at 2 MHz, counted above 1/(2 pi T)
+    fc, d0 = 2e6, 50e-9
+    density = d0 / np.sqrt(1 + (FREQ / fc) ** 2)
+    loop = {"c_fb": C_FB, "c_tot": C_TOT, "tau": TAU, "g_cb": G_CB}
+    got = noise.reset_residue(FREQ, density, loop, 85.0)
+    f_lo = 1 / (2 * math.pi * noise.CDS_INTERVAL)
+    amp = d0 ** 2 * fc * (math.atan(1e9 / fc) - math.atan(f_lo / fc))
+    frozen = math.sqrt(KT85 * C_TOT / C_FB ** 2 + (C_TOT / C_FB) ** 2 * amp)
+    assert got["frozen_cto"] == pytest.approx(frozen, rel=0.01)
+    assert got["decay"] == pytest.approx(math.exp(-noise.HOLD_S / TAU), rel=1e-9)
+    assert got["residue_b"] == pytest.approx(G_CB * math.exp(-noise.HOLD_S / TAU) * frozen,
+                                             rel=0.01)
+    # no amplifier noise: the switch's kT/C_tot alone, 524 uV at CTO for 240 fF on 60 fF at 85 C
+    quiet = noise.reset_residue(FREQ, np.zeros_like(FREQ), loop, 85.0)
+    assert quiet["frozen_cto"] * 1e6 == pytest.approx(
+        1e6 * math.sqrt(KT85 * C_TOT) / C_FB, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.reset_residue(FREQ, -density, loop, 85.0)
+
+
 # --- terms and total ------------------------------------------------------------------------
 
 def test_gain_and_terms_add_in_power():
@@ -265,6 +319,13 @@ def write_run(folder, freq=FREQ):
                                   "gds_t0", "gds_th")))
     (folder / "noise_gain_p.txt").write_text("b_p = 1.12\nout_p = 0.98\n")
     (folder / "noise_gain_m.txt").write_text("b_m = 1.08\nout_m = 0.90\n")
+    z_pd, z_cto, z_b = ctia(np.asarray(freq))
+    write_table(folder / "noise_ctia.txt", ["pd_re", "pd_im", "cto_re", "cto_im", "b_re", "b_im"],
+                freq, [z_pd.real, z_pd.imag, z_cto.real, z_cto.imag, z_b.real, z_b.imag])
+    # PD in reset: M1 white 50 nV/sqrt(Hz), the closed reset nfet nan (left out)
+    rst_names = ["frequency", "onoise.m.xpix.xm1.msky130_fd_pr__nfet_g5v0d10v5",
+                 "onoise.m.xpix.xm3.msky130_fd_pr__nfet_g5v0d10v5", "onoise_spectrum"]
+    write_raw(folder / "noise_rst.raw", rst_names, [[f, 50e-9, float("nan"), 50e-9] for f in freq])
 
 
 def figures(text):
@@ -284,6 +345,11 @@ def test_whole_run_known_answer(tmp_path, monkeypatch, capsys):
     assert figs["noise_ota_frozen_uv"] == pytest.approx(1e6 * frozen, rel=0.01)
     s2 = math.sqrt(4 * kt / 1e-3 * 4.0 * pole_power_integral(F_AMP))
     assert figs["noise_s2_uv"] == pytest.approx(1e6 * s2, rel=0.01)
+    f_lo = 1 / (2 * math.pi * noise.CDS_INTERVAL)
+    frozen_cto = math.sqrt(kt * C_TOT / C_FB ** 2 + (C_TOT / C_FB) ** 2 * (50e-9) ** 2 * (1e9 - f_lo))
+    assert figs["noise_reset_uv"] == pytest.approx(
+        1e6 * 2.0 * G_CB * math.exp(-noise.HOLD_S / TAU) * frozen_cto, rel=0.01)
+    assert figs["ctia_tau_us"] == pytest.approx(TAU * 1e6, rel=0.01)
     terms = [v for k, v in figs.items()
              if k.startswith("noise_") and k.endswith("_uv")
              and k not in ("noise_ota_frozen_uv", "noise_ota_transfer_uv")]
@@ -293,7 +359,7 @@ def test_whole_run_known_answer(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("name", ["noise_fe.raw", "noise_ota_rst.raw", "noise_ota_amp.raw",
                                   "noise_zo_rst.txt", "noise_zrs.txt", "noise_za.txt",
                                   "noise_cap.txt", "noise_gds.txt", "noise_gain_p.txt",
-                                  "noise_gain_m.txt"])
+                                  "noise_gain_m.txt", "noise_ctia.txt", "noise_rst.raw"])
 def test_missing_and_garbled_inputs_fail(tmp_path, monkeypatch, name):
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
     write_run(tmp_path)

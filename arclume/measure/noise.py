@@ -15,6 +15,18 @@ Front end (run with every switch open, spectra at node B, one per device):
 
     which doubles white noise and removes most 1/f noise below 1/T;
   * the clamp's sampled noise is kT/C_B of the capacitance it leaves on B;
+  * the reset-release residue: the pixel's reset opens HOLD_S before the clamp does, and the CTIA
+    has not quite settled what the release froze on PD. Freezing leaves PD off its settled level by
+    delta, which moves CTO by -delta C_tot / C_fb as the loop settles, with the loop's time constant
+    tau; the clamp keeps exp(-HOLD_S / tau) of it. delta's variance is the reset switch's kT/C_tot
+    (C_tot: PD's capacitance with CTO an AC ground) and the amplifiers' noise at PD in the reset
+    phase above 1/(2 pi T) (slower noise moves the reset and the integrate levels alike); at CTO,
+
+        sigma^2 = kT C_tot / C_fb^2 + (C_tot / C_fb)^2 int_{1/(2 pi T)} S_PD,reset(f) df,
+
+    referred to B by the follower and clamp's gain and to OUT by G_B. C_fb, C_tot, tau and the gain
+    from CTO to B come from an .ac of the CTIA with 1 A into PD (deck run 7), S_PD,reset from
+    .noise at PD with the pixel in reset, the closed reset switch left out (run 8);
   * both reach OUT with the gain G_B from B to OUT, measured by two transients of the real charge
     amplifier (difference of OUT over difference of B).
 
@@ -70,6 +82,10 @@ ZERO_C = 273.15                 # K
 CDS_INTERVAL = 10e-6            # s, clamp open to S3 open (the integration)
 SAMPLE_GAP = 0.6e-6             # s, S3 open (SUM's charge frozen) to OUT read, 400 ns after S2 closes
 F_FLAT = 10e3                   # Hz, lowest frequency at which the deck's SUM leak leaves Z_a alone
+HOLD_S = 0.5e-6                 # s, the frame's clamp hold: pixel reset's release to the clamp's opening
+F_CFB = 10e3                    # Hz, where the CTIA's transimpedance is 1/(j w C_fb)
+F_CTOT = 10e6                   # Hz, where CTO is an AC ground and PD's impedance is 1/(j w C_tot)
+F_GCB = 100e3                   # Hz, where the gain from CTO to B (follower, clamp) is taken
 
 FILES = {
     "fe": "noise_fe.raw",           # front end: .noise at B, per device
@@ -83,6 +99,8 @@ FILES = {
     "gds": "noise_gds.txt",         # on-conductances of S2 and the trim switches (S)
     "gain_p": "noise_gain_p.txt",   # transient with VCDS raised: b_p, out_p (V)
     "gain_m": "noise_gain_m.txt",   # transient with VCDS lowered: b_m, out_m (V)
+    "ctia": "noise_ctia.txt",       # CTIA, integrate phase: v(PD), v(CTO), v(B) per A into PD
+    "rst": "noise_rst.raw",         # front end with the pixel in reset: .noise at PD, per device
 }
 
 # Device paths of benches/noise.sp. The deck holds three parts; each spectrum keeps its own part's
@@ -98,11 +116,14 @@ OTA_DEVICES = ("xota_n", "xbias")          # the ota and its bias (VBN_OTA) from
 
 # Front-end devices grouped into the budget's terms (first match wins).
 TERMS = (
-    ("ctia", ("xpix.xm1", "xpix.xm2", "xpix.xm3", "xpix.xm4")),     # M1, M2 and the open reset TG
+    # M1, M2, the open reset TG and the anti-blooming device with its bias
+    ("ctia", ("xpix.xm1", "xpix.xm2", "xpix.xm3", "xpix.xm4", "xpix.xmab", "xpix.xmda", "xpix.xmpa")),
     ("follower", ("xpix.xm5", "xpix.xm6", "xcds", "rw1", "rw2", "rw3", "rw4")),  # follower, sink, wire
     ("bias", ("xbias",)),                                           # the bias bank
 )
 OTHER_TERM = "refs"                                                 # reference source impedances
+# The pixel's reset switch, closed in deck run 8: its noise is the analytic kT/C_tot.
+CLOSED_RESET = ("xpix.xm3", "xpix.xm4")
 
 # Plates that the trim switches hold in a frame at code 32: (gds name, plate in units of Cu, or
 # "half" for the half unit).
@@ -243,6 +264,55 @@ def gain_b_to_out(b_p, out_p, b_m, out_m):
     if not 0.5 < gain < 10:
         raise NoiseError(f"gain from B to OUT {gain:.4g} is outside 0.5..10: sign or transfer broken")
     return gain
+
+
+def ctia_loop(freq, z_pd, z_cto, z_b):
+    """The CTIA in its integrate phase from v(PD), v(CTO), v(B) per ampere into PD (complex, on the
+    grid `freq`): {c_fb, c_tot (F), tau (s), g_cb}. CTO = -I / (j w C_fb) / (1 + j w tau) below
+    the loop's crossing; tau is taken where that falls 3 dB below 1 / (w C_fb)."""
+    freq = check_grid(freq, z_pd, z_cto, z_b)
+    z_pd, z_cto, z_b = (np.asarray(z, complex) for z in (z_pd, z_cto, z_b))
+    k = int(np.argmin(np.abs(np.log(freq / F_CFB))))
+    w = 2 * np.pi * freq
+    phase = np.degrees(np.angle(z_cto[k]))
+    if not 70.0 < phase < 110.0:
+        raise NoiseError(f"v(CTO) per A into PD has phase {phase:.1f} deg at {freq[k]:.3g} Hz, not "
+                         "+90: the CTIA does not integrate there")
+    c_fb = 1.0 / (w[k] * abs(z_cto[k]))
+    norm = np.abs(z_cto * w * c_fb)             # 1 / |1 + j w tau| above the leak's corner
+    below = np.nonzero((freq > freq[k]) & (norm < 1 / np.sqrt(2)))[0]
+    if len(below) == 0:
+        raise NoiseError("the CTIA's transimpedance never falls 3 dB below 1/(w C_fb)")
+    j = int(below[0])
+    x = (np.log(norm[j - 1]) - np.log(1 / np.sqrt(2))) / (np.log(norm[j - 1]) - np.log(norm[j]))
+    f3 = float(np.exp(np.log(freq[j - 1]) + x * (np.log(freq[j]) - np.log(freq[j - 1]))))
+    kt = int(np.argmin(np.abs(np.log(freq / F_CTOT))))
+    c_tot = 1.0 / (w[kt] * abs(z_pd[kt]))
+    kb = int(np.argmin(np.abs(np.log(freq / F_GCB))))
+    g_cb = float(abs(z_b[kb] / z_cto[kb]))
+    if not c_tot > c_fb > 0:
+        raise NoiseError(f"C_tot {c_tot:.3g} F is not above C_fb {c_fb:.3g} F")
+    if not 0.5 < g_cb < 1.1:
+        raise NoiseError(f"gain from CTO to B {g_cb:.4g} is outside 0.5..1.1")
+    return {"c_fb": c_fb, "c_tot": c_tot, "tau": 1 / (2 * np.pi * f3), "g_cb": g_cb}
+
+
+def reset_residue(freq, pd_reset, loop, temp_c, hold=HOLD_S, interval=CDS_INTERVAL):
+    """The reset-release residue at B (V rms) and what it is made of: {frozen_cto, residue_b,
+    decay}. pd_reset: the amplifiers' noise density at PD with the pixel in reset (V/sqrt(Hz));
+    loop: ctia_loop's figures."""
+    freq = check_grid(freq, pd_reset)
+    pd_reset = np.asarray(pd_reset, dtype=float)
+    if np.any(pd_reset < 0):
+        raise NoiseError("a noise density is negative")
+    ratio = loop["c_tot"] / loop["c_fb"]
+    fine = fine_grid(freq)
+    power = loglog(freq, pd_reset ** 2, fine)
+    amp = np.trapezoid(np.where(fine >= 1 / (2 * np.pi * interval), power, 0.0), fine)
+    switch = BOLTZMANN * kelvin(temp_c) * loop["c_tot"] / loop["c_fb"] ** 2
+    frozen = math.sqrt(switch + ratio ** 2 * amp)
+    decay = math.exp(-hold / loop["tau"])
+    return {"frozen_cto": frozen, "residue_b": loop["g_cb"] * decay * frozen, "decay": decay}
 
 
 # --- files ----------------------------------------------------------------------------------
@@ -401,7 +471,8 @@ def output_current(folder, key, zo_key, freq):
 
 def read_noise(freq, fe_at_b, c_b, gain, temp_c, amp_terms):
     """Terms and total, uV rms at OUT. fe_at_b: {term: density at B}; c_b: F; gain: B to OUT;
-    amp_terms: {name: V rms at OUT} of the charge amplifier (already at OUT)."""
+    amp_terms: {name: V rms at OUT} of terms already referred to OUT (the charge amplifier's and the
+    reset-release residue)."""
     figures = {}
     for name, density in fe_at_b.items():
         figures[f"noise_{name}_uv"] = 1e6 * gain * cds_rms(freq, density)
@@ -466,6 +537,14 @@ def main(argv=None):
                              read_scalar(os.path.join(folder, FILES["gain_m"]), "b_m"),
                              read_scalar(os.path.join(folder, FILES["gain_m"]), "out_m"))
         amp, parts = amplifier_terms(folder, freq, caps, gain, temp_c)
+        z_pd, z_cto, z_b = read_complex(os.path.join(folder, FILES["ctia"]), ["pd", "cto", "b"], freq)
+        loop = ctia_loop(freq, z_pd, z_cto, z_b)
+        f_rst, v_rst = read_ascii_raw(os.path.join(folder, FILES["rst"]))
+        if f_rst.shape != freq.shape or np.any(np.abs(f_rst / freq - 1) > 1e-6):
+            raise NoiseError(f"{FILES['rst']}: its frequencies are not the front end's grid")
+        pd_rst = device_spectra(v_rst, drop=PART_A + PART_O + PART_R + CLOSED_RESET)
+        residue = reset_residue(freq, np.sqrt(sum(d ** 2 for d in pd_rst.values())), loop, temp_c)
+        amp["reset"] = gain * residue["residue_b"]
         figures = read_noise(freq, fe, caps["cb"], gain, temp_c, amp)
     except NoiseError as exc:
         print(f"noise: {exc}", file=sys.stderr)
@@ -479,6 +558,12 @@ def main(argv=None):
     print(f"gain_frozen = {parts['g_frozen']:.6g}")
     print(f"noise_ota_frozen_uv = {parts['noise_ota_frozen_uv']:.6g}")
     print(f"noise_ota_transfer_uv = {parts['noise_ota_transfer_uv']:.6g}")
+    print(f"ctia_cfb_ff = {loop['c_fb'] * 1e15:.6g}")
+    print(f"ctia_ctot_ff = {loop['c_tot'] * 1e15:.6g}")
+    print(f"ctia_tau_us = {loop['tau'] * 1e6:.6g}")
+    print(f"gain_cto_b = {loop['g_cb']:.6g}")
+    print(f"reset_frozen_cto_uv = {residue['frozen_cto'] * 1e6:.6g}")
+    print(f"reset_decay = {residue['decay']:.6g}")
     print_figures(figures)
     print("noise: an estimate (.noise with switches open, .ac, two transients, kT/C of closed "
           "switches); noise_ota_uv is frozen and transfer combined with their correlation",
