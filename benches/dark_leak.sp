@@ -20,7 +20,7 @@
 * dark_1ms_mv = |B's rate| x 1 ms x gain, the dark signal a 1 ms exposure adds at OUT.
 
 .param avdd={vdd}
-.param vbias=1.30 vstep=0.193 vcds0=1.088 dvcds=0
+.param vbias=1.30 vstep=0.193 vcds0=1.088 vcds40=1.193 dvcds=0 gain4=0
 * run 1 (lrun = 1): pixel reset opens at trs, clamp at tcl, the rest held; runs 2 and 3 (lrun = 0):
 * the pixel held in reset, the clamp opens at tcl2, S3 at ts3, S1 at ts1, S2 closes at ts2
 .param lrun=1 trs=1u tcl=1.5u tcl2=0.2u ts3=0.4u ts1=0.5u ts2=0.6u tr=2n
@@ -35,6 +35,14 @@ Cpix VPIX 0 100p
 Vcds vcds_s 0 {vcds0 + dvcds}
 Rcds vcds_s VCDS 100
 Ccds VCDS 0 100p
+Vcds4 vcds4_s 0 {vcds40 + dvcds}
+Rcds4 vcds4_s VCDS4 100
+Ccds4 VCDS4 0 100p
+* the gain: .param gain4 (0: x2, 1: x4); G4 and G4_B static at AVDD level through 1 kohm
+Vg4 g4_s 0 {gain4*avdd}
+Rg4 g4_s G4 1k
+Vg4b g4b_s 0 {(1 - gain4)*avdd}
+Rg4b g4b_s G4_B 1k
 Vdet vdet_s 0 1.0
 Rdet vdet_s DETCOM 100
 Cdet DETCOM 0 100p
@@ -108,9 +116,9 @@ Cw3 cw3 0 0.5p
 Rw4 cw3 COL 500
 Cw4 COL 0 0.5p
 
-Xcds COL B VCDS CLAMP CLAMP_B VBN_COL AVDD AVSS cds_clamp
+Xcds COL B VCDS VCDS4 CLAMP CLAMP_B G4 G4_B VBN_COL AVDD AVSS cds_clamp
 Cw_b B 0 20f
-Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B AVDD AVSS charge_amp
+Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B G4 G4_B AVDD AVSS charge_amp
 Xdac SUM VSTEP TLO THI TLO THI TLO THI TLO THI TLO THI THI TLO THI TLO AVDD AVSS trim_dac
 Cw_sum SUM 0 10f
 Cnext OUT 0 1p

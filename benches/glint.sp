@@ -27,7 +27,7 @@
 * and each frame's OUT above dark.
 
 .param avdd={vdd}
-.param hold=5 tint=25 idle=5
+.param hold=5 tint=25 idle=5 gain4=0
 .param tck=100n tr=2n
 .param tper={(5 + hold + tint + 3 + idle)*tck}
 * the first frame starts at t0; frame k at t0 + k tper
@@ -46,6 +46,14 @@ Cpix VPIX 0 100p
 Vcds vcds_s 0 1.088
 Rcds vcds_s VCDS 100
 Ccds VCDS 0 100p
+Vcds4 vcds4_s 0 1.193
+Rcds4 vcds4_s VCDS4 100
+Ccds4 VCDS4 0 100p
+* the gain: .param gain4 (0: x2, 1: x4); G4 and G4_B static at AVDD level through 1 kohm
+Vg4 g4_s 0 {gain4*avdd}
+Rg4 g4_s G4 1k
+Vg4b g4b_s 0 {(1 - gain4)*avdd}
+Rg4b g4b_s G4_B 1k
 Vdet vdet_s 0 1.0
 Rdet vdet_s DETCOM 100
 Cdet DETCOM 0 100p
@@ -128,9 +136,9 @@ Cw3 cw3 0 0.5p
 Rw4 cw3 COL 500
 Cw4 COL 0 0.5p
 
-Xcds COL B VCDS CLAMP CLAMP_B VBN_COL AVDD AVSS cds_clamp
+Xcds COL B VCDS VCDS4 CLAMP CLAMP_B G4 G4_B VBN_COL AVDD AVSS cds_clamp
 Cw_b B 0 20f
-Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B AVDD AVSS charge_amp
+Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B G4 G4_B AVDD AVSS charge_amp
 Xdac SUM VSTEP TLO THI TLO THI TLO THI TLO THI TLO THI THI TLO THI TLO AVDD AVSS trim_dac
 Cw_sum SUM 0 10f
 Cnext OUT 0 1p

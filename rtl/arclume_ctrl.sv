@@ -19,7 +19,7 @@
 // Calibration (cycle = edge number after the release of rst_n, or after the edge that begins a
 // calibration on demand; outputs change at that edge). Both run this one table:
 //   0-17    reset state: pixel and column settle, the clamp samples with the pixel in reset;
-//           cmp_en = 1 from cycle 0 to cycle 58: the comparator wakes 2.6 us before its first latch
+//           cmp_en = 1 from cycle 0 (to cycle 63): the comparator wakes 2.6 us before its first latch
 //   2       g4 = gain4 (synchronised): the gain of this calibration and of every frame after it
 //           (the clamp's reference and the second C1 bank settle while the clamp is closed)
 //   18      clamp opens                      (rst_pix stays closed through the whole calibration:
@@ -45,39 +45,45 @@
 //   55      latch: check A, cmp must be 1 (OUT(c-1) > VREF); not made when c = 0
 //   56      trim = c+2 (half stays 0)
 //   58      latch: check B, cmp must be 0 (OUT(c+2) < VREF); not made when c > 61
-//   59      idle (half = 1, clamp = 1, S2 holds with the code c), cmp_en = 0,
+//   59      idle (half = 1, clamp = 1, S2 holds with the code c),
 //           cal_sat if the search ended at 0 or 63 (offset beyond the +-62 mV of the trim),
 //           cal_err if a check failed (the front end moved: release rst_n later and calibrate again),
 //           cal_done = 1 unless a cal request came in since this calibration began or gain4 differs
 //           from g4. The power-up calibration thus ends 60 edges after rst_n's release, one on demand
 //           59 edges after the edge that began it (cycle 0). A request held pending begins at 60.
+//   64      cmp_en = 0 (SLEEP_CYCLES = 5 after cal_done's edge), unless a calibration runs again: the
+//           comparator's input pair lets go of OUT as its tail is cut, a kick of 1-2 mV at OUT that
+//           decays over microseconds (benches/sleep.sp); sleeping once OUT has been valid 400 ns keeps
+//           that kick off the calibrated level as it is read. A frame begun at 60 has it in its reset
+//           state.
 //
 // Idle (after calibration and after each frame): rst_pix=1 clamp=1 s1=0 s3=0 s2=1 trim=code half=1
-// cmp_en=0: S2 holds OUT; the comparator sleeps.
+// cmp_en=0 (from the fifth idle cycle after a calibration): S2 holds OUT; the comparator sleeps.
 //
 // Frame (N = tint taken into [10, 10000]: values below 10 give 10, above 10000 give 10000; tint is
-// read at the edge of frame cycle 0, the edge that begins the frame; H = HOLD_CYCLES = 15):
+// read at the edge of frame cycle 0, the edge that begins the frame; H = HOLD_CYCLES = 5):
 //   0-4               reset state
-//   5..H+4            rst_pix opens, the clamp stays closed H cycles, 1.5 us (CDS takes the settled
-//                     reset level: the CTIA settles the reset switch's injection with tau ~0.3 us at
-//                     ff, 85 C)
-//   H+5..H+N+4        clamp opens (cycle 20): integrate N cycles (N = 100: 10 us)
-//   H+N+5             S3 opens (N+20)
-//   H+N+6             S1 opens (N+21)
-//   H+N+7             S2 closes with trim = code (N+22; OUT valid 400 ns later, from N+26)
-//   H+N+8 on          idle (N+23; rst_pix=1, clamp=1; S2 holds OUT until the next frame or
+//   5..H+4            rst_pix opens, the clamp stays closed H cycles, 0.5 us (CDS takes the reset
+//                     level once the CTIA has settled the reset switch's release, tau 0.28 us at tt;
+//                     a glint climbs at most the CTIA's slew times 0.5 us before the clamp opens,
+//                     doc/notes/overexposure-glint.md)
+//   H+5..H+N+4        clamp opens (cycle 10): integrate N cycles (N = 100: 10 us)
+//   H+N+5             S3 opens (N+10)
+//   H+N+6             S1 opens (N+11)
+//   H+N+7             S2 closes with trim = code (N+12; OUT valid 400 ns later, from N+16)
+//   H+N+8 on          idle (N+13; rst_pix=1, clamp=1; S2 holds OUT until the next frame or
 //                     calibration)
-//   H+N+15            the earliest cycle 0 of the next frame or calibration (N+30): requests seen up
+//   H+N+15            the earliest cycle 0 of the next frame or calibration (N+20): requests seen up
 //                     to here wait (READ_CYCLES = 8 after S2 closes: OUT valid 400 ns, then held at
-//                     least 400 ns for the next stage), so frames begin at most every N + 30 cycles
-// With N = 100 the frame is today's: S3 at 120, S1 121, S2 122, idle from 123, next from 130.
+//                     least 400 ns for the next stage), so frames begin at most every N + 20 cycles
+// With N = 100: S3 at 110, S1 111, S2 112, idle from 113, next from 120.
 //
 // Requests (rising edges of start and cal):
 //   idle         cal begins a calibration, start a frame, at the edge that sees it (cycle 0);
 //                both at once: the calibration, and the start is held pending
 //   calibration  a cal or a start is held pending (power-up or on demand)
 //   frame        a cal or a start is held pending; a start seen after the frame's last edge
-//                (frame cycle N+29, in idle) begins its frame at N+30 all the same
+//                (frame cycle N+19, in idle) begins its frame at N+20 all the same
 //   pending      runs at the first edge of idle (one idle cycle after a calibration or a frame):
 //                a pending cal before a pending start; more edges of one pin while its request
 //                is pending merge into it; rst_n clears both
@@ -115,7 +121,8 @@ module arclume_ctrl (
 
   // The frame's steps (t counts them; it holds at F_CLAMP for the N cycles of the exposure).
   localparam int          RST_CYCLES  = 5;     // reset state at a frame's start
-  localparam int          HOLD_CYCLES = 15;    // pixel reset open to clamp open
+  localparam int          HOLD_CYCLES = 5;     // pixel reset open to clamp open (0.5 us)
+  localparam int          SLEEP_CYCLES = 5;    // cycles the comparator stays awake after cal_done's edge
   localparam int          READ_CYCLES = 8;     // S2 closing to the earliest next frame or calibration
   localparam logic [13:0] TINT_MIN = 14'd10, TINT_MAX = 14'd10000;
   localparam logic [5:0]  F_OPEN  = 6'(RST_CYCLES);                // pixel reset opens
@@ -155,6 +162,7 @@ module arclume_ctrl (
   logic [5:0]  bit_mask;    // the bit on trial (one-hot)
   logic        check_ok;    // check A's result, until check B is made
   logic        cal_pend, start_pend;
+  logic [2:0]  awake;       // idle cycles left before the comparator sleeps
 
   // The switches and trim of one cycle, as the tables above give them, from that cycle's mode, step
   // and search register: {rst_pix, clamp, s1, s3, s2, latch, half, trim}.
@@ -212,10 +220,11 @@ module arclume_ctrl (
     logic [5:0]  t_n, code_n, mask_n;
     logic [13:0] n_int_n;
     logic        check_ok_n, cal_pend_n, start_pend_n, sat_n, err_n, g4_n;
+    logic [2:0]  awake_n;
     if (!rst_n) begin
       mode <= CAL; t <= 6'd1;  // edges 0 and 1 pass in the synchroniser; edge 2 is cycle 2
       n_int <= TINT_MIN; code <= REST; bit_mask <= 6'b100000; check_ok <= 1'b1;
-      cal_pend <= 1'b0; start_pend <= 1'b0;
+      cal_pend <= 1'b0; start_pend <= 1'b0; awake <= 3'd0;
       rst_pix <= 1'b1; sel <= 1'b1; clamp <= 1'b1; s1 <= 1'b1; s2 <= 1'b0; s3 <= 1'b1;
       latch <= 1'b0; trim <= REST; half <= 1'b1; g4 <= 1'b0; cmp_en <= 1'b0;
       cal_done <= 1'b0; cal_sat <= 1'b0; cal_err <= 1'b0;
@@ -263,7 +272,10 @@ module arclume_ctrl (
       check_ok <= check_ok_n; cal_pend <= cal_pend_n; start_pend <= start_pend_n;
       {rst_pix, clamp, s1, s3, s2, latch, half, trim} <= table_out(mode_n, t_n, code_n);
       sel <= 1'b1; g4 <= g4_n;
-      cmp_en <= (mode_n == CAL);
+      // awake through every calibration and the SLEEP_CYCLES cycles after its cal_done edge
+      awake_n = (mode_n == CAL) ? 3'(SLEEP_CYCLES) : (awake == 3'd0) ? 3'd0 : awake - 3'd1;
+      awake <= awake_n;
+      cmp_en <= (mode_n == CAL) || (awake != 3'd0);
       cal_done <= (mode_n != CAL) && !cal_pend_n && (gain4_s == g4_n);
       cal_sat <= sat_n; cal_err <= err_n;
     end

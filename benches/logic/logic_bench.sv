@@ -66,8 +66,8 @@
 //                to back
 //   start        during calibration (held: one frame from cycle 60), seen at the edge of cycle 59 and
 //                of cycle 60 (a frame from 60), held high across the end of calibration (one frame
-//                from 60, none more), twice in one frame (cycles 50 and 123: held as one, the next
-//                frame from 130), at frame cycles 124 and 129 (the next from 130), 130 and 131 (from
+//                from 60, none more), twice in one frame (cycles 50 and 113: held as one, the next
+//                frame from 120), at frame cycles 114 and 119 (the next from 120), 120 and 121 (from
 //                there), held high across a frame's end (one frame), a one-cycle pulse
 //   exposure     tint 0, 9, 10, 100, 10000, 10001 and 16383 at 10 pA: the clamp-to-S3 interval counted
 //                in cycles (10, 10, 10, 100, 10000, 10000, 10000), every output at every frame cycle,
@@ -89,7 +89,7 @@
 //                so that the controller sees it (after the synchronisers of cal and gain4) in one of:
 //                rst_n low (the pin high at the release), every edge 0..60 of the power-up
 //                calibration, every edge 0..60 of a calibration on demand, every edge 0..40 of a
-//                frame at tint 10, edges 1, 19, 20, 60, 119..123, 126, 129 and 130 of a frame at tint
+//                frame at tint 10, edges 1, 9, 10, 60, 109..113, 116, 119 and 120 of a frame at tint
 //                100, and idle (lane edge 340); around it a background of requests (cal seen at lane
 //                edges 70 and 200, start at 140 with tint 10; for the states in the tint 100 frame and
 //                idle, cal at 70 and 360, start at 140 with tint 10 and at 190 with tint 100), the
@@ -108,6 +108,7 @@
 
 module logic_bench;
   localparam real    TCLK  = 100.0;
+  localparam integer FLEN  = 120;               // a frame at tint 100 to the earliest next one (N + 20)
   localparam integer NM    = 9;                 // main lanes
   localparam integer NT    = 47;                // early lanes: release times
   localparam integer NP    = 6;                 // early lanes: climbs (4 and 5: listed misses)
@@ -278,8 +279,8 @@ module logic_bench;
   function automatic integer x_seen(input integer i);
     integer s;
     integer f100 [0:11];
-    f100[0] = 1;   f100[1] = 19;  f100[2] = 20;  f100[3] = 60;  f100[4] = 119; f100[5] = 120;
-    f100[6] = 121; f100[7] = 122; f100[8] = 123; f100[9] = 126; f100[10] = 129; f100[11] = 130;
+    f100[0] = 1;   f100[1] = 9;   f100[2] = 10;  f100[3] = 60;  f100[4] = 109; f100[5] = 110;
+    f100[6] = 111; f100[7] = 112; f100[8] = 113; f100[9] = 116; f100[10] = 119; f100[11] = 120;
     s = (i - XM) / 4;
     if (s == 0) return -1;                       // rst_n low
     if (s <= 61) return s - 1;                   // power-up calibration, edges 0..60
@@ -550,7 +551,8 @@ module logic_bench;
       // The reference: the head comment's rules, edge by edge.
       integer     lx = -X_REL - 1;                // lane edge (0: the first edge after the release)
       integer     seg = 0, kc = -1, nx = 10;      // segment (0 calibration, 1 frame, 2 idle), its cycle, a frame's N
-      bit         pc = 0, ps = 0, gx = 0, satx = 0, errx = 0;
+      bit         pc = 0, ps = 0, gx = 0, satx = 0, errx = 0, latx = 0;
+      integer     slx = 100;                      // edges since the last latch (the comparator's wake)
       bit         hc1 = 1, hc2 = 1, hc3 = 1, hg1 = 0, hg2 = 0, hs = 1;   // pin samples of the last edges
       logic [5:0] cx = 6'd32, c2x, c4x;           // the code of the last calibration; x2's and x4's
       integer     bad = 0;
@@ -572,7 +574,7 @@ module logic_bench;
           cal_rise = hc2 && !hc3;
           start_rise = start && !hs;
           gs = hg2;
-          free = (seg == 2) || (seg == 0 && kc >= 59) || (seg == 1 && kc >= nx + 29);
+          free = (seg == 2) || (seg == 0 && kc >= 59) || (seg == 1 && kc >= nx + 19);
           pc = pc | cal_rise;
           ps = ps | start_rise;
           if (free) begin
@@ -593,15 +595,22 @@ module logic_bench;
             1:       want = {want_frame(kc, cx, gx, nx, dn), satx, errx};
             default: want = {want_idle(cx, gx, dn), satx, errx};
           endcase
+          // the comparator stays awake 5 edges after a calibration's last latch (SLEEP_CYCLES)
+          slx = latx ? 1 : slx + 1;
+          if (slx <= 5) want[3] = 1'b1;
           // the synchronisers' samples, for the edges to come
           hc3 = hc2; hc2 = hc1; hc1 = cal; hg2 = hg1; hg1 = gain4; hs = start;
-        end else want = {want_reset(), 2'b00};
+        end else begin
+          want = {want_reset(), 2'b00};
+          slx = 100;
+        end
         // the pins for the next edge
         #10;
         start_v[i] = start_at(lx + 1);
         tint_p = tint_at(lx + 1);
         #10;
         got = {rst_pix, sel, clamp, s1, s3, s2, latch, half, trim, g4, cmp_en, done, sat, err};
+        latx = (lx >= 0) && (latch === 1'b1);
         if (lx >= -5 && got !== want) begin
           if (bad == 0) first = $sformatf("lane edge %0d: %s; want %s", lx, show(got), show(want));
           bad = bad + 1;
@@ -627,6 +636,9 @@ module logic_bench;
   // {rst_pix, sel, clamp, s1, s3, s2, latch, half, trim[5:0], g4, cmp_en, cal_done, cal_sat, cal_err},
   // sampled 20 ns after edge number cyc
   logic [18:0] tr [0:NM*DEPTH-1];
+  integer      sl [0:NM*DEPTH-1];                // edges since the lane's last latch pulse, at that edge
+  integer      sl_now [0:NM-1];
+  initial for (int k = 0; k < NM; k++) sl_now[k] = 100;
   function automatic [18:0] outputs_of(input integer k);
     return {rst_pix_v[k], sel_v[k], clamp_v[k], s1_v[k], s3_v[k], s2_v[k], latch_v[k], half_v[k],
             trim_v[6*k +: 6], g4_v[k], en_v[k], done_v[k], sat_v[k], err_v[k]};
@@ -634,7 +646,12 @@ module logic_bench;
   always @(posedge clk) begin
     cyc = cyc + 1;
     #20;
-    for (int k = 0; k < NM; k++) tr[k * DEPTH + (cyc % DEPTH)] = outputs_of(k);
+    for (int k = 0; k < NM; k++) begin
+      tr[k * DEPTH + (cyc % DEPTH)] = outputs_of(k);
+      sl_now[k] = (latch_v[k] === 1'b1) ? 0 : (sl_now[k] < 100 ? sl_now[k] + 1 : 100);
+      if (rst_n_v[k] !== 1'b1) sl_now[k] = 100;
+      sl[k * DEPTH + (cyc % DEPTH)] = sl_now[k];
+    end
   end
 
   // --- the controller's table (rtl/arclume_ctrl.sv, head comment) -------------------------------------
@@ -679,10 +696,11 @@ module logic_bench;
     return pack(1, cl, s1, s3, s2, la, hf, tr, g, 1, 0);
   endfunction
   // frame cycle f (0: the edge that begins it) with n cycles of exposure: reset 0-4, pixel reset open
-  // from 5, clamp open from 20, S3 open from n+20, S1 from n+21, S2 closed from n+22, idle from n+23
+  // from 5, clamp open from 10 (HOLD_CYCLES 5), S3 open from n+10, S1 from n+11, S2 closed from n+12,
+  // idle from n+13
   function automatic [16:0] want_frame(input integer f, input [5:0] c, input bit g, input integer n, input bit dn);
-    if (f >= n + 23) return want_idle(c, g, dn);
-    return pack(f < 5, f < 20, f < n + 21, f < n + 20, f >= n + 22, 0, 1, (f >= n + 22) ? c : 6'd32, g, 0, dn);
+    if (f >= n + 13) return want_idle(c, g, dn);
+    return pack(f < 5, f < 10, f < n + 11, f < n + 10, f >= n + 12, 0, 1, (f >= n + 12) ? c : 6'd32, g, 0, dn);
   endfunction
 
   function automatic string show(input [18:0] v);
@@ -708,6 +726,9 @@ module logic_bench;
         K_IDLE:  want = {want_idle(c, g1, dn), sat_f, err_f};
         default: want = {want_reset(), 2'b00};
       endcase
+      // the comparator stays awake 5 edges after a calibration's last latch (SLEEP_CYCLES)
+      if (kind != K_RESET && sl[k * DEPTH + ((e0 + j) % DEPTH)] >= 1 && sl[k * DEPTH + ((e0 + j) % DEPTH)] <= 5)
+        want[3] = 1'b1;
       if (got !== want) begin
         if (bad == 0) first = $sformatf("cycle %0d: %s; want %s", j, show(got), show(want));
         bad = bad + 1;
@@ -1179,8 +1200,8 @@ module logic_bench;
     iph_m = 0.0;
     fr_seen_now();
     start_pulse(1);
-    wait_frame_cycle(130);
-    judge_frame("frame dark", 130, 0.0, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("frame dark", FLEN, 0.0, 100);
     for (int k = 0; k < NM; k++)
       check(fabs((fr_out_l[k] - vref_l[k]) - (res_l[k] - n_chk_l[k] + fr_n_l[k])) < VTOL,
             $sformatf("frame dark [%s]: OUT - VREF %+0.4f mV = the calibration's residual %+0.4f mV (noise of the two transfers apart)",
@@ -1191,31 +1212,31 @@ module logic_bench;
       for (int a = 0; a < 3; a++) begin
         iph_m = iphs[a];
         start_pulse(1);
-        wait_frame_cycle(130);
-        judge_frame($sformatf("frame %0.3g nA", iphs[a] * 1e9), 130, iphs[a] * 10.0e-6, 100);
+        wait_frame_cycle(FLEN);
+        judge_frame($sformatf("frame %0.3g nA", iphs[a] * 1e9), FLEN, iphs[a] * 10.0e-6, 100);
       end
       for (int k = 0; k < NM; k++) b2b_4na[k] = fr_last[k];
     end
     // light switched off in the middle of the integration (frame cycle 70, 37 ns into it)
     iph_m = 4.0e-9;
     start_pulse(1);
-    after_edge(e_frame + 70, 37.0);
+    after_edge(e_frame + 60, 37.0);
     iph_m = 0.0;
-    wait_frame_cycle(130);
-    judge_frame("frame 4 nA to dark mid-integration", 130, 4.0e-9 * (50.0 * TCLK + 37.0) * 1e-9, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("frame 4 nA to dark mid-integration", FLEN, 4.0e-9 * (50.0 * TCLK + 37.0) * 1e-9, 100);
     // light only between the reset's opening and the clamp's: CDS removes it
     start_pulse(1);
     after_edge(e_frame + 6, 13.0);
     iph_m = 4.0e-9;
-    after_edge(e_frame + 18, 41.0);
+    after_edge(e_frame + 8, 41.0);
     iph_m = 0.0;
-    wait_frame_cycle(130);
-    judge_frame("frame lit before the clamp opens only", 130, 0.0, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("frame lit before the clamp opens only", FLEN, 0.0, 100);
     // a bright frame: OUT at the amplifier's upper limit
     iph_m = 20.0e-9;
     start_pulse(1);
-    wait_frame_cycle(130);
-    judge_frame("frame 20 nA (OUT limited)", 130, 20.0e-9 * 10.0e-6, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("frame 20 nA (OUT limited)", FLEN, 20.0e-9 * 10.0e-6, 100);
 
     // --- long idle at 4 nA, then a 4 nA frame: the same as back to back ------------------------------
     iph_m = 4.0e-9;
@@ -1226,8 +1247,8 @@ module logic_bench;
     #25;
     judge_idle("idle 100 us at 4 nA", e_mark, 1000);
     start_pulse(1);
-    wait_frame_cycle(130);
-    judge_frame("frame 4 nA after 100 us idle", 130, 4.0e-9 * 10.0e-6, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("frame 4 nA after 100 us idle", FLEN, 4.0e-9 * 10.0e-6, 100);
     for (int k = 0; k < NM; k++)
       check(fabs(fr_last[k] - b2b_4na[k]) < FTOL,
             $sformatf("idle [%s]: 4 nA frame after 100 us idle %+0.4f mV against back to back %+0.4f mV (noise apart)",
@@ -1247,11 +1268,11 @@ module logic_bench;
     judge_all("start during calibration");
     judge_same_code("start during calibration, same code");
     e_frame = e_rel + 1 + 60;
-    wait_frame_cycle(130);
-    judge_frame("start during calibration: held, its frame from cycle 60", 130, 0.0, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("start during calibration: held, its frame from cycle 60", FLEN, 0.0, 100);
     repeat (200) @(posedge clk);
     #25;
-    judge_idle("start during calibration: one frame for five pulses, then idle", e_frame + 130, 200);
+    judge_idle("start during calibration: one frame for five pulses, then idle", e_frame + FLEN, 200);
 
     // seen at edge 59, where the calibration ends: held; a frame from edge 60
     main_rst(1'b0);
@@ -1263,8 +1284,8 @@ module logic_bench;
     release_run(seen, 66);
     judge_all("start at the edge of cal_done");
     e_frame = e_rel + 1 + 60;
-    wait_frame_cycle(130);
-    judge_frame("start seen at the edge where cal_done rises: held, a frame from cycle 60", 130, 0.0, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("start seen at the edge where cal_done rises: held, a frame from cycle 60", FLEN, 0.0, 100);
 
     // rising in the cycle where cal_done rose (seen at edge 60, the first idle edge): a frame from there
     main_rst(1'b0);
@@ -1276,8 +1297,8 @@ module logic_bench;
     release_run(seen, 66);
     judge_all("start as cal_done rises");
     e_frame = e_rel + 1 + 60;
-    wait_frame_cycle(130);
-    judge_frame("frame started in the cycle cal_done rose", 130, 0.0, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("frame started in the cycle cal_done rose", FLEN, 0.0, 100);
 
     // held high from calibration edge 30 to 20 cycles after cal_done: its rise at 30 is held, one
     // frame from edge 60, and no other (no other rising edge)
@@ -1290,44 +1311,44 @@ module logic_bench;
     release_run(seen, 100);
     judge_all("start held across the end of calibration");
     e_frame = e_rel + 1 + 60;
-    wait_frame_cycle(130);
-    judge_frame("start held across the end of calibration: one frame from cycle 60", 130, 0.0, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("start held across the end of calibration: one frame from cycle 60", FLEN, 0.0, 100);
     repeat (200) @(posedge clk);
     #25;
-    judge_idle("start held across the end of calibration: no second frame", e_frame + 130, 200);
+    judge_idle("start held across the end of calibration: no second frame", e_frame + FLEN, 200);
     start_pulse(1);
-    wait_frame_cycle(130);
-    judge_frame("a pulse after the held start: a frame", 130, 0.0, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("a pulse after the held start: a frame", FLEN, 0.0, 100);
 
-    // twice in one frame: seen again at frame cycles 50 and 123, held as one request: the next frame
-    // from cycle 130 (READ_CYCLES after S2), then idle
+    // twice in one frame: seen again at frame cycles 50 and 113, held as one request: the next frame
+    // from cycle 120 (READ_CYCLES after S2), then idle
     start_pulse(1);
     e_mark = e_frame;
     start_at_edge(e_mark + 50);
-    start_at_edge(e_mark + 123);
-    wait_frame_cycle(130);
-    judge_frame("start twice in a frame: the first frame", 130, 0.0, 100);
-    e_frame = e_mark + 130;
-    wait_frame_cycle(130);
-    judge_frame("start twice in a frame (cycles 50 and 123): one more frame, from cycle 130", 130, 0.0, 100);
+    start_at_edge(e_mark + 113);
+    wait_frame_cycle(FLEN);
+    judge_frame("start twice in a frame: the first frame", FLEN, 0.0, 100);
+    e_frame = e_mark + FLEN;
+    wait_frame_cycle(FLEN);
+    judge_frame("start twice in a frame (cycles 50 and 113): one more frame, from cycle 120", FLEN, 0.0, 100);
     repeat (200) @(posedge clk);
     #25;
-    judge_idle("start twice in a frame: idle after the two frames", e_frame + 130, 200);
-    // seen at frame cycles 124 and 129 (idle outputs, the frame still reading): from cycle 130; seen
-    // at 130 and 131: from there
+    judge_idle("start twice in a frame: idle after the two frames", e_frame + FLEN, 200);
+    // seen at frame cycles 114 and 119 (idle outputs, the frame still reading): from cycle 120; seen
+    // at 120 and 121: from there
     begin : at_frame_end
       integer ss [0:3];
-      ss[0] = 124; ss[1] = 129; ss[2] = 130; ss[3] = 131;
+      ss[0] = 114; ss[1] = 119; ss[2] = 120; ss[3] = 121;
       for (int a = 0; a < 4; a++) begin
         start_pulse(1);
         e_mark = e_frame;
         start_at_edge(e_mark + ss[a]);
-        wait_frame_cycle(130);
-        judge_frame($sformatf("start seen at frame cycle %0d: the frame before it", ss[a]), 130, 0.0, 100);
-        e_frame = e_mark + ((ss[a] < 130) ? 130 : ss[a]);
-        wait_frame_cycle(130);
+        wait_frame_cycle(FLEN);
+        judge_frame($sformatf("start seen at frame cycle %0d: the frame before it", ss[a]), FLEN, 0.0, 100);
+        e_frame = e_mark + ((ss[a] < FLEN) ? FLEN : ss[a]);
+        wait_frame_cycle(FLEN);
         judge_frame($sformatf("start seen at frame cycle %0d: the next frame from cycle %0d", ss[a],
-                              (ss[a] < 130) ? 130 : ss[a]), 130, 0.0, 100);
+                              (ss[a] < FLEN) ? FLEN : ss[a]), FLEN, 0.0, 100);
         repeat (20) @(posedge clk);
       end
     end
@@ -1335,17 +1356,17 @@ module logic_bench;
     // held high across a frame's end: one frame, then idle
     start_pulse(250);
     e_mark = e_frame;
-    wait_frame_cycle(130);
-    judge_frame("start held across a frame's end", 130, 0.0, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("start held across a frame's end", FLEN, 0.0, 100);
     repeat (200) @(posedge clk);
     #25;
-    judge_idle("start held across a frame's end: no second frame", e_mark + 130, 300);
+    judge_idle("start held across a frame's end: no second frame", e_mark + FLEN, 300);
 
     // a one-cycle pulse, with light
     iph_m = 1.0e-9;
     start_pulse(1);
-    wait_frame_cycle(130);
-    judge_frame("one-cycle start pulse, 1 nA", 130, 1.0e-9 * 10.0e-6, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("one-cycle start pulse, 1 nA", FLEN, 1.0e-9 * 10.0e-6, 100);
     iph_m = 0.0;
 
     // --- exposure: tint read at frame cycle 0, taken into [10, 10000] ------------------------------
@@ -1364,8 +1385,8 @@ module logic_bench;
         start_pulse(1);
         after_edge(e_frame + 2, 10.0);
         tint_m = 14'd37;                          // a change after frame cycle 0 changes nothing
-        wait_frame_cycle(nn[a] + 30);
-        judge_frame($sformatf("exposure tint %0d -> %0d cycles, 10 pA", tints[a], nn[a]), nn[a] + 30,
+        wait_frame_cycle(nn[a] + 20);
+        judge_frame($sformatf("exposure tint %0d -> %0d cycles, 10 pA", tints[a], nn[a]), nn[a] + 20,
                     10.0e-12 * nn[a] * TCLK * 1.0e-9, nn[a]);
       end
       tint_m = 14'd100;
@@ -1385,8 +1406,8 @@ module logic_bench;
     cal_run();
     judge_all("cal on demand");
     start_pulse(1);
-    wait_frame_cycle(130);
-    judge_frame("frame dark after a calibration on demand", 130, 0.0, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("frame dark after a calibration on demand", FLEN, 0.0, 100);
 
     // --- x4 -----------------------------------------------------------------------------------------------
     // gain4 raised in idle: seen (its synchroniser) at the third edge: cal_done low from there, g4 held
@@ -1399,8 +1420,8 @@ module logic_bench;
     judge_idle("gain4 raised in idle: cal_done low, g4 held at 0", e_mark, 40);
     iph_m = 1.0e-9;
     start_pulse(1);
-    wait_frame_cycle(130);
-    judge_frame("gain4 raised: a frame in the gain of the last calibration (x2), cal_done low", 130, 1.0e-9 * 10.0e-6, 100);
+    wait_frame_cycle(FLEN);
+    judge_frame("gain4 raised: a frame in the gain of the last calibration (x2), cal_done low", FLEN, 1.0e-9 * 10.0e-6, 100);
     iph_m = 0.0;
     dn_m = 1'b1;
     cal_run();                                  // takes gain4: x4 from cycle 2
@@ -1437,8 +1458,8 @@ module logic_bench;
       for (int a = 0; a < 4; a++) begin
         iph_m = iphs[a];
         start_pulse(1);
-        wait_frame_cycle(130);
-        judge_frame($sformatf("frame x4 %0.3g nA", iphs[a] * 1e9), 130, iphs[a] * 10.0e-6, 100);
+        wait_frame_cycle(FLEN);
+        judge_frame($sformatf("frame x4 %0.3g nA", iphs[a] * 1e9), FLEN, iphs[a] * 10.0e-6, 100);
       end
     end
     iph_m = 0.0;
@@ -1473,7 +1494,7 @@ module logic_bench;
     // --- rst_n again in the middle of a frame, and of a calibration --------------------------------
     fr_seen_now();
     start_pulse(1);
-    after_edge(e_frame + 70, 37.0);
+    after_edge(e_frame + 60, 37.0);
     main_rst(1'b0);
     #1;
     keep_at_once();

@@ -19,9 +19,9 @@
 //                 cycles before, held through the release, dropped at the next calibration's edge 30);
 //                 at idle cycle 4 with start rising in the same time step as rst_n falls; with cal high
 //                 (risen in idle, held through the release, dropped at edge 30)
-//   frame         at every frame cycle 0..131 (123 on: idle outputs; the frame holds requests to 129);
+//   frame         at every frame cycle 0..131 (113 on: idle outputs; the frame holds requests to 119);
 //                 with start held high from the frame's start at cycles 10, 60 and 121 (and through the
-//                 release); a frame of tint 10000 at cycles 5, 20, 21, 5000, 10019 .. 10023 and 10029
+//                 release); a frame of tint 10000 at cycles 5, 10, 11, 5000, 10009 .. 10013 and 10019
 //                 (each followed, after the release's calibration, by a frame of tint 37 run whole)
 //   held requests a start seen in a calibration (edge 30), a cal seen in a frame (cycle 50), a start
 //                 seen in a frame (cycle 50), a cal seen in a calibration on demand (its edge 20), a cal
@@ -41,7 +41,8 @@
 // switches and flags, cmp_en 1 (from edge 0), g4 0 at edges 0 and 1 and gain4 from edge 2. From edge
 // 18 on, through the next calibration (or until the next assertion, when that comes first), no output
 // may be x or z; a calibration that runs to its end must raise cal_done at edge 59 after the release,
-// and the channel must be idle at edges 60 and 61 (rst_pix 1, clamp 1, s1 0, s3 0, s2 1, cmp_en 0,
+// and the channel must be idle at edges 60 and 61 (rst_pix 1, clamp 1, s1 0, s3 0, s2 1, cmp_en 1: the
+// comparator sleeps 5 edges after cal_done's,
 // cal_done 1, g4 = gain4): no request held before the reset survives it. Every frame that runs to
 // S3's opening must hold the clamp open for the tint the bench set (10 to 10000 cycles): the frame
 // counter starts afresh after a reset.
@@ -109,7 +110,7 @@ module reset_test;
 
   function automatic [18:0] due_state(input integer e);
     if (rst_n !== 1'b1) return RESET_STATE;
-    if (due == 2) return {1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, trim, g_rel, 1'b0, 1'b1, cal_sat, cal_err};
+    if (due == 2) return {1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 1'b1, trim, g_rel, 1'b1, 1'b1, cal_sat, cal_err};
     return first_rows((e >= 2) ? g_rel : 1'b0);
   endfunction
 
@@ -371,8 +372,8 @@ module reset_test;
     // a frame of tint 10000 (the frame counter's longest); after each, a frame of tint 37 run whole
     begin : long_frame
       int fl [10];
-      fl[0] = 5; fl[1] = 20; fl[2] = 21; fl[3] = 5000; fl[4] = 10019; fl[5] = 10020; fl[6] = 10021;
-      fl[7] = 10022; fl[8] = 10023; fl[9] = 10029;
+      fl[0] = 5; fl[1] = 10; fl[2] = 11; fl[3] = 5000; fl[4] = 10009; fl[5] = 10010; fl[6] = 10011;
+      fl[7] = 10012; fl[8] = 10013; fl[9] = 10019;
       for (int a = 0; a < 10; a++) begin
         tint = 14'd10000;
         frame_from(e_rel + 1 + 61, 1, e0);

@@ -4,7 +4,8 @@
 // answers of the half-unit rounding (+4.9 -> 34, -4.9 -> 30, +10.9 -> 37, +11.1 -> 38,
 // -10.9 -> 27 mV); a sweep of the pre-trim offset over -1.0 .. +3.0 mV in 0.1 mV steps with
 // |residual| <= 1 mV; both ends of the range (+-70 mV saturate, +-60 mV do not); cycles to
-// cal_done <= 64; cmp_en high through every calibration and no latch while it is low; a readout
+// cal_done <= 64; cmp_en high through every calibration and 4 edges after its cal_done, low from the
+// 5th, and no latch while it is low; a readout
 // frame (timing, S3 before S1 before S2, the idle state after); start during calibration held and
 // run after it, a second start during a frame held and run after it; the exposure's clamp-to-S3
 // interval at tint 0, 9, 10, 100, 10000, 10001, 16383 (10, 10, 10, 100, 10000, 10000, 10000
@@ -50,7 +51,7 @@ module tb_arclume_ctrl;
 
   function automatic bit in_idle_state(input logic [5:0] code);
     return rst_pix === 1 && sel === 1 && clamp === 1 && s1 === 0 && s3 === 0 && s2 === 1 &&
-           latch === 0 && trim === code && half === 1 && cmp_en === 0 && cal_done === 1;
+           latch === 0 && trim === code && half === 1 && cal_done === 1;
   endfunction
 
   // Times of the edges of the controls, kept by monitors.
@@ -58,6 +59,19 @@ module tb_arclume_ctrl;
   realtime t_clamp_off1, t_s3_off1, t_s1_off1, t_s2_on1;   // the first of each after the release
   integer asleep_latches = 0;           // latch pulses that rose while cmp_en was low
   integer cmp_en_wrong = 0, cal_edges = 0;  // calibration edges with cmp_en off its table, and all
+  // the comparator stays awake through the 4 edges after cal_done's and sleeps at the 5th
+  // (SLEEP_CYCLES), unless rst_n falls or a calibration begins again (cal_done falls) meanwhile; a
+  // cal_done that rises with the comparator asleep (gain4 back to g4) ends no calibration
+  integer sleep_wrong = 0, sleep_seen = 0;
+  always @(posedge cal_done) begin : sleep_watch
+    #0.5 if (cmp_en !== 1'b1) disable sleep_watch;   // cal_done back with gain4, not a calibration's end
+    for (int k = 1; k <= 5; k++) begin
+      @(posedge clk) #1;
+      if (rst_n !== 1'b1 || cal_done !== 1'b1) disable sleep_watch;
+      if (cmp_en !== ((k < 5) ? 1'b1 : 1'b0)) begin sleep_wrong++; $display("sleep_watch: edge %0d after cal_done, cmp_en %b, at %0t", k, cmp_en, $realtime); end
+    end
+    sleep_seen++;
+  end
   integer latches = 0, rst_pix_drops = 0, sel_drops = 0, clamp_drops = 0, s3_drops = 0, s1_drops = 0, s2_rises = 0;
   always @(posedge cal_done) t_done = $realtime;
   realtime t_done_fall, t_en, t_g4, t_req;
@@ -103,7 +117,7 @@ module tb_arclume_ctrl;
       if (cal_done === 1) begin done = 1; break; end
       if (cmp_en !== 1'b1) cmp_en_wrong++;    // awake from edge 0 to the edge before cal_done
     end
-    if (cmp_en !== 1'b0) cmp_en_wrong++;       // asleep from cal_done's edge on
+    if (cmp_en !== 1'b1) cmp_en_wrong++;       // still awake at cal_done's edge (sleep_watch: 5 more)
     code = trim; sat = cal_sat;
     ncyc = $rtoi($ceil((t_done - t_release) / TCLK));
   endtask
@@ -220,8 +234,8 @@ module tb_arclume_ctrl;
     check(done && code == 34 && rst_pix_drops == 0,
           $sformatf("start during calibration does not disturb it (code %0d, want 34)", code));
     wait_rst_pix_rise();
-    check(rst_pix_drops == 1 && cycles(t_done, t_rst_off) == 6 && cycles(t_done, t_s2_on) == 123,
-          $sformatf("start during calibration: held, its frame from the edge after cal_done (pixel reset opens %0d cycles after cal_done, want 6; S2 %0d, want 123)",
+    check(rst_pix_drops == 1 && cycles(t_done, t_rst_off) == 6 && cycles(t_done, t_s2_on) == 113,
+          $sformatf("start during calibration: held, its frame from the edge after cal_done (pixel reset opens %0d cycles after cal_done, want 6; S2 %0d, want 113)",
                     cycles(t_done, t_rst_off), cycles(t_done, t_s2_on)));
     repeat (200) @(posedge clk);
     #10;
@@ -234,22 +248,22 @@ module tb_arclume_ctrl;
     check(rst_pix === 1 && clamp === 1 && s1 === 1 && s3 === 1 && s2 === 0 && cmp_en === 0 &&
           trim === 6'd32 && half === 1 && cal_done === 1, "frame: reset state at frame cycle 0, comparator asleep");
     rst_pix_drops = 0; latches = 0;
-    // a second start pulse in the middle of the frame is held: the next frame from cycle 130
+    // a second start pulse in the middle of the frame is held: the next frame from cycle 120
     repeat (50) @(posedge clk);
     #10 start = 1'b1; @(posedge clk) #10 start = 1'b0;
     wait_rst_pix_rise();
     check(cycles(t_start, t_rst_off) == 5, $sformatf("frame: pixel reset opens at cycle %0d (want 5)", cycles(t_start, t_rst_off)));
-    check(cycles(t_start, t_clamp_off) == 20, $sformatf("frame: clamp opens at cycle %0d (want 20)", cycles(t_start, t_clamp_off)));
+    check(cycles(t_start, t_clamp_off) == 10, $sformatf("frame: clamp opens at cycle %0d (want 10)", cycles(t_start, t_clamp_off)));
     check(cycles(t_clamp_off, t_s3_off) == 100, $sformatf("frame: integration of %0d cycles (want 100)", cycles(t_clamp_off, t_s3_off)));
     check(t_s3_off < t_s1_off && t_s1_off < t_s2_on && cycles(t_s3_off, t_s1_off) == 1 && cycles(t_s1_off, t_s2_on) == 1,
           $sformatf("frame: S3 (%0d) before S1 (%0d) before S2 (%0d)", cycles(t_start, t_s3_off),
                     cycles(t_start, t_s1_off), cycles(t_start, t_s2_on)));
-    check(cycles(t_start, t_rst_on) == 123 && in_idle_state(code),
-          $sformatf("frame: idle state from cycle %0d (want 123), trim = code %0d", cycles(t_start, t_rst_on), trim));
+    check(cycles(t_start, t_rst_on) == 113 && in_idle_state(code),
+          $sformatf("frame: idle state from cycle %0d (want 113), trim = code %0d", cycles(t_start, t_rst_on), trim));
     repeat (15) @(posedge clk);
     #10;
-    check(rst_pix_drops == 2 && cycles(t_start, t_rst_off) == 135 && latches == 0 && cmp_en === 0,
-          $sformatf("frame: the second start pulse was held; the next frame began at cycle %0d (want 130: S2 + READ_CYCLES), no latch, comparator asleep",
+    check(rst_pix_drops == 2 && cycles(t_start, t_rst_off) == 125 && latches == 0 && cmp_en === 0,
+          $sformatf("frame: the second start pulse was held; the next frame began at cycle %0d (want 120: S2 + READ_CYCLES), no latch, comparator asleep",
                     cycles(t_start, t_rst_off) - 5));
     wait_rst_pix_rise();
     repeat (20) @(posedge clk);
@@ -267,8 +281,8 @@ module tb_arclume_ctrl;
         repeat (3) @(posedge clk);
         tint = 14'd55;                             // read at frame cycle 0 only
         wait_rst_pix_rise();
-        check(cycles(t_clamp_off, t_s3_off) == want[i] && cycles(t_start, t_clamp_off) == 20 &&
-              cycles(t_start, t_s2_on) == want[i] + 22 && cycles(t_start, t_rst_on) == want[i] + 23,
+        check(cycles(t_clamp_off, t_s3_off) == want[i] && cycles(t_start, t_clamp_off) == 10 &&
+              cycles(t_start, t_s2_on) == want[i] + 12 && cycles(t_start, t_rst_on) == want[i] + 13,
               $sformatf("exposure: tint %0d -> clamp to S3 %0d cycles (want %0d), S2 at %0d, idle at %0d",
                         tints[i], cycles(t_clamp_off, t_s3_off), want[i], cycles(t_start, t_s2_on),
                         cycles(t_start, t_rst_on)));
@@ -293,9 +307,9 @@ module tb_arclume_ctrl;
           $sformatf("cal on demand: code %0d (want 38), %0d latches, cal_done %0d cycles after cycle 0 (want 59; at most 64), check transfer's S2 at %0d (want 51)",
                     trim, latches, cycles(t_en, t_done), cycles(t_en, t_s2_on)));
     @(posedge clk) #10;
-    check(in_idle_state(6'd38), "cal on demand: idle with the new code, comparator asleep");
+    check(in_idle_state(6'd38), "cal on demand: idle with the new code");
 
-    // a cal during a frame: held; the calibration from cycle 130, cal_done low from the request
+    // a cal during a frame: held; the calibration from cycle 120, cal_done low from the request
     @(posedge clk) #10 start = 1'b1;
     @(posedge clk) t_start = $realtime; #10 start = 1'b0;
     repeat (40) @(posedge clk);
@@ -306,9 +320,9 @@ module tb_arclume_ctrl;
     check(cal_done === 0 && rst_pix === 0, "cal during a frame: cal_done low at once, the frame goes on");
     wait (cal_done === 1'b1);
     #1;
-    check(trim == 6'd34 && cycles(t_start, t_en) == 130 && cycles(t_start, t_s2_on) == 130 + 51 &&
+    check(trim == 6'd34 && cycles(t_start, t_en) == 120 && cycles(t_start, t_s2_on) == 120 + 51 &&
           cycles(t_s3_off, t_s1_off) == 1,
-          $sformatf("cal during a frame: calibration from frame cycle %0d (want 130), code %0d (want 34)",
+          $sformatf("cal during a frame: calibration from frame cycle %0d (want 120), code %0d (want 34)",
                     cycles(t_start, t_en), trim));
 
     // cal and start both during a frame: the calibration first, then the frame
@@ -321,9 +335,9 @@ module tb_arclume_ctrl;
     wait_rst_pix_rise();                           // the first frame ends
     wait (cal_done === 1'b1);
     #1;
-    check(cycles(t_start, t_en) == 130, $sformatf("cal and start in a frame: the calibration first, from cycle %0d (want 130)", cycles(t_start, t_en)));
+    check(cycles(t_start, t_en) == 120, $sformatf("cal and start in a frame: the calibration first, from cycle %0d (want 120)", cycles(t_start, t_en)));
     wait_rst_pix_rise();
-    check(cycles(t_done, t_rst_off) == 6 && cycles(t_done, t_s2_on) == 123,
+    check(cycles(t_done, t_rst_off) == 6 && cycles(t_done, t_s2_on) == 113,
           $sformatf("cal and start in a frame: then the frame, from the edge after cal_done (%0d, want 1)", cycles(t_done, t_rst_off) - 5));
 
     // --- gain4 ------------------------------------------------------------------------------------
@@ -337,7 +351,7 @@ module tb_arclume_ctrl;
     @(posedge clk) #10 start = 1'b1;
     @(posedge clk) t_start = $realtime; #10 start = 1'b0;
     wait_rst_pix_rise();
-    check(g4 === 0 && cal_done === 0 && cycles(t_start, t_s2_on) == 122, "gain4 toggled: a frame runs in the gain of the last calibration, cal_done stays low");
+    check(g4 === 0 && cal_done === 0 && cycles(t_start, t_s2_on) == 112, "gain4 toggled: a frame runs in the gain of the last calibration, cal_done stays low");
     #17 gain4 = 1'b0;
     repeat (4) @(posedge clk);
     #10;
@@ -364,6 +378,8 @@ module tb_arclume_ctrl;
 
     check(asleep_latches == 0 && model.asleep_latches == 0,
           $sformatf("comparator: %0d latch pulses while cmp_en was low (want 0)", asleep_latches));
+    check(sleep_wrong == 0 && sleep_seen >= 3,
+          $sformatf("comparator: asleep 5 edges after cal_done, awake before: %0d wrong in %0d calibrations", sleep_wrong, sleep_seen));
     check(cmp_en_wrong == 0 && cal_edges > 1000,
           $sformatf("comparator: cmp_en off its table at %0d of %0d calibration edges (high from edge 0, low from cal_done)", cmp_en_wrong, cal_edges));
 
