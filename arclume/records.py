@@ -484,13 +484,45 @@ def mismatch_md(folder, command="make mismatch"):
     return "\n".join(out).rstrip() + "\n"
 
 
-WRITERS = {"crossings": crossings_md, "mismatch": mismatch_md}
+LONG_FRAME_FIGURES = (("dark100_offset_mv", "dark frame at tint 100 (10 us), OUT - VREF", "mV"),
+                      ("dark10000_offset_mv", "dark frame at tint 10000 (1 ms), OUT - VREF", "mV"),
+                      ("dark_1ms_mv", "dark signal of the 1 ms exposure (the two frames' difference)", "mV"),
+                      ("exposure_us", "the long frame's clamp-to-S3 interval", "us"),
+                      ("cal_flagged", "calibration flags (cal_err or cal_sat)", ""))
+
+
+def long_frame_md(folder, command="make long-frame"):
+    """The whole 1 ms frame's record: each run's printed figures, or what stopped it."""
+    stamp, runs = read_record(folder)
+    out = ["# A whole 1 ms frame", ""]
+    out += head(stamp, runs, command, folder)
+    out += ["", "Design state, from the netlists that signoff wrote for each run:"] + design_state(runs)
+    out += ["", "The whole channel with its logic (benches/long_frame.sp): calibration, a dark frame at tint "
+            "100, then a dark frame at tint 10000; the photodiode dark, so that what the long exposure adds "
+            "is the readout's own leakage. The row dark_signal_1ms holds the same figure in CI from a "
+            "leakage rate (benches/dark_leak.sp).", ""]
+    for run in runs:
+        where = f"`{run['bench']}` at {run['corner']}"
+        if run["state"] != "ended":
+            out.append(f"- {where}: **{run['state']}**: {short(run['fault'])}")
+            continue
+        wall = f", {run['wall_s'] / 60:.0f} min of wall time" if run["wall_s"] else ""
+        out += [f"{where} (exit {run['exit']}{wall}):", "", "| figure | value |", "|---|---|"]
+        for key, figs in run["summaries"].items():
+            for name, words, unit in LONG_FRAME_FIGURES:
+                if name not in figs:
+                    raise RecordError(f"{folder}: {run['name']} printed no {name}")
+                out.append(f"| {words} | {figs[name]:.4g} {unit} |")
+    return "\n".join(out).rstrip() + "\n"
+
+
+WRITERS = {"crossings": crossings_md, "mismatch": mismatch_md, "long_frame": long_frame_md}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3 or argv[0] not in WRITERS:
-        print("usage: python3 -m arclume.records {crossings|mismatch} RECORD_FOLDER OUT.md", file=sys.stderr)
+        print("usage: python3 -m arclume.records {crossings|mismatch|long_frame} RECORD_FOLDER OUT.md", file=sys.stderr)
         return 2
     what, folder, path = argv
     try:

@@ -51,11 +51,17 @@ Cw3 cw3 0 0.5p
 Rw4 cw3 COL 500
 Cw4 COL 0 0.5p
 
-* AVDD-level controls through 1 kohm with 5 ns edges, standing in for the level shifters' outputs
-Vcl cl_s 0 pwl(0 {avdd} 1u {avdd} 1.005u 0 2.2u 0 2.205u {avdd})
-Rcl cl_s CLAMP 1k
-Vclb clb_s 0 pwl(0 0 1u 0 1.005u {avdd} 2.2u {avdd} 2.205u 0)
-Rclb clb_s CLAMP_B 1k
+* the clamp's control as in the channel: a 1.8 V logic edge (2 ns) into a sky130_fd_sc_hd__buf_2 on
+* DVDD, then the project's level_shifter, whose true and complement drive the clamp's nfet and pfet;
+* 20 fF of wiring on each. (With AVDD-level sources through 1 kohm and 5 ns edges B stepped by
+* -0.05 mV as the clamp opened; through the shifter it steps by -0.17 mV, as in the channel.) The
+* gain's G4 and G4_B are static AVDD levels through 1 kohm.
+Vdvdd DVDD 0 {dvdd}
+Vcl cl_l 0 pwl(0 {dvdd} 1u {dvdd} 1.002u 0 2.2u 0 2.202u {dvdd})
+Xbcl cl_l 0 0 DVDD DVDD cl_d sky130_fd_sc_hd__buf_2
+Xlscl cl_d CLAMP CLAMP_B DVDD 0 AVDD AVSS level_shifter
+Ccl CLAMP 0 20f
+Cclb CLAMP_B 0 20f
 Vg4 g4_s 0 dc {gain4*avdd}
 Rg4 g4_s G4 1k
 Vg4b g4b_s 0 dc {(1 - gain4)*avdd}

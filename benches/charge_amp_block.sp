@@ -9,8 +9,12 @@
 * nf=5 fed 5 uA (as the bias block does), so the W=100 tail draws 71 uA.
 * B: the clamp node, a source at VBIAS + dv through 1 kohm with 8 pF (the clamp capacitor seen from B);
 * in x4 at VBIAS + dv/2, so that OUT steps by about 1 V in either gain.
-* Controls: S1 S1_B S2 S2_B S3 S3_B as AVDD-level pulses with 2 ns edges, each through 1 kohm; G4 and
-* G4_B static AVDD levels through 1 kohm.
+* Controls as in the channel (and as benches/settle.sp): 1.8 V logic edges (2 ns) into a
+* sky130_fd_sc_hd__buf_2 on DVDD, then the project's level_shifter, whose AVDD-level true and complement
+* drive the switches, 20 fF of wiring on each. The shifter's complement leads its true output by about
+* 1.5 ns (its edges take 0.2-0.7 ns), which sets how S3's channel charge splits onto SUM: with ideal
+* complementary 2 ns edges through 1 kohm this bench read OUT 3.3 mV lower at tt than the channel
+* (doc/notes/model-pretrim-term.md). G4 and G4_B static AVDD levels through 1 kohm.
 * Sequence (as benches/settle.sp): reset with S1 and S3 closed to 1.0 us; S3 opens at 1.0 us
 * (bottom-plate sampling), S1 at 1.1 us, S2 closes at 1.2 us; the record ends at 2.4 us.
 * Transfer: OUT steps by about (C1/C2) dv / (1 + gain4) = 1 V from its reset level.
@@ -44,19 +48,24 @@ Vvb vb_s 0 {vbias + dv/(1 + gain4)}
 Rvb vb_s B 1k
 Ccc B 0 8p
 
-* controls: AVDD-level pulses, 2 ns edges, through 1 kohm (closed = S high, S_B low)
-Vs1 s1_s 0 PWL(0 {avdd} {ts1} {avdd} {ts1 + tr} 0)
-Vs1b s1b_s 0 PWL(0 0 {ts1} 0 {ts1 + tr} {avdd})
-Vs2 s2_s 0 PWL(0 0 {ts2} 0 {ts2 + tr} {avdd})
-Vs2b s2b_s 0 PWL(0 {avdd} {ts2} {avdd} {ts2 + tr} 0)
-Vs3 s3_s 0 PWL(0 {avdd} {ts3} {avdd} {ts3 + tr} 0)
-Vs3b s3b_s 0 PWL(0 0 {ts3} 0 {ts3 + tr} {avdd})
-Rs1 s1_s S1 1k
-Rs1b s1b_s S1_B 1k
-Rs2 s2_s S2 1k
-Rs2b s2b_s S2_B 1k
-Rs3 s3_s S3 1k
-Rs3b s3b_s S3_B 1k
+* controls as in the channel: 1.8 V logic edges (2 ns), a sky130_fd_sc_hd__buf_2, the level_shifter
+* (closed = S high, S_B low); 20 fF of wiring on each
+Vdvdd DVDD 0 {dvdd}
+Vs1 s1_l 0 PWL(0 {dvdd} {ts1} {dvdd} {ts1 + tr} 0)
+Vs2 s2_l 0 PWL(0 0 {ts2} 0 {ts2 + tr} {dvdd})
+Vs3 s3_l 0 PWL(0 {dvdd} {ts3} {dvdd} {ts3 + tr} 0)
+Xb1 s1_l 0 0 DVDD DVDD s1_d sky130_fd_sc_hd__buf_2
+Xb2 s2_l 0 0 DVDD DVDD s2_d sky130_fd_sc_hd__buf_2
+Xb3 s3_l 0 0 DVDD DVDD s3_d sky130_fd_sc_hd__buf_2
+Xls1 s1_d S1 S1_B DVDD 0 AVDD AVSS level_shifter
+Xls2 s2_d S2 S2_B DVDD 0 AVDD AVSS level_shifter
+Xls3 s3_d S3 S3_B DVDD 0 AVDD AVSS level_shifter
+Cs1 S1 0 20f
+Cs1b S1_B 0 20f
+Cs2 S2 0 20f
+Cs2b S2_B 0 20f
+Cs3 S3 0 20f
+Cs3b S3_B 0 20f
 
 * gain: G4 and G4_B from gain4 (0: x2, 1: x4; signoff's --at gain4=1), static AVDD levels through
 * 1 kohm like the level shifters' outputs, changed only between runs

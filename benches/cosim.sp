@@ -2,8 +2,8 @@ cosim: the logic in d_cosim, through the kit cells and level shifters, decides w
 * Proves the chain: clock, reset and start sources (1.8 V, 1 ns edges, 50 ohm) and cal, gain4 and
 * tint[13:0] held static through 50 ohm (cal and gain4 low, tint = 100: 0b00000001100100) -> ctrl_io
 * (Icarus in d_cosim, kit cells at its pins) -> a level_shifter on every control, each loaded by 50 fF
-* of MIM standing in for its switch gates (LATCH and LATCH_B drive the real comparator; G4 and CMP_EN
-* drive stand-ins too: the comparator here keeps its ports without a sleep switch); the comparator
+* of MIM standing in for its switch gates (LATCH, LATCH_B and CMP_EN's complement drive the real
+* comparator, which sleeps until the logic wakes it for the calibration; G4 drives a stand-in); the comparator
 * decides between a PWL "OUT" and VREF, and its decision returns through the down_shifter to CMP.
 * OUT follows what the charge amplifier would give for a pre-trim offset of +4.5 mV along the
 * search's trial codes (32, 48, 40, 36, 34, 35, half unit dropped: +5.5, -26.5, -10.5, -2.5, +1.5,
@@ -15,7 +15,8 @@ cosim: the logic in d_cosim, through the kit cells and level shifters, decides w
 * Figures: cal_cycles (rst_n release to cal_done, in 100 ns cycles, on the waveform), final_code,
 * cal_sat and cal_err (0 or 1), cmp_delay_max_ns (latch command to CMP, the slowest of the four decisions that
 * change CMP), cmp_en_lead_us (CMP_EN's rise to the first latch: the comparator's time to wake, 2.6 us by
-* the table), cmp_en_after and g4_after (CMP_EN and G4 at the end, 0 and 0: asleep in idle, x2).
+* the table), cmp_en_after and g4_after (CMP_EN and G4 at 9.7 us, 0 and 0: asleep in idle, 5 cycles
+* after cal_done, x2).
 
 .include $ROOT/spice/ctrl_io.spice
 .param vdd=3.3 dvdd=1.8 vref=0.9
@@ -103,7 +104,6 @@ XC_hb    half_hb  AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC_g4    g4_h     AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC_g4b   g4_hb    AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 XC_en    en_h     AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
-XC_enb   en_hb    AVSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 * the 1.8 V status outputs go to the chip's logic: a kit input cell each
 XL_done cal_done DVSS DVSS DVDD DVDD done_in sky130_fd_sc_hd__buf_1
 XL_sat  cal_sat  DVSS DVSS DVDD DVDD sat_in  sky130_fd_sc_hd__buf_1
@@ -126,7 +126,7 @@ VOUT out_s 0 PWL(0 {vref+5.5m} 5.76u {vref+5.5m} 5.78u {vref-26.5m} 6.06u {vref-
 + 8.68u {vref-2.5m} 8.96u {vref-2.5m} 8.98u {vref+0.5m})
 ROUT out_s out 100
 XCOUT out AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
-XCMP out inn latch_h latch_hb cmp_h vbp AVDD AVSS comparator
+XCMP out inn latch_h latch_hb en_hb cmp_h vbp AVDD AVSS comparator
 XDS cmp_h cmp AVDD AVSS DVDD DVSS down_shifter
 
 .nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd}
@@ -135,7 +135,7 @@ XDS cmp_h cmp AVDD AVSS DVDD DVSS down_shifter
 set num_threads=1
 save v(rst_n) v(cal_done) v(cal_sat) v(cal_err) v(latch) v(cmp) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(dvdd)
 save v(cmp_en) v(g4)
-tran 0.5n 9.3u 0 0.5n
+tran 0.5n 9.8u 0 0.5n
 let hd = v(dvdd)[0] / 2
 meas tran t_rel when v(rst_n)=$&hd rise=1
 meas tran t_done when v(cal_done)=$&hd rise=1
@@ -169,8 +169,8 @@ let cmp_delay_max_ns = vecmax(dl) * 1e9
 * the comparator awake from the calibration's first edge: CMP_EN's rise to the first latch; asleep after
 meas tran t_en when v(cmp_en)=$&hd rise=1
 let cmp_en_lead_us = (tl1 - t_en) * 1e6
-meas tran en_end find v(cmp_en) at=9.2u
-meas tran g4_end find v(g4) at=9.2u
+meas tran en_end find v(cmp_en) at=9.7u
+meas tran g4_end find v(g4) at=9.7u
 let cmp_en_after = en_end gt hd
 let g4_after = g4_end gt hd
 print cal_cycles final_code cal_sat cal_err cmp_delay_max_ns cmp_en_lead_us cmp_en_after g4_after

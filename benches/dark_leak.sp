@@ -7,8 +7,8 @@
 * level shifters' outputs (their levels are the rails, which is what sets a switch's leakage).
 *
 * Run 1 (no clock): the reset state (pixel reset, clamp, S1 and S3 closed, S2 open) to 1 us; the pixel
-* reset opens at 1 us and the clamp at 1.5 us (the frame's hold of 5 cycles); then the integrating
-* state is held to 81.5 us. The CTIA output and node B drift with whatever leaks into PD and into B
+* reset opens at 1 us and the clamp at 1.5 us (the rates are fitted from 20 us later, whatever the
+* frame's hold); then the integrating state is held to 81.5 us. The CTIA output and node B drift with whatever leaks into PD and into B
 * (switch and junction leakage, the anti-blooming device, the clamp's switch). arclume.measure.dark_leak
 * fits both drift rates over 21.5 .. 81.5 us, 20 us after the clamp opened, when the opening
 * transients have settled (dark.txt).

@@ -27,7 +27,7 @@
 * and each frame's OUT above dark.
 
 .param avdd={vdd}
-.param hold=5 tint=25 idle=5 gain4=0
+.param hold=7 tint=25 idle=5 gain4=0
 .param tck=100n tr=2n
 .param tper={(5 + hold + tint + 3 + idle)*tck}
 * the first frame starts at t0; frame k at t0 + k tper

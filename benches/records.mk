@@ -12,6 +12,8 @@
 #                    beside the transistors' range, early, noise and cal (20 seeds) runs of the same
 #                    target, one `signoff sim` at a time on 2 cores -> build/records/model/,
 #                    doc/model-records.md, doc/img/residual_hist.png (arclume/model_records.py)
+#   make long-frame  a whole frame of 1 ms exposure at ff, the channel with its logic
+#                    (benches/long_frame.sp) -> build/records/long_frame/, doc/long-frame.md
 # The runs are made in a copy of the tree (DIR/tree) taken when the target starts. Every run is one
 # `signoff sim` with a folder of its own (--out), each ngspice run on one thread. Its printed output
 # is kept as NAME.log, and NAME.status holds its command, exit code and CPU and wall seconds: a run
@@ -142,3 +144,17 @@ model-records-runs: $(MODEL_RUNS:%=$(MODEL_DIR)/%.status)
 
 $(MODEL_DIR)/%.status:
 	@$(call record_run,$(MODEL_DIR),$*,$(MODEL_CORES),$(call model_args,$*))
+
+# A whole 1 ms frame at ff (benches/long_frame.sp), about 45 minutes of one core: the 1 ms dark signal
+# measured whole, beside the leakage-rate row dark_signal_1ms that CI runs -> doc/long-frame.md.
+LONG_DIR := $(RECORDS)/long_frame
+.PHONY: long-frame
+long-frame: setup netlist logic layout
+	rm -rf $(LONG_DIR)
+	mkdir -p $(LONG_DIR)
+	@$(call record_stamp,$(LONG_DIR),long-frame)
+	@$(call record_tree,$(LONG_DIR))
+	@echo "long_frame.ff signoff/arclume.toml" > $(LONG_DIR)/runs.txt
+	@$(call record_run,$(LONG_DIR),long_frame.ff,1,signoff/arclume.toml long_frame --corner ff)
+	echo "finished $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(LONG_DIR)/stamp.txt
+	$(PYTHON) -m arclume.records long_frame $(LONG_DIR) doc/long-frame.md

@@ -61,29 +61,29 @@
 // cmp_en=0 (from the fifth idle cycle after a calibration): S2 holds OUT; the comparator sleeps.
 //
 // Frame (N = tint taken into [10, 10000]: values below 10 give 10, above 10000 give 10000; tint is
-// read at the edge of frame cycle 0, the edge that begins the frame; H = HOLD_CYCLES = 5):
+// read at the edge of frame cycle 0, the edge that begins the frame; H = HOLD_CYCLES = 7):
 //   0-4               reset state
-//   5..H+4            rst_pix opens, the clamp stays closed H cycles, 0.5 us (CDS takes the reset
-//                     level once the CTIA has settled the reset switch's release, tau 0.28 us at tt;
-//                     a glint climbs at most the CTIA's slew times 0.5 us before the clamp opens,
-//                     doc/notes/overexposure-glint.md)
-//   H+5..H+N+4        clamp opens (cycle 10): integrate N cycles (N = 100: 10 us)
-//   H+N+5             S3 opens (N+10)
-//   H+N+6             S1 opens (N+11)
-//   H+N+7             S2 closes with trim = code (N+12; OUT valid 400 ns later, from N+16)
-//   H+N+8 on          idle (N+13; rst_pix=1, clamp=1; S2 holds OUT until the next frame or
+//   5..H+4            rst_pix opens, the clamp stays closed H cycles, 0.7 us (CDS takes the reset
+//                     level once the CTIA has settled the reset switch's release, tau 0.28 us at tt,
+//                     and has mostly taken up the light's ramp; a glint climbs at most the CTIA's
+//                     slew times 0.7 us before the clamp opens: doc/notes/overexposure-glint.md)
+//   H+5..H+N+4        clamp opens (cycle 12): integrate N cycles (N = 100: 10 us)
+//   H+N+5             S3 opens (N+12)
+//   H+N+6             S1 opens (N+13)
+//   H+N+7             S2 closes with trim = code (N+14; OUT valid 400 ns later, from N+18)
+//   H+N+8 on          idle (N+15; rst_pix=1, clamp=1; S2 holds OUT until the next frame or
 //                     calibration)
-//   H+N+15            the earliest cycle 0 of the next frame or calibration (N+20): requests seen up
+//   H+N+15            the earliest cycle 0 of the next frame or calibration (N+22): requests seen up
 //                     to here wait (READ_CYCLES = 8 after S2 closes: OUT valid 400 ns, then held at
-//                     least 400 ns for the next stage), so frames begin at most every N + 20 cycles
-// With N = 100: S3 at 110, S1 111, S2 112, idle from 113, next from 120.
+//                     least 400 ns for the next stage), so frames begin at most every N + 22 cycles
+// With N = 100: S3 at 112, S1 113, S2 114, idle from 115, next from 122.
 //
 // Requests (rising edges of start and cal):
 //   idle         cal begins a calibration, start a frame, at the edge that sees it (cycle 0);
 //                both at once: the calibration, and the start is held pending
 //   calibration  a cal or a start is held pending (power-up or on demand)
 //   frame        a cal or a start is held pending; a start seen after the frame's last edge
-//                (frame cycle N+19, in idle) begins its frame at N+20 all the same
+//                (frame cycle N+21, in idle) begins its frame at N+22 all the same
 //   pending      runs at the first edge of idle (one idle cycle after a calibration or a frame):
 //                a pending cal before a pending start; more edges of one pin while its request
 //                is pending merge into it; rst_n clears both
@@ -121,7 +121,7 @@ module arclume_ctrl (
 
   // The frame's steps (t counts them; it holds at F_CLAMP for the N cycles of the exposure).
   localparam int          RST_CYCLES  = 5;     // reset state at a frame's start
-  localparam int          HOLD_CYCLES = 5;     // pixel reset open to clamp open (0.5 us)
+  localparam int          HOLD_CYCLES = 7;     // pixel reset open to clamp open (0.7 us)
   localparam int          SLEEP_CYCLES = 5;    // cycles the comparator stays awake after cal_done's edge
   localparam int          READ_CYCLES = 8;     // S2 closing to the earliest next frame or calibration
   localparam logic [13:0] TINT_MIN = 14'd10, TINT_MAX = 14'd10000;

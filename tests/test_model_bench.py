@@ -152,3 +152,28 @@ def test_model_runs_on_stimulus(tmp_path):
     expected = 20e-15 / 61e-15 * 0.93 * 0.89 * 1.86
     assert frames[1][1] - frames[0][1] == pytest.approx(expected, rel=1e-3)
     assert cal["code"] == 43 and cal["sat"] == 0 and cal["err"] == 0
+
+
+def test_calibration_errors_known_answer():
+    tr = {"pretrim_mv": 22.63, "code": 43, "residual_mv": 1.05}
+    m = {"pretrim_mv": 18.66, "code": 41, "residual_mv": 0.60}
+    err = model.calibration_errors(tr, m)
+    assert err["pretrim_error_mv"] == pytest.approx(3.97)
+    assert err["code_error"] == 2
+    assert model.calibration_errors(m, tr) == err                 # absolute either way
+    same = model.calibration_errors(tr, dict(tr))
+    assert same == {"pretrim_error_mv": 0.0, "code_error": 0}
+
+
+@pytest.mark.parametrize("bad", [{"code": 41}, {"pretrim_mv": 18.66},
+                                 {"pretrim_mv": float("nan"), "code": 41},
+                                 {"pretrim_mv": "18.66", "code": 41},
+                                 {"pretrim_mv": 18.66, "code": 41.5},
+                                 {"pretrim_mv": 18.66, "code": 64},
+                                 {"pretrim_mv": 18.66, "code": None}, None])
+def test_calibration_errors_missing_or_garbled_fails(bad):
+    tr = {"pretrim_mv": 22.63, "code": 43}
+    with pytest.raises(model.ModelError):
+        model.calibration_errors(tr, bad)
+    with pytest.raises(model.ModelError):
+        model.calibration_errors(bad, tr)

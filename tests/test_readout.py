@@ -298,3 +298,18 @@ def test_modes_without_x4_or_a_frame_fails(tmp_path):
     add_frame(w, 52.0e-6, 40e-12, 0.9213)
     with pytest.raises(WaveformError):
         readout.modes_figures(read_wrdata(write(tmp_path, w, "modes") / "modes.txt"))
+
+
+def test_long_frame_known_answer_and_missing_frame(tmp_path):
+    w = base(t_end=40e-6)
+    add_frame(w, 10e-6, 0.0, 0.9012)
+    add_short_frame(w, 25e-6, 0.0, 0.9043)     # stands for the long frame: only the count matters
+    fig = readout.long_frame_figures(read_wrdata(write(tmp_path, w, "long_frame") / "long_frame.txt"))
+    assert fig["dark100_offset_mv"] == pytest.approx(1.2, abs=1e-6)
+    assert fig["dark10000_offset_mv"] == pytest.approx(4.3, abs=1e-6)
+    assert fig["dark_1ms_mv"] == pytest.approx(3.1, abs=1e-6)
+    assert fig["exposure_us"] == pytest.approx(2.5, abs=1e-3)
+    w = base(t_end=40e-6)
+    add_frame(w, 10e-6, 0.0, 0.9012)
+    with pytest.raises(WaveformError):
+        readout.long_frame_figures(read_wrdata(write(tmp_path, w, "long_frame") / "long_frame.txt"))

@@ -1,8 +1,9 @@
 """model -- the real-number model's parameters from block simulations, and its gain against the
 transistors.
 
-The model_gain row. A command bench (signoff/parts/model.toml), run once per corner, in its run
-folder ($SIGNOFF_DIR), with the drawn blocks extracted as signoff supplies them ($SIGNOFF_NETLIST):
+The model_gain, model_pretrim and model_code rows. A command bench (signoff/parts/model.toml), run
+once per corner, in its run folder ($SIGNOFF_DIR), with the drawn blocks extracted as signoff supplies
+them ($SIGNOFF_NETLIST):
 
   1. block runs, each a project deck with the corner's header and netlist in front of it:
        pixel_20fc, pixel_40fc, pixel_75fc   benches/pixel.sp at three photocurrents: CTIA swing and
@@ -28,8 +29,16 @@ opening to S3 opening) over the three frames; the figure is
 
     gain_error_pct = 100 * |gain_model / gain_transistors - 1|
 
-It also prints both gains (mV/fC), both dark levels and both trim codes, for the record. Two ngspice
-processes run at once at most: the whole path, and the block runs one after another beside it.
+and, for the model_pretrim and model_code rows, how far the model's calibration lands from the
+transistors' (the pre-trim offset: OUT - VREF at code 32 with the half unit at rest, 10 ns before it
+drops on the transistors, 250 ns after S2 closes in the model):
+
+    pretrim_error_mv = |pretrim_model_mv - pretrim_transistors_mv|
+    code_error       = |code_model - code_transistors|
+
+It also prints both gains (mV/fC), both dark levels, both pre-trim offsets and both trim codes, for
+the record. Two ngspice processes run at once at most: the whole path, and the block runs one after
+another beside it.
 
 Usage (signoff runs it from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_TEMP set):  python3 -m arclume.bench.model
@@ -37,6 +46,7 @@ Prints `name = number`; exits 1 when a run fails or a figure cannot be read.
 """
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -55,8 +65,9 @@ ROOT = Path(__file__).resolve().parents[2]
 START_US = (18.02, 31.02, 44.02)     # start pulses (the range bench's first three)
 START_WIDTH_NS = 100.0
 IPH_STEPS = ((31.00, 2.0e-9), (44.00, 4.0e-9))   # (us, A): 10 ns ramps, each in a frame's pixel reset
+IPH_SCALE4 = 0.5                     # in x4 the photocurrents are halved: frames of 0, 10 and 20 fC
 RAMP_NS = 10.0
-T_STOP_US = 57.0                     # the third frame's output is valid at ~56.65 us
+T_STOP_US = 56.4                     # the third frame's output is valid at ~55.85 us
 T_MAX_NS = 5
 PATH_WAVE = "path.txt"
 PATH_SAVES = ("v(out) v(vrefc) v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) "
@@ -230,7 +241,7 @@ def fixture_params(root=ROOT):
             for k, v in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+[a-zA-Z]*)", line):
                 vals[k.lower()] = v
     try:
-        out = {k: float(vals[k]) for k in ("vref", "vcds", "vbias")}
+        out = {k: float(vals[k]) for k in ("vref", "vcds", "vcds4", "vbias")}
         trst = vals["trst"]
         out["trst_ns"] = float(trst[:-1]) * 1e3 if trst.endswith("u") else float(trst) * 1e9
     except (KeyError, ValueError) as exc:
@@ -238,8 +249,11 @@ def fixture_params(root=ROOT):
     return out
 
 
-def block_params(folder, header, netlist, root=ROOT):
-    """Every block run, in turn; returns ({parameter: value}, {parameter: run it came from})."""
+def block_params(folder, header, netlist, root=ROOT, g4=0):
+    """Every block run, in turn; returns ({parameter: value}, {parameter: run it came from}). With g4 = 1
+    the charge amplifier and the trim DAC run in x4 and give the x4 figures (G_CA4, CA_CURV4_PER_V,
+    OUT_OFFSET4_V, STEP4_V), the clamp runs in both gains (ALPHA4 beside ALPHA and CLAMP_INJ_V), and
+    the x2 figures of the amplifier keep the model's own values: a run in x4 makes no x2 transfer."""
     ref = fixture_params(root)
     params, source = {}, {}
 
@@ -263,24 +277,32 @@ def block_params(folder, header, netlist, root=ROOT):
     params["ALPHA"], vb1 = need(fig, ("alpha", "vb1"), "clamp")
     params["CLAMP_INJ_V"] = vb1 - clamp_vcds(root)
     source["ALPHA"] = source["CLAMP_INJ_V"] = "clamp (benches/cds_clamp_block.sp)"
+    if g4:
+        fig = run_block(folder, "clamp4", block_deck("benches/cds_clamp_block.sp", header, netlist,
+                                                     {"gain4": 1}, root))
+        params["ALPHA4"], = need(fig, ("alpha",), "clamp4")
+        source["ALPHA4"] = "clamp4 (benches/cds_clamp_block.sp, gain4 = 1)"
 
     pts = []
     for dv in CA_DV_V:
         name = f"ca_{dv:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
         fig = run_block(folder, name, block_deck("benches/charge_amp_block.sp", header, netlist,
-                                                 {"dv": dv}, root))
+                                                 {"dv": dv, "gain4": g4}, root))
         vb, out = need(fig, ("vb_hi", "out_hi"), name)
         pts.append((dv, vb, out))
-    for k, v in amp_params(pts, ref["vbias"], ref["vcds"], ref["vref"]).items():
-        params[k], source[k] = v, "ca_* (benches/charge_amp_block.sp)"
+    amp = amp_params(pts, ref["vbias"], ref["vcds4"] if g4 else ref["vcds"], ref["vref"])
+    for k, v in amp.items():
+        if g4:
+            k = {"G_CA": "G_CA4", "CA_CURV_PER_V": "CA_CURV4_PER_V", "OUT_OFFSET_V": "OUT_OFFSET4_V"}.get(k, k)
+        params[k], source[k] = v, "ca_* (benches/charge_amp_block.sp" + (", gain4 = 1)" if g4 else ")")
 
-    fig = run_block(folder, "trim", block_deck("benches/trim.sp", header, netlist, None, root))
+    fig = run_block(folder, "trim", block_deck("benches/trim.sp", header, netlist, {"gain4": g4}, root))
     step_mv, half = need(fig, ("trim_step_mv", "trim_half_lsb"), "trim")
-    params["STEP_V"], params["HALF_LSB"] = step_mv * 1e-3, half
+    params["STEP4_V" if g4 else "STEP_V"], params["HALF_LSB"] = step_mv * 1e-3, half
     for k in range(6):
         params[f"TRIM_W{k}_LSB"], = need(fig, (f"trim_w{k}_lsb",), "trim")
-    for k in ("STEP_V", "HALF_LSB") + tuple(f"TRIM_W{k}_LSB" for k in range(6)):
-        source[k] = "trim (benches/trim.sp)"
+    for k in ("STEP4_V" if g4 else "STEP_V", "HALF_LSB") + tuple(f"TRIM_W{k}_LSB" for k in range(6)):
+        source[k] = "trim (benches/trim.sp" + (", gain4 = 1)" if g4 else ")")
 
     fig = run_block(folder, "comparator", block_deck("benches/comparator.sp", header, netlist,
                                                      None, root))
@@ -289,7 +311,7 @@ def block_params(folder, header, netlist, root=ROOT):
     for k in ("CMP_OFFSET_V", "CMP_HYST_V", "CMP_DELAY_NS"):
         source[k] = "comparator (benches/comparator.sp)"
 
-    for k, name in (("VREF_V", "vref"), ("VCDS_V", "vcds"), ("VBIAS_V", "vbias")):
+    for k, name in (("VREF_V", "vref"), ("VCDS_V", "vcds"), ("VCDS4_V", "vcds4"), ("VBIAS_V", "vbias")):
         params[k], source[k] = ref[name], "benches/common/fixture.spice"
     return params, source
 
@@ -298,11 +320,15 @@ def block_params(folder, header, netlist, root=ROOT):
 SANE = {"CINT_F": (30e-15, 120e-15), "GSF": (0.6, 1.05), "ALPHA": (0.7, 1.0), "G_CA": (1.5, 2.1),
         "STEP_V": (1.0e-3, 3.0e-3), "HALF_LSB": (0.3, 0.8), "OUT_MAX_V": (2.0, 3.7),
         "OUT_MIN_V": (0.0, 0.8)}
+# in x4 (g4 = 1) the amplifier's and the trim's x4 figures stand for their x2 ones
+SANE4 = {"CINT_F": (30e-15, 120e-15), "GSF": (0.6, 1.05), "ALPHA": (0.7, 1.0), "ALPHA4": (0.6, 1.0),
+         "G_CA4": (3.0, 4.2), "STEP4_V": (1.0e-3, 3.0e-3), "HALF_LSB": (0.3, 0.8),
+         "OUT_MAX_V": (2.0, 3.7), "OUT_MIN_V": (0.0, 0.8)}
 
 
-def write_params(folder, params, source):
+def write_params(folder, params, source, g4=0):
     """params.svh (named overrides, one a line) and params.txt (NAME = value  # run) in folder."""
-    for k, (lo, hi) in SANE.items():
+    for k, (lo, hi) in (SANE4 if g4 else SANE).items():
         if k not in params or not lo <= params[k] <= hi:
             raise ModelError(f"parameter {k} = {params.get(k)} outside {lo:g}..{hi:g}")
     names = sorted(params)
@@ -317,10 +343,15 @@ def write_params(folder, params, source):
 
 # --- the whole path on transistors --------------------------------------------------------------
 
-def iph_pwl():
+def iph_steps(g4=0):
+    """The photocurrent steps of the whole-path run: IPH_STEPS, halved in x4."""
+    return tuple((t, i * (IPH_SCALE4 if g4 else 1.0)) for t, i in IPH_STEPS)
+
+
+def iph_pwl(g4=0):
     pts = ["0 0"]
     level = 0.0
-    for t_us, i_a in IPH_STEPS:
+    for t_us, i_a in iph_steps(g4):
         pts.append(f"{t_us:.3f}u {level:g}")
         pts.append(f"{t_us + RAMP_NS * 1e-3:.3f}u {i_a:g}")
         level = i_a
@@ -337,15 +368,17 @@ def start_pwl():
     return " ".join(pts)
 
 
-def path_deck(header, netlist, root=ROOT):
+def path_deck(header, netlist, root=ROOT, g4=0):
     vvp = Path(root) / "build/logic/arclume_ctrl.vvp"
     if not vvp.is_file():
         raise ModelError(f"{vvp}: missing (make logic)")
     return (
-        "* model bench: the whole path on transistors, calibration then frames of 0, 20 and 40 fC\n"
+        f"* model bench: the whole path on transistors in x{4 if g4 else 2}, calibration then frames of "
+        f"0, {20 * (IPH_SCALE4 if g4 else 1):g} and {40 * (IPH_SCALE4 if g4 else 1):g} fC\n"
         f".include {header}\n"
         f".include {netlist}\n"
         + project_text("benches/common/fixture.spice", root)
+        + f".param gain4={1 if g4 else 0}\n"
         + project_text("spice/arclume_channel.spice", root)
         + project_text("spice/ctrl_io.spice", root)
         + "* ---- the channel, its photodiode and three start pulses after calibration\n"
@@ -354,7 +387,7 @@ def path_deck(header, netlist, root=ROOT):
         "+ latch trim5 trim4 trim3 trim2 trim1 trim0 half g4 cmp_en cmp out arclume_channel\n"
         "Cpd pd detc 100f\n"
         "Vphm pd pdm 0\n"
-        f"Iph pdm detc PWL({iph_pwl()})\n"
+        f"Iph pdm detc PWL({iph_pwl(g4)})\n"
         f"Vstart start_s 0 PWL({start_pwl()})\n"
         f".save {PATH_SAVES}\n"
         ".control\n"
@@ -390,10 +423,11 @@ def path_frames(folder, proc):
 
 # --- the model on the same stimulus ---------------------------------------------------------------
 
-def stimulus_text(trst_ns):
+def stimulus_text(trst_ns, g4=0):
     lines = [f"trst {trst_ns:.3f}"]
     lines += [f"start {t * 1e3:.3f} {START_WIDTH_NS:.3f}" for t in START_US]
-    lines += [f"iph {t * 1e3 + RAMP_NS / 2:.3f} {i:.6g}" for t, i in IPH_STEPS]
+    lines += [f"iph {t * 1e3 + RAMP_NS / 2:.3f} {i:.6g}" for t, i in iph_steps(g4)]
+    lines.append(f"gain4 {1 if g4 else 0}")
     lines.append(f"stop {T_STOP_US * 1e3:.3f}")
     return "\n".join(lines) + "\n"
 
@@ -424,10 +458,10 @@ def read_model_log(text):
     return frames, cal
 
 
-def run_model(folder, trst_ns, root=ROOT):
+def run_model(folder, trst_ns, root=ROOT, g4=0):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "stim.txt").write_text(stimulus_text(trst_ns))
+    (folder / "stim.txt").write_text(stimulus_text(trst_ns, g4))
     vvp = folder / "model_run.vvp"
     cmd = ["iverilog", "-g2012", "-I", str(folder.parent), "-o", str(vvp), "-s", "model_run"]
     cmd += [str(Path(root) / s) for s in MODEL_SRC]
@@ -463,25 +497,58 @@ def compare(tr_frames, model_frames):
             "gain_error_pct": 100.0 * abs(g_m / g_tr - 1.0)}
 
 
-def measure(folder, header, netlist, root=ROOT):
+def calibration_errors(tr_cal, m_cal):
+    """How far the model's calibration lands from the transistors': pretrim_error_mv = |model's
+    pre-trim offset - transistors'| (mV) and code_error = |model's trim code - transistors'|. Each
+    argument holds pretrim_mv and code, as path_frames and read_model_log return them."""
+    vals = {}
+    for who, cal in (("transistors", tr_cal), ("model", m_cal)):
+        for key in ("pretrim_mv", "code"):
+            v = cal.get(key) if isinstance(cal, dict) else None
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise ModelError(f"the {who}' calibration has no readable {key} ({v!r})")
+            vals[who, key] = v
+        if vals[who, "code"] != int(vals[who, "code"]) or not 0 <= vals[who, "code"] <= 63:
+            raise ModelError(f"the {who}' trim code {vals[who, 'code']!r} is not a code of 0..63")
+    return {"pretrim_error_mv": abs(vals["model", "pretrim_mv"] - vals["transistors", "pretrim_mv"]),
+            "code_error": int(abs(vals["model", "code"] - vals["transistors", "code"]))}
+
+
+def measure(folder, header, netlist, root=ROOT, g4=0):
     folder = Path(folder)
     path_dir = folder / "path"
-    proc = start_run(path_dir, path_deck(header, netlist, root))
+    proc = start_run(path_dir, path_deck(header, netlist, root, g4))
     try:
-        params, source = block_params(folder, header, netlist, root)
+        params, source = block_params(folder, header, netlist, root, g4)
     except BaseException:
         proc.wait()
         raise
-    write_params(folder, params, source)
+    write_params(folder, params, source, g4)
     tr_frames, tr_cal = path_frames(path_dir, proc)
-    m_frames, m_cal = run_model(folder / "model_run", fixture_params(root)["trst_ns"], root)
+    m_frames, m_cal = run_model(folder / "model_run", fixture_params(root)["trst_ns"], root, g4)
     fig = compare(tr_frames, m_frames)
     fig.update({"code_transistors": tr_cal["code"], "code_model": m_cal["code"],
                 "pretrim_transistors_mv": tr_cal["pretrim_mv"], "pretrim_model_mv": m_cal["pretrim_mv"],
                 "residual_transistors_mv": tr_cal["residual_mv"], "residual_model_mv": m_cal["residual_mv"]})
-    for k in ("CINT_F", "GSF", "ALPHA", "G_CA", "STEP_V", "HALF_LSB"):
+    fig.update(calibration_errors(tr_cal, m_cal))
+    fig["gain4"] = 1 if g4 else 0
+    names = ("ALPHA4", "G_CA4", "STEP4_V") if g4 else ("ALPHA", "G_CA", "STEP_V")
+    for k in ("CINT_F", "GSF") + names + ("HALF_LSB",):
         fig[f"param_{k.lower()}"] = params[k]
     return fig
+
+
+def gain_mode(env_value):
+    """The row's gain (signoff's SIGNOFF_GAIN4, from at = {gain4 = 1}): 0 (x2, also when unset) or 1."""
+    if env_value is None or env_value.strip() == "":
+        return 0
+    try:
+        g = float(env_value)
+    except ValueError:
+        raise ModelError(f"SIGNOFF_GAIN4 = {env_value!r} is not 0 or 1") from None
+    if g not in (0.0, 1.0):
+        raise ModelError(f"SIGNOFF_GAIN4 = {env_value!r} is not 0 or 1")
+    return int(g)
 
 
 def main(argv=None):
@@ -492,7 +559,7 @@ def main(argv=None):
         return 2
     try:
         env = signoff_env(("DIR", "HEADER", "NETLIST"), ModelError)
-        fig = measure(env["DIR"], env["HEADER"], env["NETLIST"])
+        fig = measure(env["DIR"], env["HEADER"], env["NETLIST"], g4=gain_mode(os.environ.get("SIGNOFF_GAIN4")))
     except (ModelError, WaveformError, ValueError, OSError, subprocess.TimeoutExpired) as exc:
         print(f"model: {exc}", file=sys.stderr)
         return 1

@@ -87,7 +87,8 @@ ZERO_C = 273.15                 # K
 CDS_INTERVAL = 10e-6            # s, clamp open to S3 open (the integration)
 SAMPLE_GAP = 0.6e-6             # s, S3 open (SUM's charge frozen) to OUT read, 400 ns after S2 closes
 F_FLAT = 10e3                   # Hz, lowest frequency at which the deck's SUM leak leaves Z_a alone
-HOLD_S = 0.5e-6                 # s, the frame's clamp hold: pixel reset's release to the clamp's opening
+HOLD_S = 0.7e-6                 # s, the frame's clamp hold (HOLD_CYCLES = 7): pixel reset's release
+                                # to the clamp's opening
 F_CFB = 10e3                    # Hz, where the CTIA's transimpedance is 1/(j w C_fb)
 F_CTOT = 10e6                   # Hz, where CTO is an AC ground and PD's impedance is 1/(j w C_tot)
 F_GCB = 100e3                   # Hz, where the gain from CTO to B (follower, clamp) is taken

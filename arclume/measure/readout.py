@@ -1,9 +1,10 @@
-"""Figures of the whole-channel benches (range, cal, frame, supply, early, modes), from their waveforms.
+"""Figures of the whole-channel benches (range, cal, frame, supply, early, modes,
+long_frame), from their waveforms.
 
 Each bench writes `<bench>.txt` in its run folder ($SIGNOFF_DIR) with ngspice's wrdata; this module
 reads it and prints `name = number` lines that signoff judges. Usage, as a bench's post script:
 
-    python3 -m arclume.measure.readout {range|cal|frame|supply|early|modes} [run folder]
+    python3 -m arclume.measure.readout {range|cal|frame|supply|early|modes|long_frame} [run folder]
 
 Vectors it reads (1.8 V logic nets at the channel's ports, except OUT, VREF and the currents):
     v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) v(out) v(vrefc)
@@ -285,8 +286,23 @@ def modes_figures(wave):
             "weak4_per_ratio_mv": weak / ratio}
 
 
+def long_frame_figures(wave):
+    """A dark frame at tint 100, then one at tint 10000: the dark signal that the long exposure adds."""
+    cal = calibration(wave)
+    fr = frames(wave, cal["t_done"])
+    ex = exposures(wave, cal["t_done"])
+    if len(fr) != 2:
+        raise WaveformError(f"{len(fr)} frames read, expected two dark frames (tint 100, then 10000)")
+    t = column(wave, "time")
+    off = [1e3 * (o - value_at(t, column(wave, "v(vrefc)"), ts + VALID_NS * 1e-9)) for _, o, ts in fr]
+    err, sat = calibration_flags(wave, cal)
+    return {"cal_flagged": err or sat, "exposure100_us": 1e6 * ex[0], "exposure_us": 1e6 * ex[1],
+            "dark100_offset_mv": off[0], "dark10000_offset_mv": off[1], "dark_1ms_mv": off[1] - off[0]}
+
+
 BENCHES = {"range": range_figures, "cal": cal_figures, "frame": frame_figures,
-           "supply": supply_figures, "early": early_figures, "modes": modes_figures}
+           "supply": supply_figures, "early": early_figures, "modes": modes_figures,
+           "long_frame": long_frame_figures}
 
 
 def main(argv=None):

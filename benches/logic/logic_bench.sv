@@ -66,8 +66,8 @@
 //                to back
 //   start        during calibration (held: one frame from cycle 60), seen at the edge of cycle 59 and
 //                of cycle 60 (a frame from 60), held high across the end of calibration (one frame
-//                from 60, none more), twice in one frame (cycles 50 and 113: held as one, the next
-//                frame from 120), at frame cycles 114 and 119 (the next from 120), 120 and 121 (from
+//                from 60, none more), twice in one frame (cycles 50 and 115: held as one, the next
+//                frame from 122), at frame cycles 116 and 121 (the next from 122), 122 and 123 (from
 //                there), held high across a frame's end (one frame), a one-cycle pulse
 //   exposure     tint 0, 9, 10, 100, 10000, 10001 and 16383 at 10 pA: the clamp-to-S3 interval counted
 //                in cycles (10, 10, 10, 100, 10000, 10000, 10000), every output at every frame cycle,
@@ -89,7 +89,7 @@
 //                so that the controller sees it (after the synchronisers of cal and gain4) in one of:
 //                rst_n low (the pin high at the release), every edge 0..60 of the power-up
 //                calibration, every edge 0..60 of a calibration on demand, every edge 0..40 of a
-//                frame at tint 10, edges 1, 9, 10, 60, 109..113, 116, 119 and 120 of a frame at tint
+//                frame at tint 10, edges 1, 11, 12, 60, 111..115, 118, 121 and 122 of a frame at tint
 //                100, and idle (lane edge 340); around it a background of requests (cal seen at lane
 //                edges 70 and 200, start at 140 with tint 10; for the states in the tint 100 frame and
 //                idle, cal at 70 and 360, start at 140 with tint 10 and at 190 with tint 100), the
@@ -108,7 +108,7 @@
 
 module logic_bench;
   localparam real    TCLK  = 100.0;
-  localparam integer FLEN  = 120;               // a frame at tint 100 to the earliest next one (N + 20)
+  localparam integer FLEN  = 122;               // a frame at tint 100 to the earliest next one (N + 22)
   localparam integer NM    = 9;                 // main lanes
   localparam integer NT    = 47;                // early lanes: release times
   localparam integer NP    = 6;                 // early lanes: climbs (4 and 5: listed misses)
@@ -279,8 +279,8 @@ module logic_bench;
   function automatic integer x_seen(input integer i);
     integer s;
     integer f100 [0:11];
-    f100[0] = 1;   f100[1] = 9;   f100[2] = 10;  f100[3] = 60;  f100[4] = 109; f100[5] = 110;
-    f100[6] = 111; f100[7] = 112; f100[8] = 113; f100[9] = 116; f100[10] = 119; f100[11] = 120;
+    f100[0] = 1;   f100[1] = 11;  f100[2] = 12;  f100[3] = 60;  f100[4] = 111; f100[5] = 112;
+    f100[6] = 113; f100[7] = 114; f100[8] = 115; f100[9] = 118; f100[10] = 121; f100[11] = 122;
     s = (i - XM) / 4;
     if (s == 0) return -1;                       // rst_n low
     if (s <= 61) return s - 1;                   // power-up calibration, edges 0..60
@@ -574,7 +574,7 @@ module logic_bench;
           cal_rise = hc2 && !hc3;
           start_rise = start && !hs;
           gs = hg2;
-          free = (seg == 2) || (seg == 0 && kc >= 59) || (seg == 1 && kc >= nx + 19);
+          free = (seg == 2) || (seg == 0 && kc >= 59) || (seg == 1 && kc >= nx + 21);
           pc = pc | cal_rise;
           ps = ps | start_rise;
           if (free) begin
@@ -696,11 +696,11 @@ module logic_bench;
     return pack(1, cl, s1, s3, s2, la, hf, tr, g, 1, 0);
   endfunction
   // frame cycle f (0: the edge that begins it) with n cycles of exposure: reset 0-4, pixel reset open
-  // from 5, clamp open from 10 (HOLD_CYCLES 5), S3 open from n+10, S1 from n+11, S2 closed from n+12,
-  // idle from n+13
+  // from 5, clamp open from 12 (HOLD_CYCLES 7), S3 open from n+12, S1 from n+13, S2 closed from n+14,
+  // idle from n+15
   function automatic [16:0] want_frame(input integer f, input [5:0] c, input bit g, input integer n, input bit dn);
-    if (f >= n + 13) return want_idle(c, g, dn);
-    return pack(f < 5, f < 10, f < n + 11, f < n + 10, f >= n + 12, 0, 1, (f >= n + 12) ? c : 6'd32, g, 0, dn);
+    if (f >= n + 15) return want_idle(c, g, dn);
+    return pack(f < 5, f < 12, f < n + 13, f < n + 12, f >= n + 14, 0, 1, (f >= n + 14) ? c : 6'd32, g, 0, dn);
   endfunction
 
   function automatic string show(input [18:0] v);
@@ -1217,10 +1217,10 @@ module logic_bench;
       end
       for (int k = 0; k < NM; k++) b2b_4na[k] = fr_last[k];
     end
-    // light switched off in the middle of the integration (frame cycle 70, 37 ns into it)
+    // light switched off in the middle of the integration (frame cycle 62, 37 ns into it)
     iph_m = 4.0e-9;
     start_pulse(1);
-    after_edge(e_frame + 60, 37.0);
+    after_edge(e_frame + 62, 37.0);
     iph_m = 0.0;
     wait_frame_cycle(FLEN);
     judge_frame("frame 4 nA to dark mid-integration", FLEN, 4.0e-9 * (50.0 * TCLK + 37.0) * 1e-9, 100);
@@ -1320,25 +1320,25 @@ module logic_bench;
     wait_frame_cycle(FLEN);
     judge_frame("a pulse after the held start: a frame", FLEN, 0.0, 100);
 
-    // twice in one frame: seen again at frame cycles 50 and 113, held as one request: the next frame
-    // from cycle 120 (READ_CYCLES after S2), then idle
+    // twice in one frame: seen again at frame cycles 50 and 115, held as one request: the next frame
+    // from cycle 122 (READ_CYCLES after S2), then idle
     start_pulse(1);
     e_mark = e_frame;
     start_at_edge(e_mark + 50);
-    start_at_edge(e_mark + 113);
+    start_at_edge(e_mark + 115);
     wait_frame_cycle(FLEN);
     judge_frame("start twice in a frame: the first frame", FLEN, 0.0, 100);
     e_frame = e_mark + FLEN;
     wait_frame_cycle(FLEN);
-    judge_frame("start twice in a frame (cycles 50 and 113): one more frame, from cycle 120", FLEN, 0.0, 100);
+    judge_frame("start twice in a frame (cycles 50 and 115): one more frame, from cycle 122", FLEN, 0.0, 100);
     repeat (200) @(posedge clk);
     #25;
     judge_idle("start twice in a frame: idle after the two frames", e_frame + FLEN, 200);
-    // seen at frame cycles 114 and 119 (idle outputs, the frame still reading): from cycle 120; seen
-    // at 120 and 121: from there
+    // seen at frame cycles 116 and 121 (idle outputs, the frame still reading): from cycle 122; seen
+    // at 122 and 123: from there
     begin : at_frame_end
       integer ss [0:3];
-      ss[0] = 114; ss[1] = 119; ss[2] = 120; ss[3] = 121;
+      ss[0] = 116; ss[1] = 121; ss[2] = 122; ss[3] = 123;
       for (int a = 0; a < 4; a++) begin
         start_pulse(1);
         e_mark = e_frame;
@@ -1385,8 +1385,8 @@ module logic_bench;
         start_pulse(1);
         after_edge(e_frame + 2, 10.0);
         tint_m = 14'd37;                          // a change after frame cycle 0 changes nothing
-        wait_frame_cycle(nn[a] + 20);
-        judge_frame($sformatf("exposure tint %0d -> %0d cycles, 10 pA", tints[a], nn[a]), nn[a] + 20,
+        wait_frame_cycle(nn[a] + 22);
+        judge_frame($sformatf("exposure tint %0d -> %0d cycles, 10 pA", tints[a], nn[a]), nn[a] + 22,
                     10.0e-12 * nn[a] * TCLK * 1.0e-9, nn[a]);
       end
       tint_m = 14'd100;
@@ -1494,7 +1494,7 @@ module logic_bench;
     // --- rst_n again in the middle of a frame, and of a calibration --------------------------------
     fr_seen_now();
     start_pulse(1);
-    after_edge(e_frame + 60, 37.0);
+    after_edge(e_frame + 62, 37.0);
     main_rst(1'b0);
     #1;
     keep_at_once();

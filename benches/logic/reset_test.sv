@@ -19,9 +19,9 @@
 //                 cycles before, held through the release, dropped at the next calibration's edge 30);
 //                 at idle cycle 4 with start rising in the same time step as rst_n falls; with cal high
 //                 (risen in idle, held through the release, dropped at edge 30)
-//   frame         at every frame cycle 0..131 (113 on: idle outputs; the frame holds requests to 119);
+//   frame         at every frame cycle 0..131 (115 on: idle outputs; the frame holds requests to 121);
 //                 with start held high from the frame's start at cycles 10, 60 and 121 (and through the
-//                 release); a frame of tint 10000 at cycles 5, 10, 11, 5000, 10009 .. 10013 and 10019
+//                 release); a frame of tint 10000 at cycles 5, 12, 13, 5000, 10011 .. 10015 and 10021
 //                 (each followed, after the release's calibration, by a frame of tint 37 run whole)
 //   held requests a start seen in a calibration (edge 30), a cal seen in a frame (cycle 50), a start
 //                 seen in a frame (cycle 50), a cal seen in a calibration on demand (its edge 20), a cal
@@ -372,8 +372,8 @@ module reset_test;
     // a frame of tint 10000 (the frame counter's longest); after each, a frame of tint 37 run whole
     begin : long_frame
       int fl [10];
-      fl[0] = 5; fl[1] = 10; fl[2] = 11; fl[3] = 5000; fl[4] = 10009; fl[5] = 10010; fl[6] = 10011;
-      fl[7] = 10012; fl[8] = 10013; fl[9] = 10019;
+      fl[0] = 5; fl[1] = 12; fl[2] = 13; fl[3] = 5000; fl[4] = 10011; fl[5] = 10012; fl[6] = 10013;
+      fl[7] = 10014; fl[8] = 10015; fl[9] = 10021;
       for (int a = 0; a < 10; a++) begin
         tint = 14'd10000;
         frame_from(e_rel + 1 + 61, 1, e0);

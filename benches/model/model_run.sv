@@ -10,6 +10,7 @@
 //   trst <t>          rst_n rises at t (the fixture's PWL starts its 2 ns edge at t)
 //   start <t> <w>     a start pulse from t, w long
 //   iph <t> <i>       the photocurrent becomes i (A) at t (the middle of the transistor bench's edge)
+//   gain4 <0|1>       the gain4 pin, held from time 0 (the x4 gain; the power-up calibration takes it)
 //   stop <t>          end of the run
 // Printed lines (read by the model bench):
 //   cal <t_ns> code <c> sat <0|1> err <0|1> residual_mv <OUT - VREF 400 ns after cal_done>
@@ -18,13 +19,13 @@
 `timescale 1ns/1ps
 
 module model_run;
-  logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, gain4 = 1'b0;
   real  iph_a = 0.0;
   wire  rst_pix, sel, clamp, s1, s2, s3, latch, half, g4, cmp_en, cal_done, cal_sat, cal_err, cmp;
   wire [5:0] trim;
   real  out_v;
 
-  arclume_ctrl ctrl (.clk, .rst_n, .start, .cal(1'b0), .gain4(1'b0), .tint(14'd100), .cmp, .rst_pix,
+  arclume_ctrl ctrl (.clk, .rst_n, .start, .cal(1'b0), .gain4, .tint(14'd100), .cmp, .rst_pix,
                      .sel, .clamp, .s1, .s2, .s3, .latch, .trim, .half, .g4, .cmp_en, .cal_done, .cal_sat,
                      .cal_err);
 
@@ -75,6 +76,9 @@ module model_run;
         if ($fscanf(fd, "%f %f", a, b) != 2) fail("iph without time and current");
         if (n_iph > 0 && a < t_iph[n_iph - 1]) fail("photocurrent steps out of order");
         t_iph[n_iph] = a; v_iph[n_iph] = b; n_iph = n_iph + 1;
+      end else if (kind == "gain4") begin
+        if ($fscanf(fd, "%f", a) != 1 || (a != 0.0 && a != 1.0)) fail("gain4 without 0 or 1");
+        gain4 = (a == 1.0);
       end else if (kind == "stop") begin
         if ($fscanf(fd, "%f", a) != 1) fail("stop without a time");
         t_stop = a;

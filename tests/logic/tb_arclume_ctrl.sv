@@ -234,8 +234,8 @@ module tb_arclume_ctrl;
     check(done && code == 34 && rst_pix_drops == 0,
           $sformatf("start during calibration does not disturb it (code %0d, want 34)", code));
     wait_rst_pix_rise();
-    check(rst_pix_drops == 1 && cycles(t_done, t_rst_off) == 6 && cycles(t_done, t_s2_on) == 113,
-          $sformatf("start during calibration: held, its frame from the edge after cal_done (pixel reset opens %0d cycles after cal_done, want 6; S2 %0d, want 113)",
+    check(rst_pix_drops == 1 && cycles(t_done, t_rst_off) == 6 && cycles(t_done, t_s2_on) == 115,
+          $sformatf("start during calibration: held, its frame from the edge after cal_done (pixel reset opens %0d cycles after cal_done, want 6; S2 %0d, want 115)",
                     cycles(t_done, t_rst_off), cycles(t_done, t_s2_on)));
     repeat (200) @(posedge clk);
     #10;
@@ -248,22 +248,22 @@ module tb_arclume_ctrl;
     check(rst_pix === 1 && clamp === 1 && s1 === 1 && s3 === 1 && s2 === 0 && cmp_en === 0 &&
           trim === 6'd32 && half === 1 && cal_done === 1, "frame: reset state at frame cycle 0, comparator asleep");
     rst_pix_drops = 0; latches = 0;
-    // a second start pulse in the middle of the frame is held: the next frame from cycle 120
+    // a second start pulse in the middle of the frame is held: the next frame from cycle 122
     repeat (50) @(posedge clk);
     #10 start = 1'b1; @(posedge clk) #10 start = 1'b0;
     wait_rst_pix_rise();
     check(cycles(t_start, t_rst_off) == 5, $sformatf("frame: pixel reset opens at cycle %0d (want 5)", cycles(t_start, t_rst_off)));
-    check(cycles(t_start, t_clamp_off) == 10, $sformatf("frame: clamp opens at cycle %0d (want 10)", cycles(t_start, t_clamp_off)));
+    check(cycles(t_start, t_clamp_off) == 12, $sformatf("frame: clamp opens at cycle %0d (want 12)", cycles(t_start, t_clamp_off)));
     check(cycles(t_clamp_off, t_s3_off) == 100, $sformatf("frame: integration of %0d cycles (want 100)", cycles(t_clamp_off, t_s3_off)));
     check(t_s3_off < t_s1_off && t_s1_off < t_s2_on && cycles(t_s3_off, t_s1_off) == 1 && cycles(t_s1_off, t_s2_on) == 1,
           $sformatf("frame: S3 (%0d) before S1 (%0d) before S2 (%0d)", cycles(t_start, t_s3_off),
                     cycles(t_start, t_s1_off), cycles(t_start, t_s2_on)));
-    check(cycles(t_start, t_rst_on) == 113 && in_idle_state(code),
-          $sformatf("frame: idle state from cycle %0d (want 113), trim = code %0d", cycles(t_start, t_rst_on), trim));
+    check(cycles(t_start, t_rst_on) == 115 && in_idle_state(code),
+          $sformatf("frame: idle state from cycle %0d (want 115), trim = code %0d", cycles(t_start, t_rst_on), trim));
     repeat (15) @(posedge clk);
     #10;
-    check(rst_pix_drops == 2 && cycles(t_start, t_rst_off) == 125 && latches == 0 && cmp_en === 0,
-          $sformatf("frame: the second start pulse was held; the next frame began at cycle %0d (want 120: S2 + READ_CYCLES), no latch, comparator asleep",
+    check(rst_pix_drops == 2 && cycles(t_start, t_rst_off) == 127 && latches == 0 && cmp_en === 0,
+          $sformatf("frame: the second start pulse was held; the next frame began at cycle %0d (want 122: S2 + READ_CYCLES), no latch, comparator asleep",
                     cycles(t_start, t_rst_off) - 5));
     wait_rst_pix_rise();
     repeat (20) @(posedge clk);
@@ -281,8 +281,8 @@ module tb_arclume_ctrl;
         repeat (3) @(posedge clk);
         tint = 14'd55;                             // read at frame cycle 0 only
         wait_rst_pix_rise();
-        check(cycles(t_clamp_off, t_s3_off) == want[i] && cycles(t_start, t_clamp_off) == 10 &&
-              cycles(t_start, t_s2_on) == want[i] + 12 && cycles(t_start, t_rst_on) == want[i] + 13,
+        check(cycles(t_clamp_off, t_s3_off) == want[i] && cycles(t_start, t_clamp_off) == 12 &&
+              cycles(t_start, t_s2_on) == want[i] + 14 && cycles(t_start, t_rst_on) == want[i] + 15,
               $sformatf("exposure: tint %0d -> clamp to S3 %0d cycles (want %0d), S2 at %0d, idle at %0d",
                         tints[i], cycles(t_clamp_off, t_s3_off), want[i], cycles(t_start, t_s2_on),
                         cycles(t_start, t_rst_on)));
@@ -309,7 +309,7 @@ module tb_arclume_ctrl;
     @(posedge clk) #10;
     check(in_idle_state(6'd38), "cal on demand: idle with the new code");
 
-    // a cal during a frame: held; the calibration from cycle 120, cal_done low from the request
+    // a cal during a frame: held; the calibration from cycle 122, cal_done low from the request
     @(posedge clk) #10 start = 1'b1;
     @(posedge clk) t_start = $realtime; #10 start = 1'b0;
     repeat (40) @(posedge clk);
@@ -320,9 +320,9 @@ module tb_arclume_ctrl;
     check(cal_done === 0 && rst_pix === 0, "cal during a frame: cal_done low at once, the frame goes on");
     wait (cal_done === 1'b1);
     #1;
-    check(trim == 6'd34 && cycles(t_start, t_en) == 120 && cycles(t_start, t_s2_on) == 120 + 51 &&
+    check(trim == 6'd34 && cycles(t_start, t_en) == 122 && cycles(t_start, t_s2_on) == 122 + 51 &&
           cycles(t_s3_off, t_s1_off) == 1,
-          $sformatf("cal during a frame: calibration from frame cycle %0d (want 120), code %0d (want 34)",
+          $sformatf("cal during a frame: calibration from frame cycle %0d (want 122), code %0d (want 34)",
                     cycles(t_start, t_en), trim));
 
     // cal and start both during a frame: the calibration first, then the frame
@@ -335,9 +335,9 @@ module tb_arclume_ctrl;
     wait_rst_pix_rise();                           // the first frame ends
     wait (cal_done === 1'b1);
     #1;
-    check(cycles(t_start, t_en) == 120, $sformatf("cal and start in a frame: the calibration first, from cycle %0d (want 120)", cycles(t_start, t_en)));
+    check(cycles(t_start, t_en) == 122, $sformatf("cal and start in a frame: the calibration first, from cycle %0d (want 122)", cycles(t_start, t_en)));
     wait_rst_pix_rise();
-    check(cycles(t_done, t_rst_off) == 6 && cycles(t_done, t_s2_on) == 113,
+    check(cycles(t_done, t_rst_off) == 6 && cycles(t_done, t_s2_on) == 115,
           $sformatf("cal and start in a frame: then the frame, from the edge after cal_done (%0d, want 1)", cycles(t_done, t_rst_off) - 5));
 
     // --- gain4 ------------------------------------------------------------------------------------
@@ -351,7 +351,7 @@ module tb_arclume_ctrl;
     @(posedge clk) #10 start = 1'b1;
     @(posedge clk) t_start = $realtime; #10 start = 1'b0;
     wait_rst_pix_rise();
-    check(g4 === 0 && cal_done === 0 && cycles(t_start, t_s2_on) == 112, "gain4 toggled: a frame runs in the gain of the last calibration, cal_done stays low");
+    check(g4 === 0 && cal_done === 0 && cycles(t_start, t_s2_on) == 114, "gain4 toggled: a frame runs in the gain of the last calibration, cal_done stays low");
     #17 gain4 = 1'b0;
     repeat (4) @(posedge clk);
     #10;
