@@ -512,7 +512,11 @@ def long_frame_md(folder, command="make long-frame"):
             for name, words, unit in LONG_FRAME_FIGURES:
                 if name not in figs:
                     raise RecordError(f"{folder}: {run['name']} printed no {name}")
-                out.append(f"| {words} | {figs[name]:.4g} {unit} |")
+                try:
+                    value = float(figs[name])
+                except ValueError:
+                    raise RecordError(f"{folder}: {run['name']} printed {name} = {figs[name]!r}, not one number") from None
+                out.append(f"| {words} | {value:.4g} {unit} |")
     return "\n".join(out).rstrip() + "\n"
 
 

@@ -12,12 +12,16 @@
 * against out_before_v, absolute: the step once the preamplifier's input pair has let go of OUT),
 * sleep_kick_mv (the span of OUT over those 10 us), out_400ns_mv (OUT 400 ns after cmp_en falls against
 * out_before_v, signed),
-* iavdd_awake_ua and iavdd_asleep_ua (AVDD current before and after, averaged over 0.5 us).
+* iavdd_awake_ua and iavdd_asleep_ua (AVDD current before and after, averaged over 0.5 us), and
+* pretrim_mv (OUT - VREF 0.69 us after S2 closed at code 32, before the first latch: the readout's
+* offset before trim, which the model bench takes for the real-number model).
 
 .include $ROOT/spice/arclume_channel.spice
 
 .param vref=0.9 vbias=1.30 vcds=1.088 vcds4=1.193 vstep=0.193
 .param tcl=1.0u ts3=1.1u ts1=1.2u ts2=1.3u tl1=2.0u tl2=2.5u tsl=3.0u tr=2n
+* the gain (0: x2, 1: x4; a row's at or the model bench sets it)
+.param gain4=0
 
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -66,6 +70,7 @@ Vlatch latch_l 0 PWL(0 0 {tl1} 0 {tl1 + tr} {dvdd} {tl1 + 100n} {dvdd} {tl1 + 10
 Vcen cen_l 0 PWL(0 {dvdd} {tsl} {dvdd} {tsl + tr} 0)
 Vlow low_l 0 0
 Vhigh high_l 0 {dvdd}
+Vg4l g4_l 0 {gain4*dvdd}
 Xbcl clamp_l 0 0 dvdd dvdd clamp sky130_fd_sc_hd__buf_2
 Xbs3 s3_l 0 0 dvdd dvdd s3 sky130_fd_sc_hd__buf_2
 Xbs1 s1_l 0 0 dvdd dvdd s1 sky130_fd_sc_hd__buf_2
@@ -74,19 +79,22 @@ Xbla latch_l 0 0 dvdd dvdd latch sky130_fd_sc_hd__buf_2
 Xbce cen_l 0 0 dvdd dvdd cmp_en sky130_fd_sc_hd__buf_2
 Xblo low_l 0 0 dvdd dvdd lo sky130_fd_sc_hd__buf_2
 Xbhi high_l 0 0 dvdd dvdd hi sky130_fd_sc_hd__buf_2
+Xbg4 g4_l 0 0 dvdd dvdd g4 sky130_fd_sc_hd__buf_2
 
-* code 32 with the half unit at rest (trim5 and half high), x2
+* code 32 with the half unit at rest (trim5 and half high), the gain from gain4
 Xro avdd 0 dvdd 0 col vcdsc vcds4c vbiasc vrefc vstepc vbn_col vbn_ota vbp_cmp
-+ clamp s1 s2 s3 latch hi lo lo lo lo lo hi lo cmp_en cmp out arclume_readout
++ clamp s1 s2 s3 latch hi lo lo lo lo lo hi g4 cmp_en cmp out arclume_readout
 
 * next stage on OUT
 Cnext out 0 1p
 
 .control
 set num_threads=1
-save v(out) i(vavdd) v(cmp_en)
+save v(out) v(vrefc) i(vavdd) v(cmp_en)
 * timings as the .param line: cmp_en falls at tsl = 3.0 us
 tran 1n 13.2u 0 5n
+meas tran out_pretrim_v find v(out) at=1.99u
+meas tran vref_v find v(vrefc) at=1.99u
 meas tran out_before_v find v(out) at=2.99u
 meas tran out_400n_v find v(out) at=3.4u
 meas tran out_after_v find v(out) at=13.0u
@@ -97,9 +105,10 @@ meas tran i_asleep avg i(vavdd) from=12.5u to=13.0u
 let sleep_step_mv = abs(out_after_v - out_before_v) * 1e3
 let sleep_kick_mv = (out_max_v - out_min_v) * 1e3
 let out_400ns_mv = (out_400n_v - out_before_v) * 1e3
+let pretrim_mv = (out_pretrim_v - vref_v) * 1e3
 let iavdd_awake_ua = abs(i_awake) * 1e6
 let iavdd_asleep_ua = abs(i_asleep) * 1e6
-print out_before_v sleep_step_mv sleep_kick_mv out_400ns_mv iavdd_awake_ua iavdd_asleep_ua
+print out_before_v pretrim_mv sleep_step_mv sleep_kick_mv out_400ns_mv iavdd_awake_ua iavdd_asleep_ua
 set wr_singlescale
 set wr_vecnames
 wrdata sleep.txt v(out) v(cmp_en)

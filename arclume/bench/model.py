@@ -13,7 +13,10 @@ them ($SIGNOFF_NETLIST):
        clamp                                benches/cds_clamp_block.sp -> ALPHA, CLAMP_INJ_V (B's step
                                             as the clamp opens, 50 ns before the column's step)
        ca_<dv>                              benches/charge_amp_block.sp at five input levels ->
-                                            G_CA, CA_CURV_PER_V, OUT_OFFSET_V, OUT_MIN_V, OUT_MAX_V
+                                            G_CA, CA_CURV_PER_V, OUT_MIN_V, OUT_MAX_V
+                                            (the offset is the readout's, below)
+       readout                              benches/sleep.sp (clamp, charge amplifier, trim DAC, comparator) ->
+                                            OUT_OFFSET_V: its offset before trim, less G_CA * CLAMP_INJ_V
        trim                                 benches/trim.sp -> STEP_V, HALF_LSB, TRIM_Wk_LSB
        comparator                           benches/comparator.sp -> CMP_OFFSET_V, CMP_HYST_V,
                                             CMP_DELAY_NS
@@ -295,6 +298,19 @@ def block_params(folder, header, netlist, root=ROOT, g4=0):
         if g4:
             k = {"G_CA": "G_CA4", "CA_CURV_PER_V": "CA_CURV4_PER_V", "OUT_OFFSET_V": "OUT_OFFSET4_V"}.get(k, k)
         params[k], source[k] = v, "ca_* (benches/charge_amp_block.sp" + (", gain4 = 1)" if g4 else ")")
+
+    # The offset before trim of the readout's own transfer: benches/sleep.sp runs the clamp, the charge
+    # amplifier, the trim DAC at code 32 and the awake comparator as the channel has them (the column
+    # from a stand-in for a pixel in reset, every switch through its kit buffer and level shifter)
+    # and prints OUT - VREF before the first latch. The charge amplifier's block bench, with the trim
+    # array as a plain MIM and no comparator on OUT, left the model's offset 1-2 mV low at ff
+    # (doc/notes/model-pretrim-term.md); its fit keeps the transfer's gain and curvature.
+    fig = run_block(folder, "readout", block_deck("benches/sleep.sp", header, netlist, {"gain4": g4}, root))
+    pretrim_v, = need(fig, ("pretrim_mv",), "readout")
+    off_key = "OUT_OFFSET4_V" if g4 else "OUT_OFFSET_V"
+    alpha_ratio = params["ALPHA4"] / params["ALPHA"] if g4 else 1.0
+    params[off_key] = 1e-3 * pretrim_v - params["G_CA4" if g4 else "G_CA"] * params["CLAMP_INJ_V"] * alpha_ratio
+    source[off_key] = "readout (benches/sleep.sp" + (", gain4 = 1" if g4 else "") + "), less the clamp's step"
 
     fig = run_block(folder, "trim", block_deck("benches/trim.sp", header, netlist, {"gain4": g4}, root))
     step_mv, half = need(fig, ("trim_step_mv", "trim_half_lsb"), "trim")

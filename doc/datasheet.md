@@ -34,17 +34,40 @@ core extracted unless said) and from each drawn block's own `signoff run signoff
   latch at 55 (must read OUT > VREF); code c + 2; latch at 58 (must read OUT < VREF). At 59 the channel
   idles with code c: cal_done = 1 (60 clock edges after the release), cal_sat if the code is 0 or 63,
   cal_err if a check failed. A flagged code is not to be used: release rst_n again, later.
-- **Frame** (on a rising edge of start while idle): 0-4 reset state; 5 pixel reset opens, the clamp
-  stays closed (1.5 us for the CTIA to settle the reset switch's injection); 20 clamp opens, integration
-  10 us; 120 S3 opens; 121 S1 opens; 122 S2 closes with the code; OUT is valid 400 ns later (12.6 us
-  after start). From 123 the channel idles: pixel reset and clamp closed, S2 holding OUT.
-- **start** is sampled on the clock: a frame starts at the edge that first sees it high after an edge
-  that saw it low, in idle only. An edge seen during calibration (also at the edge where cal_done
-  rises) or during a frame (also at its last cycle, 123) is ignored, and a start held high across the
-  end of calibration or of a frame starts nothing until it falls and rises again. The logic bench
-  (`logic`) holds each of these cases.
+- **Frame** (on a rising edge of start, taken when idle): 0-4 reset state; 5 pixel reset opens, the
+  clamp stays closed HOLD = 7 cycles (0.7 us: the CTIA settles the reset switch's release and takes
+  up the light's ramp, while a glint can climb only 0.7 us at the CTIA's slew before the clamp takes
+  its reference: doc/notes/overexposure-glint.md); 12 clamp opens, integration of N = tint cycles;
+  N + 12 S3 opens; N + 13 S1 opens; N + 14 S2 closes with the code; OUT is valid 400 ns later
+  (11.8 us after start at N = 100). From N + 15 the channel idles: pixel reset and clamp closed, S2
+  holding OUT. It stays busy 8 cycles after S2 closes (OUT valid, then held 400 ns for the next
+  stage): the next frame or calibration starts at N + 22 at the earliest.
+- **Exposure (tint[13:0]).** The clamp-open-to-S3-open interval in cycles of 100 ns, read at the edge
+  that begins the frame: 10 (1 us) to 10,000 (1 ms); values below 10 give 10, above 10,000 give
+  10,000 (0 -> 10, 9 -> 10, 10,001 -> 10,000, 16,383 -> 10,000: the logic bench holds each). 100 is
+  the specification's frame (10 us). A change of tint during a frame changes nothing until the next.
+- **x4 gain (gain4 in, g4 out).** gain4 asks for C1/C2 = 4 (a second C1 bank joins C1, the output
+  band limit CL is switched out, and the clamp takes VCDS4 in place of VCDS, so that the dark level
+  stays at VREF). It reaches the switches only through the logic's gain register g4, which takes the
+  synchronised pin at cycle 2 of every calibration (power-up or on demand). While the pin and g4
+  differ, cal_done is low: the code in use belongs to the other gain. Raise gain4, then ask for a
+  calibration (cal); frames meanwhile run in the gain of the last calibration.
+- **Calibration on demand (cal).** A rising edge of cal (asynchronous; high and low at least two
+  cycles each) runs the whole calibration above (search and check transfer) from its cycle 0, with no
+  rst_n: cal_done falls 2-3 edges after the request and rises at its cycle 59. cal_sat and cal_err
+  describe the last calibration.
+- **Requests while busy.** A cal or a start that lands in a calibration or a frame is held and runs
+  at the first idle edge (the calibration first when both wait); more edges of the same pin merge
+  into one request; rst_n clears both. start is synchronous to the clock (a frame at the edge that
+  sees it rise); a start held high across the end of a calibration or a frame starts one frame only.
+  The logic bench (`logic`) holds each of these cases.
+- **Comparator asleep (cmp_en, inside the channel).** The comparator's preamplifier is awake from the
+  first cycle of every calibration (2.6 us before its first latch) to 5 cycles after cal_done rises,
+  asleep otherwise (its tail units cut at their sources; VBP_CMP, which also sets the OTA's tail, is
+  left alone). Its sleep moves OUT by a settled 0.1 mV or less; it lands once OUT has been valid after
+  the calibration (doc/notes/comparator-sleep-kick.md).
 - **Idle.** After calibration and after each frame the channel idles with the pixel in reset, the
-  clamp closed and S2 holding OUT with the code; the comparator idles. A lit pixel never saturates
+  clamp closed and S2 holding OUT with the code; the comparator sleeps. A lit pixel never saturates
   while it waits.
 
 ```
@@ -57,6 +80,32 @@ core extracted unless said) and from each drawn block's own `signoff run signoff
           0         18 19 21  26 ...      41 42  45   49 51  55 58 59   (cycles after release)
 ```
 
+A calibration on demand in x4 after a power-up calibration in x2 (the `cal` and `modes` benches run
+this sequence; cycles of the calibration from the edge that begins it):
+
+```
+ gain4    ______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ cal      __________/~~~\___________________________________________________________
+ cal_done ~~~~~~~\_______________________________________________________/~~~~~~~~~~~~
+ g4       _____________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ cmp_en   ___________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____
+ clamp    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____/~~~~~~~\_______/~~~~~~~~~~~~~~~~~~~~~~~~~
+          gain4 up: cal_done falls   0  2 (g4 = gain4)  18 ... 42 45 ... 59 (cal_done)  64 (asleep)
+```
+
+A frame of exposure N = tint (cycles from the edge that takes start; N taken into 10..10,000):
+
+```
+ start    __/~\_______________________________________________________________________
+ rst_pix  ~~~~~~~~~\_________________________________________________/~~~~~~~~~~~~~~~~~
+ clamp    ~~~~~~~~~~~~~~~\_______________________________________________/~~~~~~~~~~~~~
+ S3       ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____________________
+ S1       ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__________________
+ S2       ~~~~\______________________________________________________________/~~~~~~~~~~~
+ OUT      ----reset level-------------------------------------------------<valid, held>
+          0   5 (reset opens)  12 (clamp opens)  <- N cycles ->  N+12  N+13  N+14  N+18 valid
+```
+
 ## Pins
 
 | pin | what |
@@ -64,12 +113,14 @@ core extracted unless said) and from each drawn block's own `signoff run signoff
 | AVDD, AVSS | 3.0-3.6 V analog supply |
 | DVDD, DVSS | 1.62-1.98 V supply of the level shifters' inputs and the decision's output |
 | PD | the CTIA input; the photodiode (100 fF bench model) sits between PD and the detector common |
-| VPIX 0.45 V, VCDS 1.088 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.193 V | references, each from a source impedance with decoupling |
+| VPIX 0.45 V, VCDS 1.088 V, VCDS4 1.193 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.193 V | references, each from a source impedance with decoupling; VCDS4 is the clamp's reference in x4 (VBIAS - (VBIAS - VREF) / 4, set so that the x4 dark level before trim lies on the same side of VREF as x2's, +7..+27 mV) |
 | IBIAS | 5 uA into the pin |
 | RST_PIX SEL CLAMP S1 S2 S3 LATCH TRIM5..0 HALF | 1.8 V controls from arclume_ctrl, active high |
+| G4 | 1.8 V, from arclume_ctrl's gain register: 1 = x4 (second C1 bank, CL out, VCDS4) |
+| CMP_EN | 1.8 V, from arclume_ctrl: 1 = comparator's preamplifier awake |
 | CMP | 1.8 V decision: 1 when OUT > VREF |
 | OUT | dark at VREF, rising with light; drives 1 pF |
-| arclume_ctrl: clk, rst_n, start, cmp in; the controls above, cal_done, cal_sat, cal_err out | the logic, 10 MHz |
+| arclume_ctrl: clk, rst_n, start, cal, gain4, tint[13:0], cmp in; the controls above (with g4 and cmp_en), cal_done, cal_sat, cal_err out | the logic, 10 MHz; start and tint synchronous to clk, cal and gain4 asynchronous (two-stage synchronisers) |
 
 ## Channel (whole simulation of signoff/arclume.toml, CI on commit 6d65378, 2026-12-23, core extracted)
 
