@@ -80,6 +80,12 @@ XC1 B AVSS sky130_fd_pr__cap_mim_m3_1 W={wc1} L={wc1} MF=1
 .meas tran cto_reset_v find v(xpix.CTO) at=3.9u
 .meas tran col_dark_v find v(COL) at=3.9u
 .meas tran cto_top_v find v(xpix.CTO) at=14u
+* at the frame's instants after the reset's release at 3 us: the clamp's opening 0.7 us later
+* (HOLD_CYCLES = 7) and S3's 10 us after it; the model takes its front end from these
+.meas tran cto_clamp_v find v(xpix.CTO) at=3.7u
+.meas tran col_clamp_v find v(COL) at=3.7u
+.meas tran cto_s3_v find v(xpix.CTO) at=13.7u
+.meas tran col_s3_v find v(COL) at=13.7u
 .meas tran col_top_v find v(COL) at=14u
 .meas tran b_dark_v find v(B) at=4.1u
 .meas tran b_top_v find v(B) at=14u

@@ -78,7 +78,8 @@ PATH_SAVES = ("v(out) v(vrefc) v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s
 
 # --- block runs ----------------------------------------------------------------------------------
 PIXEL_IPH_NA = (2.0, 4.0, 7.5)       # photocurrents of the pixel runs
-PIXEL_T0_US, PIXEL_T1_US = 3.9, 14.0 # benches/pixel.sp reads the CTIA and the column at these times
+PIXEL_T0_US, PIXEL_T1_US = 3.7, 13.7 # benches/pixel.sp reads the CTIA and the column at the frame's clamp
+                                     # opening (0.7 us after the reset's) and S3's, 10 us later
 CA_DV_V = (-0.8, -0.2, 0.2, 0.6, 1.6)   # charge_amp_block input steps: ends for the limits, middle three
                                         # for the transfer's fit
 
@@ -265,7 +266,7 @@ def block_params(folder, header, netlist, root=ROOT, g4=0):
         name = f"pixel_{ina * (PIXEL_T1_US - PIXEL_T0_US):.0f}fc"
         fig = run_block(folder, name, block_deck("benches/pixel.sp", header, netlist,
                                                  {"iph": f"{ina}n"}, root))
-        c0, c1, l0, l1 = need(fig, ("cto_reset_v", "cto_top_v", "col_dark_v", "col_top_v"), name)
+        c0, c1, l0, l1 = need(fig, ("cto_clamp_v", "cto_s3_v", "col_clamp_v", "col_s3_v"), name)
         pts.append((ina * 1e-9 * (PIXEL_T1_US - PIXEL_T0_US) * 1e-6, c1 - c0, l1 - l0))
     for k, v in pixel_params(pts).items():
         params[k], source[k] = v, "pixel_*fc (benches/pixel.sp)"
