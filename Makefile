@@ -47,7 +47,7 @@ test: setup netlist logic layout test-python
 	  $(MAKE) -s pending; exit $$status
 
 test-python: setup netlist logic
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 tests
 
 signoff: netlist logic layout
 	status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status

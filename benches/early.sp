@@ -6,7 +6,7 @@
 * power-up and calibration (a lit scene), then nothing; one dark frame follows calibration. A front end
 * still moving while the calibration samples it shifts the code; the check transfer (four times the
 * search's clamp-to-S3 interval) must then raise cal_err, or the dark frame must read within the
-* residual row's 4 mV. The record runs to 29.4 us, past the dark frame of the latest release.
+* residual row's 4 mV. The record runs to 19.3 us after the release, past the dark frame's output valid.
 * Figures (arclume.measure.readout early): cal_flagged, dark_offset_mv and unflagged_offset_mv (the
 * dark offset when no flag is up, 0 when one is).
 
@@ -31,10 +31,12 @@ Vstart start_s 0 PWL(0 0 {trel + 7u} 0 {trel + 7.002u} {dvdd} {trel + 7.1u} {dvd
 
 .save v(out) v(vrefc) v(clk) v(rst_n) v(start) v(cal_done) v(cal_sat) v(cal_err) v(clamp) v(s2)
 + v(s3) v(half) i(vphm)
+* to the dark frame's output valid (S2 closes 11.4 us after the start's edge, OUT valid 0.4 us later)
+.tran 2n {trel + 19.3u} 0 5n
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 29.4u 0 5n
+run
 wrdata early.txt v(clk) v(rst_n) v(start) v(cal_done) v(cal_sat) v(cal_err) v(clamp) v(s2) v(s3) v(half) v(out) v(vrefc) i(vphm)
 .endc
 .end

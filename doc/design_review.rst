@@ -178,3 +178,105 @@ fresh machine, its margins, its power-up, its open list and its configuration fi
        CI does not run); ``make test`` runs ``signoff run`` on every configuration left in signoff/
        (arclume, charge_amp, cds_clamp, trim_dac; the locked limits file is included, not run).
      - The Makefile's CONFIGS; ``.ci/run``.
+
+Review of the modes plan (M1-M5)
+--------------------------------
+
+The plan's Modes section (x4 gain, calibration on demand, exposure, comparator asleep) was read against
+the channel as built, by hand; nothing was simulated in the review. Each finding changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - In x4 the dark level OUT = VBIAS + G (VCDS - VBIAS) falls to ~0.54 V: beyond the trim's reach
+       and under the OTA's floor; every x4 search would end at code 0.
+     - serious
+     - A second clamp reference VCDS4 (1.193 V) in x4, through static mode gates on the clamp's far
+       side (doc/notes/charge-amp-x4.md).
+     - ``cal`` rows x4_pretrim_offset (reported) and x4_residual_offset (20 seeds); ``modes`` row
+       x4_dark_after_cal_on_demand.
+   * - M2
+     - Sleeping the comparator by its bias would starve the OTA, whose tail copies VBP_CMP.
+     - serious
+     - MTS in series at the preamplifier's tail units' sources only, gates left on VBP_CMP. Its sleep
+       kicked OUT by 1-2 mV for microseconds (doc/notes/comparator-sleep-kick.md): the logic sleeps it
+       5 cycles after cal_done.
+     - ``sleep`` row sleep_step; ``supply`` row frame_supply_asleep; every calibration row with the
+       comparator waking for it (``cal``, ``frame``, ``early``, ``modes``, ``cosim``).
+   * - M3
+     - A gain4 toggle kept the x2 code; a cal or start inside a frame or calibration was dropped with
+       cal_done high.
+     - serious
+     - gain4 reaches the switches only through the register g4, loaded at every calibration's cycle 2;
+       cal_done low while pin and register differ and from a cal request until its code is in; cal
+       and start held until idle.
+     - Logic bench (708 mode lanes: every request in every state), reset test, tests/logic; planted
+       fault gain_register_loaded_in_frames; ``modes`` bench.
+   * - M4
+     - x4 (and x2 with a second C1 bank on SUM) could not settle at ss 85 C: beta 0.22 to 0.15.
+     - serious
+     - C1x shorted to SUM in x2 (x2 untouched); CL switched out in x4: 194 / 268 ns at ss -40 / 85 C.
+     - ``settle`` rows settling, settling_ss_hot, x4_settling (ss at -40 C and 85 C).
+   * - M5
+     - A 1 ms exposure on the whole channel takes ~45 minutes: past a bench's time.
+     - serious
+     - CI's exposure rows at tint <= 100; the 1 ms dark figure from a leakage rate on a short bench
+       without the clock; the whole 1 ms frame a make target with its record.
+     - ``dark_leak`` row dark_signal_1ms; ``frame`` row exposure_proportion (open, signoff/pending);
+       ``make long-frame`` (doc/long-frame.md).
+
+Review of the drawn core and the model (G1-G5)
+----------------------------------------------
+
+The channel with its core drawn was tried as a new user would (the datasheet's settings, then the
+edges of them); each finding below is a case met that way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The model's offset before trim sat 4-5.5 mV below the channel's and its codes 1-3 low (ff, 3.0 V,
+       1.62 V: 23.4 against 28.1 mV, code 45 against 48).
+     - serious
+     - Block benches drive their switches through the kit buffer and the level shifter; the model's
+       offset comes from the readout's own transfer (doc/notes/model-pretrim-term.md).
+     - ``model`` rows model_pretrim, model_code and their x4 twins, every corner.
+   * - G2
+     - The residual row's 20 seeds printed no calibration flags: a false cal_err over mismatch was
+       measured only on the model.
+     - minor
+     - The ``cal`` bench prints cal_err, cal_sat and cal_flagged for both its calibrations.
+     - ``cal`` rows calibration_flags_seeds and x4_calibration_flags_seeds (20 seeds, tt).
+   * - G3
+     - The five crossing corners were written out in four files.
+     - minor
+     - One fragment, signoff/parts/crossing_corners.toml, that every crossing configuration includes.
+     - ``make crossings``.
+   * - G4
+     - The new rows threatened CI's 30 minutes.
+     - serious
+     - Modes as at-parameters of existing decks; the x4 range on the readout path without the logic
+       (benches/range_x4.sp); the whole-channel decks on KLU; the logic faults judged by the
+       controller's Icarus bench; pytest on four workers.
+     - ``.ci/run`` on a clean clone; its time in the README.
+   * - G5
+     - A 400 nA glint read as a valid grey (1.21 V above dark at ss, as 54 fC does) and PD fell to
+       -0.61 V.
+     - serious
+     - Pixel: M1 in weak inversion, a low-injection reset gate, anti-blooming on PD; the clamp hold
+       7 cycles in place of 15 (doc/notes/overexposure-glint.md).
+     - ``glint`` rows glint_not_darker, glint_pd_protected, glint_lag (every corner). Open: a glint
+       against a saturated 4 nA frame at long exposures (signoff/pending).

@@ -47,7 +47,8 @@ in the README); OUT rises with light to its saturation and stays there up to 1 u
 frame reads within 1.3 mV (ss).
 
 **Not met: a saturated reference.** Where the exposure is so long that the 4 nA frame saturates too
-(tint 400: 160 fC), a glint reads a little below it: -38 mV at tt, -69 mV at ss, -25 mV at ff
-(hold 5; `--at tint=400`). Both read above the linear range's top (1.9 / 1.7 / 2.1 V above dark), as
+(tint 400: 160 fC), a glint reads a little below it: -76 mV at tt, -133 mV at ss, -54 mV at ff with
+the hold at 7 (-38 / -69 / -25 mV at 5; `--at tint=400`). Both read above the linear range's top, as
 saturated; the glint's reference is the CTIA's slewed level, the 4 nA frame's the reset level, and
-the amplifier's own clip is reached only by the latter at ss. This stands in signoff/pending.
+only the latter reaches the amplifier's own clip. This stands in signoff/pending. At tint 100 (the
+specification's frame) the glints read 1.25 / 1.01 / 1.40 V above the 4 nA frame (hold 7).
