@@ -298,18 +298,27 @@ gives them (q: charge on the CTIA since the pixel reset opened; t: time since th
 | limits | OUT clipped to OUT_MIN_V..OUT_MAX_V; VBIAS while S3 is closed | OUT_MIN_V, OUT_MAX_V, VBIAS_V |
 | noise | n ~ N(0, NOISE_OUT_V), one draw a transfer: the single calibration transfer's noise stays in all its compares (design review R8) | NOISE_OUT_V, SEED |
 | comparator | at latch's rise, cmp = (OUT - VREF - CMP_OFFSET + h > 0) after CMP_DELAY_NS; h = +-CMP_HYST / 2 toward the last decision | CMP_OFFSET_V, CMP_HYST_V, CMP_DELAY_NS |
+| x4 (g4 = 1) | the clamp takes VCDS4; the transfer G_CA4, CA_CURV4, OUT_OFFSET4, STEP4 in place of x2's; ALPHA4 for ALPHA, and the clamp's step scaled by ALPHA4 / ALPHA; a transfer keeps the gain of its sample | G_CA4, CA_CURV4_PER_V, ALPHA4, VCDS4_V, OUT_OFFSET4_V, STEP4_V |
+| comparator asleep | a latch while cmp_en is low, or less than CMP_WAKE_NS after it rose, decides wrong and is counted (the logic bench holds it at none) | CMP_WAKE_NS |
 
 **Where the parameters come from.** The command bench `model` (arclume/bench/model.py,
-signoff/parts/model.toml) runs, at each corner, the block benches that give them, with the drawn
-blocks extracted: `benches/pixel.sp` at 20, 40 and 76 fC (CINT_F, GSF, FE_CURV_PER_V),
-`benches/model/pixel_rise.sp` (the pixel's climb after power-up), `benches/cds_clamp_block.sp` (ALPHA,
-CLAMP_INJ_V), `benches/charge_amp_block.sp` at five input steps (G_CA, CA_CURV_PER_V, OUT_OFFSET_V
-and the limits), `benches/trim.sp` (STEP_V, HALF_LSB, each bit's weight) and `benches/comparator.sp`
-(offset, hysteresis, delay); the references are the fixture's. It writes `params.svh` (named overrides)
-and `params.txt` (each value with the run it came from) into its run folder, runs the whole path on
-transistors (calibration, then frames of 0, 20 and 40 fC), runs the model with the RTL on the same
-stimulus (`benches/model/model_run.sv`), and prints the conversion gain of each and `gain_error_pct`.
-Benches share no results; nothing is cached.
+signoff/parts/model.toml) runs, at each corner and in the row's gain (`at = {gain4 = 1}` for the x4
+rows), the block benches that give them, with the drawn blocks extracted: `benches/pixel.sp` at 20,
+40 and 75 fC, read at the frame's instants (0.7 us after the reset's release and 10 us later: CINT_F,
+GSF, FE_CURV_PER_V), `benches/model/pixel_rise.sp` (the pixel's climb after power-up),
+`benches/cds_clamp_block.sp` (ALPHA, CLAMP_INJ_V; ALPHA4 in x4), `benches/charge_amp_block.sp` at
+five input steps (G_CA, CA_CURV_PER_V and the limits; G_CA4, CA_CURV4_PER_V in x4), `benches/sleep.sp`,
+the readout's own transfer at code 32 with the comparator awake (OUT_OFFSET_V, or OUT_OFFSET4_V: its
+offset before trim less the clamp's step through the gain; doc/notes/model-pretrim-term.md),
+`benches/trim.sp` (STEP_V or STEP4_V, HALF_LSB, each bit's weight) and `benches/comparator.sp`
+(offset, hysteresis, delay); the references are the fixture's. Every block bench drives its switches
+as the channel does, from a kit buffer through the level shifter. The bench writes `params.svh`
+(named overrides) and `params.txt` (each value with the run it came from) into its run folder, runs
+the whole path on transistors (calibration at power-up, then frames of 0, 20 and 40 fC; in x4 with
+gain4 high from the start and frames of 0, 10 and 20 fC), runs the model with the RTL on the same
+stimulus (`benches/model/model_run.sv`), and prints the conversion gain of each with
+`gain_error_pct`, both offsets before trim with `pretrim_error_mv`, and both trim codes with
+`code_error`. Benches share no results; nothing is cached.
 
 To use the model on its own: run the model bench at a corner, then compile with its parameters,
 
@@ -323,11 +332,9 @@ or instantiate `arclume_channel_model #(`include "params.svh") chan (...)` in a 
 Without a parameter file it takes the typical corner's defaults.
 
 What the model leaves out: OUT settles at once (the transistors take up to 0.3 us; the controller
-gives two cycles); a deselected pixel; noise other than one draw per transfer. Its offset before trim
-comes from the charge amplifier's block bench (with the clamp's step) and sits 4 to 5.5 mV below the
-whole channel's: the whole channel carries a term that the block benches do not (not traced further;
-the block benches drive the switches from bench sources, the channel through its level shifters). Its
-trim code can then differ by one to three from the transistors'; its gain does not depend on it.
+gives two cycles); the CTIA's lag (the front end's conversion is taken at the frame's instants, which
+holds it for a 10 us exposure, not for others); a deselected pixel; noise other than one draw per
+transfer.
 
 **Model against transistors** (the `model` bench in the whole simulation of `signoff/arclume.toml`
 that `.ci/run` made on a clean clone of commit 6d65378, 2026-12-23, 05:21-05:44 UTC; the model's
