@@ -6,11 +6,11 @@ S {}
 E {}
 T {level_shifter: 1.8 V logic (A, DVDD) to AVDD, true Y = A and complement Y_B. Input inverter on DVDD; nfet pull-downs that overpower a cross-coupled pfet pair; AVDD inverters drive the switch gates.} -400 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNI L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {MNI: W=1 L=0.5 nf=1 -- input inverter on DVDD: makes the complement gate drive; minimum L} -100 60 0 0 0.15 0.15 {}
+T {MNI: W=1 L=0.5 nf=1 -- input inverter on DVDD: makes the complement gate drive; minimum L; body AVSS, the one p-substrate that every nfet sits in} -100 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 1 {name=l1 lab=a_b}
 C {lab_pin.sym} -20 0 0 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 30 0 0 1 {name=l3 lab=DVSS}
-C {lab_pin.sym} 20 0 0 0 1 {name=l4 lab=DVSS}
+C {lab_pin.sym} 20 0 0 0 1 {name=l4 lab=AVSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MPI L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {MPI: W=3 L=0.5 nf=1 -- pfet 3x for a balanced input inverter at DVDD 1.62 V, ss -40 C} 200 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -30 0 0 1 {name=l5 lab=DVDD}
