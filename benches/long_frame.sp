@@ -42,6 +42,11 @@ Vtint2 tint2_s 0 PWL(0 0 {tramp} {dvdd} 30u {dvdd} 30.002u 0)
 Vtint1 tint1_s 0 0
 Vtint0 tint0_s 0 0
 
+* ngspice's default gmin (1e-12 S) across PD's junctions is a 2.6 pA leak at its bias, far above the
+* kit's junction leakage even at 85 C: over 1 ms it alone moved OUT by ~75 mV at ff. As on the
+* dark_leak bench, gmin is set low so that the kit's junction models carry the leakage
+* (doc/notes/long-exposure-dark-signal.md).
+.options gmin=1e-18
 .save v(out) v(vrefc) v(clk) v(rst_n) v(start) v(cal_done) v(cal_sat) v(cal_err) v(clamp) v(s2) v(s3)
 + v(half) v(cmp_en) i(vphm)
 .tran 2n 1033.6u 0 5n
