@@ -56,10 +56,10 @@ Vtint2 tint2_s 0 PWL(0 0 {tramp} {dvdd})
 Vtint1 tint1_s 0 0
 Vtint0 tint0_s 0 0
 
-* Finer steps while the second calibration's comparator decides (the fixture's window covers the
-* first): its latches come 2.6..4.0 us and 4.4..4.7 us after it starts (~17.9 us).
-Vfine2 fine2 0 PULSE(0 1 20.3u 0.25n 0.25n 0 0.5n 5000)
-Rfine2 fine2 0 1k
+* Finer steps while the second calibration's comparator decides (the fixture's latch_steps): the
+* cal pulse at 17.62 us is taken through the logic's synchroniser, and that calibration's cycle 0 is
+* the clock edge at 17.9 us (its half unit drops at cycle 24, 20.3 us).
+Xfine2 0 latch_steps e0=17.9u
 
 .save v(out) v(vrefc) v(clk) v(rst_n) v(cal_done) v(cal_sat) v(cal_err) v(half) v(cmp_en) v(g4)
 .tran 2n 25.2u 0 5n

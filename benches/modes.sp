@@ -54,10 +54,10 @@ Vtint2 tint2_s 0 PWL(0 0 31u 0 31.002u {dvdd} 49u {dvdd} 49.002u 0 55u 0 55.002u
 Vtint1 tint1_s 0 0
 Vtint0 tint0_s 0 PWL(0 0 {tramp} {dvdd} 31u {dvdd} 31.002u 0 49u 0 49.002u {dvdd} 55u {dvdd} 55.002u 0)
 
-* Finer steps while the calibration on demand's comparator decides (the fixture's window covers the
-* power-up calibration's): its latches come 2.6..4.0 us and 4.4..4.7 us after it starts (~30.4 us).
-Vfine2 fine2 0 PULSE(0 1 32.8u 0.25n 0.25n 0 0.5n 7600)
-Rfine2 fine2 0 1k
+* Finer steps while the calibration on demand's comparator decides (the fixture's latch_steps): the
+* cal pulse at 30.12 us is taken through the logic's synchroniser, and that calibration's cycle 0 is
+* the clock edge at 30.4 us (its half unit drops at cycle 24, 32.8 us).
+Xfine2 0 latch_steps e0=30.4u
 
 .save v(out) v(vrefc) v(clk) v(rst_n) v(start) v(cal_done) v(cal_sat) v(cal_err) v(clamp) v(s2) v(s3)
 + v(half) v(cmp_en) v(g4) i(vphm)

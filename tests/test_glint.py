@@ -11,7 +11,7 @@ PERIOD = 4.0e-6           # one frame
 T_S3 = 3.0e-6             # S3's command falls this far into a frame
 T_S2 = 3.2e-6             # S2's command rises this far into a frame (the frame's end)
 DVDD = 1.8
-HEADER = "time v(out) v(pd) v(xpix.cto) v(b) v(s2_l) v(s3_l) v(cl_l) i(vphm)"
+HEADER = "time v(out) v(pd) v(s2_l) v(s3_l) v(cl_l) i(vphm)"
 
 
 def record(levels, outs, pd_dip=None):
@@ -30,14 +30,11 @@ def record(levels, outs, pd_dip=None):
     pd = np.full_like(t, 1.5)
     if pd_dip is not None:
         pd[len(t) // 2] = pd_dip
-    zeros = np.zeros_like(t)
-    return t, {"out": out, "pd": pd, "cto": zeros, "b": zeros, "s2": s2, "s3": s3, "cl": cl,
-               "iph": iph}
+    return t, {"out": out, "pd": pd, "s2": s2, "s3": s3, "cl": cl, "iph": iph}
 
 
 def write(folder, t, sig, header=HEADER):
-    data = np.column_stack([t, sig["out"], sig["pd"], sig["cto"], sig["b"], sig["s2"], sig["s3"],
-                            sig["cl"], sig["iph"]])
+    data = np.column_stack([t, sig["out"], sig["pd"], sig["s2"], sig["s3"], sig["cl"], sig["iph"]])
     np.savetxt(folder / glint.FILE, data, header=header, comments="")
     return folder
 

@@ -2,9 +2,9 @@
 
 The deck runs frames back to back in the controller's order and writes
 
-    wrdata glint.txt v(out) v(pd) v(xpix.cto) v(b) v(s2_l) v(s3_l) v(cl_l) i(vphm)
+    wrdata glint.txt v(out) v(pd) v(s2_l) v(s3_l) v(cl_l) i(vphm)
 
-in its run folder ($SIGNOFF_DIR): OUT, PD, the CTIA output, node B, the 1.8 V commands of S2, S3 and
+in its run folder ($SIGNOFF_DIR): OUT, PD, the 1.8 V commands of S2, S3 and
 the clamp, and the photocurrent drawn out of PD. Definitions:
 
   * a frame ends where S2's command rises (S2 closes; the channel then idles holding OUT); its output

@@ -7,7 +7,8 @@ bench reads it (arclume.measure.glint.frames: OUT 400 ns after S2 closes, the ph
 opens); its charge is that photocurrent times its exposure, the interval from the clamp's command
 falling to S3's (the clamp opens, then S3 opens). The first frame, from the operating point, is not
 read. OUT above dark against charge gives linear_range_v and inl_pct as the range bench does
-(arclume.measure.linearity, 1 % INL, 1.4 V span), with each frame's point.
+(arclume.measure.linearity, 1 % INL, 1.4 V span), with each frame's point; where no point reaches
+1.4 V above dark, inl_pct is not printed (its row then fails as not measured) and linear_range_v is.
 
 Usage, as the bench's post script: python3 -m arclume.measure.range_x4 [run folder]
 """
@@ -49,7 +50,13 @@ def figures(wave):
         result[f"frame{k:02d}_out_v"] = ok
     result["dark_v"] = out[0]
     result["linear_range_v"] = linearity.linear_range(q, out, MAX_INL)
-    result["inl_pct"] = 100.0 * linearity.inl_over_span(q, out, SPAN_V)
+    # INL is quoted over the 1.4 V span only: where no point reaches it (a channel whose gain has
+    # fallen) inl_pct is left out, so that its row reads "not measured" and fails, while the linear
+    # range is printed and fails its own limit
+    try:
+        result["inl_pct"] = 100.0 * linearity.inl_over_span(q, out, SPAN_V)
+    except linearity.LinearityError as exc:
+        print(f"range_x4: inl_pct not printed: {exc}", file=sys.stderr)
     return result
 
 

@@ -85,10 +85,31 @@ Xlogic clk rst_n start cal gain4 tint13 tint12 tint11 tint10 tint9 tint8 tint7 t
 Cnext out 0 1p
 
 * Finer time steps while the comparator decides: it regenerates from a few mV in a few ns, and steps
-* of 1 ns can decide it instead of the input (doc/notes/comparator-timestep.md). During the search and
-* its check transfer (latches at cycles 26..41 and 55, 58 after rst_n's release, 13.7..16.9 us) the
-* breakpoints of this source, which drives nothing but its own resistor, hold the steps to 0.5 ns.
-* Elsewhere steps stay at 5 ns or less, which the logic's interface asks
-* (doc/notes/cosim-double-clock-edge.md).
-Vfine fine 0 PULSE(0 1 {trst + 2.58u} 0.25n 0.25n 0 0.5n 6800)
-Rfine fine 0 1k
+* of 1 ns can decide it instead of the input (doc/notes/comparator-timestep.md). A calibration latches
+* at its cycles 26, 29, 32, 35, 38, 41 (the search) and 55, 58 (the check transfer); the comparator
+* evaluates from LATCH's rise, a few ns after that cycle's clock edge, and has decided within 33 ns
+* (ss). latch_steps holds the steps to 0.5 ns from 1 ns before each of those eight edges to 59 ns
+* after, with the breakpoints of sources that drive nothing but their own resistors; e0 is the clock
+* edge of the calibration's cycle 0. Elsewhere steps stay at 5 ns or less, which the logic's
+* interface asks (doc/notes/cosim-double-clock-edge.md). A deck that asks for a calibration on demand
+* adds an instance at that calibration's cycle 0 (doc/notes/latch-step-windows.md).
+.subckt latch_steps ref e0=0
+V26 s26 ref PULSE(0 1 {e0 + 26*100n - 1n} 0.25n 0.25n 0 0.5n 120)
+R26 s26 ref 1k
+V29 s29 ref PULSE(0 1 {e0 + 29*100n - 1n} 0.25n 0.25n 0 0.5n 120)
+R29 s29 ref 1k
+V32 s32 ref PULSE(0 1 {e0 + 32*100n - 1n} 0.25n 0.25n 0 0.5n 120)
+R32 s32 ref 1k
+V35 s35 ref PULSE(0 1 {e0 + 35*100n - 1n} 0.25n 0.25n 0 0.5n 120)
+R35 s35 ref 1k
+V38 s38 ref PULSE(0 1 {e0 + 38*100n - 1n} 0.25n 0.25n 0 0.5n 120)
+R38 s38 ref 1k
+V41 s41 ref PULSE(0 1 {e0 + 41*100n - 1n} 0.25n 0.25n 0 0.5n 120)
+R41 s41 ref 1k
+V55 s55 ref PULSE(0 1 {e0 + 55*100n - 1n} 0.25n 0.25n 0 0.5n 120)
+R55 s55 ref 1k
+V58 s58 ref PULSE(0 1 {e0 + 58*100n - 1n} 0.25n 0.25n 0 0.5n 120)
+R58 s58 ref 1k
+.ends latch_steps
+* the power-up calibration: its cycle 0 is the first clock edge (every 100 ns) after rst_n rises
+Xfine 0 latch_steps e0={ceil(trst/100n)*100n}

@@ -134,11 +134,14 @@ kit under `PDK_ROOT`.
 | AVDD, AVSS | 3.0-3.6 V analog supply |
 | DVDD, DVSS | 1.62-1.98 V supply of the level shifters' inputs and the decision's output |
 | PD | the CTIA input; the photodiode sits between PD and the detector common |
-| VPIX 0.45 V, VCDS 1.088 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.193 V | references, each from a source impedance with decoupling |
+| VPIX 0.45 V, VCDS 1.088 V, VCDS4 1.193 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.193 V | references, each from a source impedance with decoupling; VCDS4 is the clamp's reference in x4 |
 | IBIAS | 5 uA into the pin |
 | RST_PIX SEL CLAMP S1 S2 S3 LATCH TRIM5..0 HALF | 1.8 V controls from `arclume_ctrl`, active high |
+| G4 | 1.8 V, from `arclume_ctrl`'s gain register: 1 = x4 |
+| CMP_EN | 1.8 V, from `arclume_ctrl`: 1 = the comparator's preamplifier awake |
 | CMP | 1.8 V decision: 1 when OUT > VREF |
 | OUT | the output: dark at VREF, rising with light; drives 1 pF |
+| `arclume_ctrl`: clk, rst_n, start, cal, gain4, tint[13:0] in; cal_done, cal_sat, cal_err out | the logic at 10 MHz; start and tint synchronous to clk, cal and gain4 asynchronous |
 
 - Power-up: hold `rst_n` low for at least 10 us after AVDD and DVDD are good (the pixel climbs to its
   reset level through its 2 uA load once the bias bank's filters have settled). Calibration then runs
@@ -146,9 +149,24 @@ kit under `PDK_ROOT`.
   rises 60 cycles after the release. `cal_sat` flags an offset beyond the trim's +-62 mV; `cal_err`
   flags a front end that moved while calibration sampled it (rst_n released too early): release
   rst_n again, later (doc/notes/early-reset-check.md).
-- A frame starts on a rising edge of `start` while idle: pixel reset 0.5 us, clamp 1.5 us more, 10 us
-  of integration, then S3, S1 and S2; OUT is valid 400 ns after S2 closes (12.6 us after `start`).
-  Between frames the channel idles with the pixel in reset, the clamp closed and S2 holding OUT.
+- A frame starts on a rising edge of `start` while idle: pixel reset 0.5 us, the clamp held 0.7 us
+  more, `tint` cycles of integration (10 us at 100), then S3, S1 and S2; OUT is valid 400 ns after S2
+  closes (11.8 us after `start` at `tint` 100). Between frames the channel idles with the pixel in
+  reset, the clamp closed and S2 holding OUT.
+- Exposure: `tint[13:0]`, read with `start`, sets the clamp-open-to-S3-open interval in cycles of
+  100 ns, 10 (1 us) to 10,000 (1 ms); a value below 10 gives 10, above 10,000 gives 10,000.
+- x4 gain: raise `gain4`, then give `cal` a rising edge. The pin reaches the switches (G4) only
+  through the logic's gain register, loaded at the start of every calibration; while pin and register
+  differ `cal_done` is low, and frames run in the gain of the last calibration. In x4 the clamp takes
+  VCDS4, so that the dark level stays at VREF.
+- Calibration on demand: a rising edge of `cal` runs the whole calibration (search and check) without
+  rst_n; `cal_done` falls at once and rises when the new code is in. A `cal` or `start` that lands in
+  a frame or a calibration waits until idle.
+- The comparator sleeps (CMP_EN low) outside calibration; the logic wakes it at the first cycle of
+  every calibration. Timing diagrams of each mode are in doc/datasheet.md (Operation).
+- Overexposure: OUT rises with light to its saturation and stays there up to 1 uA of photocurrent;
+  anti-blooming holds PD above AVSS, and the next dark frame reads as before (datasheet,
+  Overexposure).
 - VCDS sits below (VREF + VBIAS)/2 because the charge amplifier's gain is below 2 (1.84-1.88 with the
   layout extracted, doc/notes/charge-amp-gain-deficit.md): the dark level then sits within the trim's
   range of VREF at code 32 (+13 to +34 mV before trim).
@@ -164,7 +182,7 @@ kit under `PDK_ROOT`.
 | `rtl/arclume_ctrl.sv` | the sequencer, offset search and its check transfer (synthesisable SystemVerilog) |
 | `model/arclume_channel_model.sv` | the real-number model of one channel (SystemVerilog, Icarus): its equations and parameters with units in their names |
 | `flow/` | the logic through the kit's stock OpenROAD flow: `run.sh`, `config.mk`, `constraint.sdc`, the corner timing `corners.tcl` (doc/flow.md) |
-| `layout/*.tcl` | the drawn blocks (charge_amp, cds_clamp, trim_dac): one Magic Tcl script each |
+| `layout/*.tcl` | the drawn blocks (charge_amp, cds_clamp, trim_dac, level_shifter): one Magic Tcl script each |
 | `benches/*.sp` | plain ngspice decks, one a bench; `benches/common/fixture.spice` is the whole-channel benches' supplies, references, clock and reset; `benches/model/` the model's Icarus tops and its pixel power-up deck; `benches/logic/` the logic bench around the model and the reset test |
 | `arclume/measure/` | measurements (numpy) that the benches' post scripts run |
 | `arclume/bench/` | the command benches: `drift`, `model` (block runs, parameters, model against transistors), `logic` (the logic bench and the reset test), `flow` (the stock OpenROAD flow) |
