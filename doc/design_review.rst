@@ -201,7 +201,8 @@ the channel as built, by hand; nothing was simulated in the review. Each finding
      - A second clamp reference VCDS4 (1.193 V) in x4, through static mode gates on the clamp's far
        side (doc/notes/charge-amp-x4.md).
      - ``cal`` rows x4_pretrim_offset (reported) and x4_residual_offset (20 seeds); ``modes`` row
-       x4_dark_after_cal_on_demand.
+       x4_dark_after_cal_on_demand. Open: one seed of 20 raises a false cal_err in x4
+       (x4_calibration_flags_seeds, signoff/pending; doc/notes/x4-check-false-flag.md).
    * - M2
      - Sleeping the comparator by its bias would starve the OTA, whose tail copies VBP_CMP.
      - serious
@@ -259,7 +260,8 @@ edges of them); each finding below is a case met that way.
        measured only on the model.
      - minor
      - The ``cal`` bench prints cal_err, cal_sat and cal_flagged for both its calibrations.
-     - ``cal`` rows calibration_flags_seeds and x4_calibration_flags_seeds (20 seeds, tt).
+     - ``cal`` rows calibration_flags_seeds and x4_calibration_flags_seeds (20 seeds, tt); the x4 row
+       is open (one false cal_err, seed 8; signoff/pending).
    * - G3
      - The five crossing corners were written out in four files.
      - minor
@@ -268,9 +270,11 @@ edges of them); each finding below is a case met that way.
    * - G4
      - The new rows threatened CI's 30 minutes.
      - serious
-     - Modes as at-parameters of existing decks; the x4 range on the readout path without the logic
-       (benches/range_x4.sp); the whole-channel decks on KLU; the logic faults judged by the
-       controller's Icarus bench; pytest on four workers.
+     - Modes as at-parameters of existing decks; the x4 range on the channel without the logic
+       (benches/range_x4.sp); the whole-channel decks on KLU; the comparator's 0.5 ns steps only
+       around each latch (doc/notes/latch-step-windows.md); the
+       wire-load fault judged on the x4 range and the logic faults on the controller's Icarus bench;
+       pytest on four workers.
      - ``.ci/run`` on a clean clone; its time in the README.
    * - G5
      - A 400 nA glint read as a valid grey (1.21 V above dark at ss, as 54 fC does) and PD fell to

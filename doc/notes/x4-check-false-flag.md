@@ -30,7 +30,17 @@ shifter's edges moved seed 8 over the edge, is not traced.
 out of reach):
 1. The check's latches taken with 0.5 ns steps (the cal bench's fine window had missed them):
    no change, the flag stays (doc/notes/latch-step-windows.md).
+2. Check B's latch one cycle later (cycle 59 in place of 58, so that OUT(c + 2) has three cycles to
+   settle as check A's code has four; cal_done then 61 edges after the release, within the 64-cycle
+   row), tried in a copy of the tree: rtl/arclume_ctrl.sv's latch cycle and check-B decision and the
+   fixture's last latch window moved to 59, nothing else. `signoff sim signoff/arclume.toml cal
+   --corner tt --samples 8` (2026-12-23, 20:52 UTC, seeds 1-8 and the nominal): seed 8's x4 flag is
+   gone (0 flags in x2 and x4 over the eight seeds), its x4 residual 3.394 mV as before, x2 residual
+   worst 2.215 mV, cal_cycles and cal4_cycles 61. Not landed: the controller's own benches
+   (benches/logic/logic_bench.sv, reset_test.sv, tests/logic/tb_arclume_ctrl.sv) hold the 60-edge
+   calibration in their tables and lane timings and must follow, then the twenty seeds and every row
+   of the whole sign-off.
 
 **Open.** The row x4_calibration_flags_seeds stands in signoff/pending with its figure (1 flag, seed 8
-of 20, tt). Ways not yet tried: the check's second latch one cycle later (cal_done at cycle 61, within
-the 64-cycle row), or the check's codes widened in x4 to the same input-referred window as x2's.
+of 20, tt). Next: land attempt 2 with the controller's benches and run the twenty seeds; another way
+not yet tried is the check's codes widened in x4 to the same input-referred window as x2's.
