@@ -201,8 +201,8 @@ the channel as built, by hand; nothing was simulated in the review. Each finding
      - A second clamp reference VCDS4 (1.193 V) in x4, through static mode gates on the clamp's far
        side (doc/notes/charge-amp-x4.md).
      - ``cal`` rows x4_pretrim_offset (reported) and x4_residual_offset (20 seeds); ``modes`` row
-       x4_dark_after_cal_on_demand. Open: one seed of 20 raises a false cal_err in x4
-       (x4_calibration_flags_seeds, signoff/pending; doc/notes/x4-check-false-flag.md).
+       x4_dark_after_cal_on_demand; ``cal`` row x4_calibration_flags_seeds (one seed of 20 raised a
+       false cal_err in x4 until check A moved a cycle earlier: doc/notes/x4-check-false-flag.md).
    * - M2
      - Sleeping the comparator by its bias would starve the OTA, whose tail copies VBP_CMP.
      - serious
@@ -259,9 +259,9 @@ edges of them); each finding below is a case met that way.
      - The residual row's 20 seeds printed no calibration flags: a false cal_err over mismatch was
        measured only on the model.
      - minor
-     - The ``cal`` bench prints cal_err, cal_sat and cal_flagged for both its calibrations.
-     - ``cal`` rows calibration_flags_seeds and x4_calibration_flags_seeds (20 seeds, tt); the x4 row
-       is open (one false cal_err, seed 8; signoff/pending).
+     - The ``cal`` bench prints cal_err, cal_sat and cal_flagged for both its calibrations; the check
+       transfer's check B has three cycles to settle, as check A (doc/notes/x4-check-false-flag.md).
+     - ``cal`` rows calibration_flags_seeds and x4_calibration_flags_seeds (20 seeds, tt).
    * - G3
      - The five crossing corners were written out in four files.
      - minor

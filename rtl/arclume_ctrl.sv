@@ -42,8 +42,10 @@
 //   49      S3 opens (4 cycles after the clamp)
 //   50      S1 opens
 //   51      S2 closes with trim = c-1, half = 0
-//   55      latch: check A, cmp must be 1 (OUT(c-1) > VREF); not made when c = 0
-//   56      trim = c+2 (half stays 0)
+//   54      latch: check A, cmp must be 1 (OUT(c-1) > VREF); not made when c = 0
+//   55      trim = c+2 (half stays 0): three cycles to settle before check B, as check A has from
+//           S2's closing (with two, OUT(c+2) in x4 was still falling at 58 for one mismatch seed and
+//           raised a false cal_err: doc/notes/x4-check-false-flag.md)
 //   58      latch: check B, cmp must be 0 (OUT(c+2) < VREF); not made when c > 61
 //   59      idle (half = 1, clamp = 1, S2 holds with the code c),
 //           cal_sat if the search ended at 0 or 63 (offset beyond the +-62 mV of the trim),
@@ -185,12 +187,12 @@ module arclume_ctrl (
           if (tt >= 6'd50) a1 = 1'b0;
           if (tt >= 6'd51) begin
             a2 = 1'b1; hf = 1'b0;
-            if (tt >= 6'd56) tr = (c > 6'd61) ? 6'd63 : c + 6'd2;
+            if (tt >= 6'd55) tr = (c > 6'd61) ? 6'd63 : c + 6'd2;
             else             tr = (c == 6'd0) ? 6'd0 : c - 6'd1;
           end
         end
         case (tt)
-          6'd26, 6'd29, 6'd32, 6'd35, 6'd38, 6'd41, 6'd55, 6'd58: la = 1'b1;
+          6'd26, 6'd29, 6'd32, 6'd35, 6'd38, 6'd41, 6'd54, 6'd58: la = 1'b1;
           default: ;
         endcase
       end
@@ -239,7 +241,7 @@ module arclume_ctrl (
             t_n = t + 6'd1;
             case (t)                           // the end of a latch cycle: the decision is in
               6'd26, 6'd29, 6'd32, 6'd35, 6'd38, 6'd41: begin code_n = decided; mask_n = bit_mask >> 1; end
-              6'd55: check_ok_n = cmp || (code == 6'd0);           // check A: OUT(c-1) above VREF
+              6'd54: check_ok_n = cmp || (code == 6'd0);           // check A: OUT(c-1) above VREF
               6'd58: begin                                         // check B: OUT(c+2) below VREF
                 mode_n = IDLE;
                 sat_n = (code == 6'd63) || (code == 6'd0);

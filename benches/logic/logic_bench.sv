@@ -690,9 +690,9 @@ module logic_bench;
       if (e >= 49) s3 = 0;
       if (e >= 50) s1 = 0;
       if (e >= 51) begin s2 = 1; hf = 0; tr = (c == 6'd0) ? 6'd0 : c - 6'd1; end
-      if (e >= 56) tr = (c > 6'd61) ? 6'd63 : c + 6'd2;
+      if (e >= 55) tr = (c > 6'd61) ? 6'd63 : c + 6'd2;
     end
-    if (e == 26 || e == 29 || e == 32 || e == 35 || e == 38 || e == 41 || e == 55 || e == 58) la = 1;
+    if (e == 26 || e == 29 || e == 32 || e == 35 || e == 38 || e == 41 || e == 54 || e == 58) la = 1;
     return pack(1, cl, s1, s3, s2, la, hf, tr, g, 1, 0);
   endfunction
   // frame cycle f (0: the edge that begins it) with n cycles of exposure: reset 0-4, pixel reset open

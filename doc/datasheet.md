@@ -31,7 +31,7 @@ core extracted unless said) and from each drawn block's own `signoff run signoff
   half unit drops (OUT rises half a step, so the search ends on the nearer code); latches at 26 + 3k,
   bit 5 - k kept while OUT(trial) > VREF. Then the check transfer: 42-44 reset state; 45 clamp opens;
   49 S3 opens (four times the search's clamp-to-S3 interval); 50 S1; 51 S2 closes with code c - 1;
-  latch at 55 (must read OUT > VREF); code c + 2; latch at 58 (must read OUT < VREF). At 59 the channel
+  latch at 54 (must read OUT > VREF); 55 code c + 2; latch at 58 (must read OUT < VREF). At 59 the channel
   idles with code c: cal_done = 1 (60 clock edges after the release), cal_sat if the code is 0 or 63,
   cal_err if a check failed. A flagged code is not to be used: release rst_n again, later.
 - **Frame** (on a rising edge of start, taken when idle): 0-4 reset state; 5 pixel reset opens, the
@@ -77,7 +77,7 @@ core extracted unless said) and from each drawn block's own `signoff run signoff
  S2      ___________ /~~~~~~~~~~~~~~~~~~~~~~~~~~\________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
  latch   __________________|_ _|_ _|_ _|_ _|_ _|____________|__|_______________________
  cal_done ______________________________________________________________/~~~~~~~~~~~~~~
-          0         18 19 21  26 ...      41 42  45   49 51  55 58 59   (cycles after release)
+          0         18 19 21  26 ...      41 42  45   49 51  54 58 59   (cycles after release)
 ```
 
 A calibration on demand in x4 after a power-up calibration in x2 (the `cal` and `modes` benches run

@@ -26,8 +26,7 @@ through the charge amplifier's closed-loop output resistance, doc/notes/comparat
 slower in x4, where the loop's feedback factor is lower. Which of the two, and how the drawn level
 shifter's edges moved seed 8 over the edge, is not traced.
 
-**Attempts** (each one recorded; the row stays in signoff/pending until it is met or three show it
-out of reach):
+**Attempts** (each one recorded):
 1. The check's latches taken with 0.5 ns steps (the cal bench's fine window had missed them):
    no change, the flag stays (doc/notes/latch-step-windows.md).
 2. Check B's latch one cycle later (cycle 59 in place of 58, so that OUT(c + 2) has three cycles to
@@ -36,11 +35,26 @@ out of reach):
    fixture's last latch window moved to 59, nothing else. `signoff sim signoff/arclume.toml cal
    --corner tt --samples 8` (2026-12-23, 20:52 UTC, seeds 1-8 and the nominal): seed 8's x4 flag is
    gone (0 flags in x2 and x4 over the eight seeds), its x4 residual 3.394 mV as before, x2 residual
-   worst 2.215 mV, cal_cycles and cal4_cycles 61. Not landed: the controller's own benches
-   (benches/logic/logic_bench.sv, reset_test.sv, tests/logic/tb_arclume_ctrl.sv) hold the 60-edge
-   calibration in their tables and lane timings and must follow, then the twenty seeds and every row
-   of the whole sign-off.
+   worst 2.215 mV, cal_cycles and cal4_cycles 61. Not landed: it moves cal_done, which the
+   controller's own benches, the datasheet and the camera's timing hold at 60 edges.
+3. **Fix, landed.** Check A's latch one cycle earlier (cycle 54 in place of 55, its decision at the
+   end of 54) and the code c + 2 applied at 55 (was 56); every edge from 58 on unchanged. Check A then
+   reads OUT(c - 1) three cycles after S2 closes (51), and check B reads OUT(c + 2) three cycles after
+   its code changes, where it had two; cal_done stays 60 edges after the release (59 on demand). The
+   files: rtl/arclume_ctrl.sv, the fixture's latch_steps window (55 to 54), the logic bench's expected
+   controls (benches/logic/logic_bench.sv). `signoff sim signoff/arclume.toml cal --corner tt
+   --samples 20 -j 8` (2026-12-23, 22:00 UTC, on the tree of commit c50f7a4 with these three files
+   changed, level shifter extracted): 0 flags in x2 and in x4 over the 20 seeds and the nominal;
+   residual worst 2.2155 mV in x2 and 3.394 mV in x4 (seed 8, as before: the code is unchanged);
+   cal_cycles and cal4_cycles 60. The whole sign-off's figures are in the README (its run named
+   there).
 
-**Open.** The row x4_calibration_flags_seeds stands in signoff/pending with its figure (1 flag, seed 8
-of 20, tt). Next: land attempt 2 with the controller's benches and run the twenty seeds; another way
-not yet tried is the check's codes widened in x4 to the same input-referred window as x2's.
+**Margin left** (seed 8, x4, read from the waveform of the run of attempt 3, OUT - VREF 2 ns before
+each latch's clock edge). Check A reads OUT(c - 1) at +6.8 mV (was +6.6 mV at cycle 55): several
+steps of margin. Check B reads OUT(c + 2) at +0.56 mV, now settled (flat over the 30 ns before the
+edge; with two cycles it was still falling through +0.6 mV at 0.6-0.7 mV per 100 ns), and the
+comparator calls it below VREF: this seed's comparator threshold lies above it (the search called
++0.85 mV below as well). So check B passes for seed 8 by a fraction of a millivolt. The flag is gone
+because OUT has settled, not because the check transfer's reading moved: it still sits about 1.7 mV
+above the search's for this seed, a term not traced (Cause, above). The row is met with that thin
+margin; the x4 residual's worst, 3.39 mV of 4, is the search's own and is unchanged by the check.
