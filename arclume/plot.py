@@ -7,17 +7,17 @@
 
 `frame` draws OUT and VREF through power-up, calibration and the frames of the `frame` bench, with
 the logic's S2 and cal_done beneath. `range` draws OUT above dark against the frame's charge, one
-curve a run folder of the `range` bench (a corner each). `settle` draws OUT after S2 closes in the
+curve a run folder of the `range` bench (a corner each; the readout path without the logic, code 32). `settle` draws OUT after S2 closes in the
 `settle` bench, with its 0.1 % band and the settling time that the row judges. `cal` draws OUT and
 VREF through the search of the `cal` bench, with the latch instants and the pre-trim and residual
 readings. All read the same wrdata files that the
-benches' figures come from, through arclume.measure.readout.
+benches' figures come from, through arclume.measure.readout (range: arclume.measure.range_path).
 """
 
 import os
 import sys
 
-from arclume.measure import readout, settling
+from arclume.measure import range_path, readout, settling
 from arclume.measure.waveform import WaveformError, column, read_wrdata
 
 # What the channel benches simulate (signoff/arclume.toml): the drawn core extracted, the rest schematic.
@@ -55,10 +55,8 @@ def plot_range(folders, png):
 
     fig, ax = plt.subplots(figsize=(6, 4))
     for folder in folders:
-        wave = read_wrdata(os.path.join(folder, "range.txt"))
-        fr = readout.frames(wave, readout.calibration(wave)["t_done"])
-        q = [f[0] * 1e15 for f in fr]
-        out = [f[1] - fr[0][1] for f in fr]
+        q, out = range_path.points(read_wrdata(os.path.join(folder, range_path.FILE)))
+        q, out = q * 1e15, out - out[0]
         ax.plot(q, out, "o-", ms=3, lw=0.8, label=os.path.basename(os.path.normpath(folder)))
     ax.axhline(readout.SPAN_V, color="grey", lw=0.6, ls="--")
     ax.set_xlabel("charge per frame (fC)")

@@ -270,8 +270,9 @@ edges of them); each finding below is a case met that way.
    * - G4
      - The new rows threatened CI's 30 minutes.
      - serious
-     - Modes as at-parameters of existing decks; the x4 range on the channel without the logic
-       (benches/range_x4.sp); the whole-channel decks on KLU; the comparator's 0.5 ns steps only
+     - Modes as at-parameters of existing decks; the range in both gains on the channel without the
+       logic (benches/range.sp, doc/notes/range-bench-time.md); the frame bench's long runs first;
+       the whole-channel decks on KLU; the comparator's 0.5 ns steps only
        around each latch (doc/notes/latch-step-windows.md); the
        wire-load fault judged on the x4 range and the logic faults on the controller's Icarus bench;
        pytest on four workers.

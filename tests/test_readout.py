@@ -189,16 +189,6 @@ def test_supply_mean_over_the_frame(tmp_path):
     assert fig["iavdd_ua"] == pytest.approx(50 + 100 * 6 / 12.6, rel=2e-3)
 
 
-def test_range_known_answer(tmp_path):
-    w = base(t_end=10e-6 + 12 * 14e-6)
-    levels = [0, 8, 16, 24, 32, 40, 46, 52, 58, 64, 70, 75]
-    for k, qfc in enumerate(levels):
-        add_frame(w, 10e-6 + 14e-6 * k, qfc * 1e-15 / 10e-6, 0.9 + 0.03 * qfc)   # 30 mV/fC, linear
-    fig = readout.range_figures(read_wrdata(write(tmp_path, w, "range") / "range.txt"))
-    assert fig["linear_range_v"] == pytest.approx(0.03 * 75, rel=1e-3)
-    assert fig["inl_pct"] == pytest.approx(0.0, abs=1e-3)
-
-
 def early(err=0.0, sat=0.0, dark_level=0.9035):
     """A calibration that ends with the given flags (1.8 V levels after cal_done), then a dark frame."""
     w = base(t_end=30e-6)

@@ -1,10 +1,10 @@
-"""Figures of the whole-channel benches (range, cal, frame, supply, early, modes,
-long_frame), from their waveforms.
+"""Figures of the whole-channel benches (cal, frame, supply, early, modes, long_frame), from their
+waveforms; the range bench, without the logic, has its own (arclume.measure.range_path).
 
 Each bench writes `<bench>.txt` in its run folder ($SIGNOFF_DIR) with ngspice's wrdata; this module
 reads it and prints `name = number` lines that signoff judges. Usage, as a bench's post script:
 
-    python3 -m arclume.measure.readout {range|cal|frame|supply|early|modes|long_frame} [run folder]
+    python3 -m arclume.measure.readout {cal|frame|supply|early|modes|long_frame} [run folder]
 
 Vectors it reads (1.8 V logic nets at the channel's ports, except OUT, VREF and the currents):
     v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) v(out) v(vrefc)
@@ -121,23 +121,6 @@ def frames(wave, t_after):
         charge = integral_over(t, iph, t_cl, t_s3)
         result.append((charge, value_at(t, out, t_s2 + VALID_NS * 1e-9), t_s2))
     return result
-
-
-def range_figures(wave):
-    cal = calibration(wave)
-    fr = frames(wave, cal["t_done"])
-    q = np.array([f[0] for f in fr])
-    out = np.array([f[1] for f in fr])
-    if len(fr) < 3:
-        raise WaveformError(f"{len(fr)} frames read; the range bench needs its dozen")
-    figures = {}
-    for k, (qk, ok) in enumerate(zip(q, out)):
-        figures[f"frame{k:02d}_charge_fc"] = qk * 1e15
-        figures[f"frame{k:02d}_out_v"] = ok
-    figures["dark_v"] = out[0]
-    figures["linear_range_v"] = linearity.linear_range(q, out, MAX_INL)
-    figures["inl_pct"] = 100.0 * linearity.inl_over_span(q, out, SPAN_V)
-    return figures
 
 
 def cal_figures(wave):
@@ -300,7 +283,7 @@ def long_frame_figures(wave):
             "dark100_offset_mv": off[0], "dark10000_offset_mv": off[1], "dark_1ms_mv": off[1] - off[0]}
 
 
-BENCHES = {"range": range_figures, "cal": cal_figures, "frame": frame_figures,
+BENCHES = {"cal": cal_figures, "frame": frame_figures,
            "supply": supply_figures, "early": early_figures, "modes": modes_figures,
            "long_frame": long_frame_figures}
 

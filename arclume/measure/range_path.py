@@ -1,16 +1,16 @@
-"""The x4 gain's linear range from the `range_x4` bench (benches/range_x4.sp): the readout path, no
-logic, twelve charge levels in frames of the controller's order.
+"""The linear range from the `range` bench (benches/range.sp): the readout path, no logic, twelve
+charge levels in frames of the controller's order, in either gain.
 
-The deck writes range_x4.txt in its run folder ($SIGNOFF_DIR) with the glint bench's vectors
-(v(out) v(pd) v(xpix.cto) v(b) v(s2_l) v(s3_l) v(cl_l) i(vphm)). Each frame is read as the glint
+The deck writes range.txt in its run folder ($SIGNOFF_DIR) with the vectors
+v(out) v(pd) v(s2_l) v(s3_l) v(cl_l) i(vphm). Each frame is read as the glint
 bench reads it (arclume.measure.glint.frames: OUT 400 ns after S2 closes, the photocurrent where S3
 opens); its charge is that photocurrent times its exposure, the interval from the clamp's command
 falling to S3's (the clamp opens, then S3 opens). The first frame, from the operating point, is not
-read. OUT above dark against charge gives linear_range_v and inl_pct as the range bench does
+read. OUT above dark against charge gives linear_range_v and inl_pct
 (arclume.measure.linearity, 1 % INL, 1.4 V span), with each frame's point; where no point reaches
 1.4 V above dark, inl_pct is not printed (its row then fails as not measured) and linear_range_v is.
 
-Usage, as the bench's post script: python3 -m arclume.measure.range_x4 [run folder]
+Usage, as the bench's post script: python3 -m arclume.measure.range_path [run folder]
 """
 
 import os
@@ -22,11 +22,12 @@ from arclume.measure import glint, linearity
 from arclume.measure.readout import MAX_INL, SPAN_V
 from arclume.measure.waveform import WaveformError, column, print_figures, read_wrdata
 
-FILE = "range_x4.txt"
+FILE = "range.txt"
 LEVELS = 12               # frames read, the first of them dark
 
 
-def figures(wave):
+def points(wave):
+    """(charge C, OUT V) of the twelve frames read, in frame order, the first of them dark."""
     t = column(wave, "time")
     frames = glint.frames(wave)[1:]            # the first frame settles from the operating point
     if len(frames) != LEVELS:
@@ -44,6 +45,11 @@ def figures(wave):
     q, out = np.array(q), np.array(out)
     if q[0] != 0.0 and q[0] > 1e-17:
         raise WaveformError("the first frame read is not dark")
+    return q, out
+
+
+def figures(wave):
+    q, out = points(wave)
     result = {}
     for k, (qk, ok) in enumerate(zip(q, out)):
         result[f"frame{k:02d}_charge_fc"] = qk * 1e15
@@ -56,7 +62,7 @@ def figures(wave):
     try:
         result["inl_pct"] = 100.0 * linearity.inl_over_span(q, out, SPAN_V)
     except linearity.LinearityError as exc:
-        print(f"range_x4: inl_pct not printed: {exc}", file=sys.stderr)
+        print(f"range: inl_pct not printed: {exc}", file=sys.stderr)
     return result
 
 
@@ -66,7 +72,7 @@ def main(argv=None):
     try:
         result = figures(read_wrdata(os.path.join(folder, FILE)))
     except (WaveformError, linearity.LinearityError) as exc:
-        print(f"range_x4: {exc}", file=sys.stderr)
+        print(f"range: {exc}", file=sys.stderr)
         return 1
     print_figures(result)
     return 0

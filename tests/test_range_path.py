@@ -1,10 +1,10 @@
-"""The x4 range's measurement (arclume.measure.range_x4) on records made here: known answers, and a
+"""The range bench's measurement (arclume.measure.range_path) on records made here: known answers, and a
 channel whose gain has fallen short of the 1.4 V span."""
 
 import numpy as np
 import pytest
 
-from arclume.measure import range_x4
+from arclume.measure import range_path
 
 PERIOD = 4.0e-6           # one frame
 T_CL = 1.005e-6           # the clamp's command falls (the clamp opens), between samples
@@ -25,13 +25,13 @@ def record(tmp_path, volts_per_fc):
     out = np.where(phase >= T_S2 + 0.1e-6, outs[k], prev[k])
     cols = [t, out, np.full_like(t, 1.5), np.where(phase >= T_S2, 1.8, 0.0),
             np.where(phase < T_S3, 1.8, 0.0), np.where(phase < T_CL, 1.8, 0.0), iph]
-    np.savetxt(tmp_path / range_x4.FILE, np.column_stack(cols), comments="",
+    np.savetxt(tmp_path / range_path.FILE, np.column_stack(cols), comments="",
                header="time v(out) v(pd) v(s2_l) v(s3_l) v(cl_l) i(vphm)")
     return tmp_path
 
 
 def run(folder, capsys):
-    rc = range_x4.main([str(folder)])
+    rc = range_path.main([str(folder)])
     cap = capsys.readouterr()
     return rc, {k.strip(): float(v) for k, _, v in (line.partition("=") for line in cap.out.splitlines())}, cap.err
 
