@@ -31,5 +31,13 @@ dark level sits at the offset before trim, up to +30 mV above VREF: the span bel
 that much smaller than after a calibration, so the figure errs low.
 
 The frame bench, the longest left (181.6 us with its logic; over 23 minutes of one core when it
-timed out in that run), starts first again (signoff/parts/frame.toml, included before the locked rows: signoff
-starts runs in the order of the rows that need them), and its time-out is 40 minutes.
+timed out in that run), keeps its rows and its deck; its time-out is 40 minutes. It does not start
+first: signoff starts the runs in the order of the locked rows that need them (tried: its bench and
+rows in a fragment included before the locked file, `.ci/run` on a clean clone of commit 99316da; the
+range and cal runs still started first), and the frame's first row is the locked file's ninth.
+
+**What would cut it further, not done.** Every whole-channel bench with the logic pays the clock's
+edges in the analog transient (above). A clock that reaches the co-simulated logic as a digital event
+alone, with the measurements taking its edges from the logic rather than from v(clk), would cut the
+time points of the frame, cal, early, modes, supply and drift benches by about the share measured
+here. It touches the fixture, ctrl_io and every whole-channel measurement, and is left for later.
