@@ -271,12 +271,12 @@ edges of them); each finding below is a case met that way.
      - The new rows threatened CI's 30 minutes.
      - serious
      - Modes as at-parameters of existing decks; the range in both gains on the channel without the
-       logic (benches/range.sp, doc/notes/range-bench-time.md); the frame bench's long runs first;
-       the whole-channel decks on KLU; the comparator's 0.5 ns steps only
+       logic (benches/range.sp, doc/notes/range-bench-time.md); the whole-channel decks on KLU; the comparator's 0.5 ns steps only
        around each latch (doc/notes/latch-step-windows.md); the
        wire-load fault judged on the x4 range and the logic faults on the controller's Icarus bench;
        pytest on four workers.
-     - ``.ci/run`` on a clean clone; its time in the README.
+     - ``.ci/run`` on a clean clone; its time in the README. Open: on the slower machine of the last
+       runs the whole of ``.ci/run`` takes longer than 30 minutes (signoff/pending).
    * - G5
      - A 400 nA glint read as a valid grey (1.21 V above dark at ss, as 54 fC does) and PD fell to
        -0.61 V.

@@ -21,79 +21,122 @@ signals. Its key figure is the column offset after start-up calibration: at most
 ## Results
 
 Every figure below comes from one whole simulation of `signoff/arclume.toml`: the `make test` of
-`.ci/run` on a clean clone of commit 6d65378 (2026-12-23, 05:21-05:44 UTC, 23 minutes on 8 cores),
-whose verdict is **SIGNOFF PASS** for arclume and for each drawn block. The earlier clean runs at
-commits d7cdf61 and 220c6b6 gave every transistor figure of this table too. The **core is
-extracted** (charge_amp, cds_clamp and trim_dac drawn in Magic, capacitance only); the other blocks
-(pixel, bias bank, comparator, shifters, kit cells) are **schematic**, with junction areas and
-estimated wire loads; the logic acts in ngspice's d_cosim where a row needs it. signoff's own table
-labels such a mixed netlist "schematic". Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors
-high, DVDD 1.62 V); ff 3.6 V 85 C (low, DVDD 1.98 V). The model, logic and flow rows are marked with
-what they come from.
+`.ci/run` on a clean clone of commit 043e431 (2026-12-23 23:47 to 2026-12-24 01:04 UTC), whose verdict is **SIGNOFF OPEN** for arclume: every
+row of the specification is met, and what fails stands in `signoff/pending` (below). The drawn
+blocks (charge_amp, cds_clamp, trim_dac and level_shifter, drawn in Magic) are simulated
+**extracted** (capacitance only); the other blocks (pixel, bias bank, comparator, down shifter, kit
+cells) are **schematic**, with junction areas and estimated wire loads; the logic acts in ngspice's
+d_cosim where a row needs it. signoff's own table labels such a mixed netlist "schematic". Corners:
+tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors high, DVDD 1.62 V); ff 3.6 V 85 C (low, DVDD
+1.98 V). The model, logic and flow rows are marked with what they come from.
+
+The specification's rows:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| linear output range above dark (1 % INL) | >= 1.4 V | 1.90 V | 1.68 V | 2.14 V | `range` (*) |
-| INL over 1.4 V above dark | <= 1 % | 0.11 % | 0.06 % | 0.16 % | `range` |
-| residual offset after calibration, worst of 20 seeds | <= 4 mV | 2.15 mV | | | `cal` |
-| offset before trim (reported) | - | 20.7..24.3 mV (20 seeds) | 12.9 mV, nominal | 34.3 mV, nominal | `cal` |
+| linear output range above dark (1 % INL) | >= 1.4 V | 1.895 V | 1.695 V | 2.121 V | `range` (*) |
+| INL over 1.4 V above dark | <= 1 % | 0.090 % | 0.097 % | 0.144 % | `range` |
+| residual offset after calibration, worst of 20 seeds | <= 4 mV | 2.22 mV (mean 0.88) | | | `cal` |
+| offset before trim (reported) | - | 17.8..21.7 mV (20 seeds) | 10.3 mV, nominal | 31.1 mV, nominal | `cal` |
 | calibration cycles (10 MHz) | <= 64 | 60 | 60 | 60 | `cal` |
-| settling to 0.1 % of a 1 V step | <= 400 ns | | 220 ns | | `settle` |
-| read noise after CDS, 85 C | <= 600 uV rms | 485 uV | | | `noise` (estimate) |
-| analog supply current over a frame | <= 200 uA | 120 uA | | | `supply` |
-| 40 fC signal after calibration | 0.75..1.7 V | 1.013 V | 0.899 V | 1.145 V | `frame` |
-| 0.4 fC (40 pA) signal after calibration | 8..16.6 mV | 10.02 mV | | | `frame` |
-| charge-amplifier loop, least phase margin | >= 60 deg | 76.0 | 75.2 | 76.0 | `ota_loop` |
-| CTIA loop, least phase margin | >= 60 deg | 89.1 | 88.8 | 89.1 | `ctia_loop` |
-| offset drift, calibrated at 27 C, code held (stretch) | <= 3 mV | 1.64 mV | | | `drift` |
-| dark offset after a calibration lit at 4 nA (own row) | <= 4 mV | 0.97 mV | 0.04 mV | 0.51 mV | `frame` |
-| 4 nA frame after 100 us idle vs back to back (own row) | <= 4 mV | 0.03 mV | 0.01 mV | 0.03 mV | `frame` |
-| calibration flags at the datasheet's power-up timing (own row) | 0 | 0 | 0 | 0 | `frame` |
-| rst_n released 2, 4.5, 6, 8 us after the supplies: flagged, or dark offset (own row) | <= 4 mV | flagged / 0.97 / 0.97 / 0.97 mV | flagged / flagged / 2.17 / 0.03 mV | flagged / 0.51 / 0.51 / 0.51 mV | `early` |
-| settling at ss, 85 C, a crossing kept as a row (own row) | <= 400 ns | | 297 ns | | `settle` |
-| real-number model against transistors on conversion gain (model: Icarus; transistors: core extracted) | <= 2 % | 0.10 % | 0.24 % | 0.06 % | `model` |
-| failed checks of the logic bench around the model (Icarus; 3,013 checks, 23 listed misses) | 0 | 0 | | | `logic` |
-| outputs unknown after reset, rst_n in every state (Icarus; 401 resets) | 0 | 0 | | | `logic` |
-| worst setup slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 91.78 ns | | | `flow` |
-| worst hold slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 0.186 ns | | | `flow` |
+| settling to 0.1 % of a 1 V step | <= 400 ns | | 224.5 ns | | `settle` |
+| read noise after CDS, 85 C | <= 600 uV rms | 491.5 uV | | | `noise` (estimate) |
+| analog supply current over a frame | <= 200 uA | 109.6 uA | | | `supply` |
+| 40 fC signal after calibration | 0.75..1.7 V | 1.0101 V | 0.9054 V | 1.1282 V | `frame` |
+| 0.4 fC (40 pA) signal after calibration | 8..16.6 mV | 9.97 mV | | | `frame` |
+| charge-amplifier loop, least phase margin | >= 60 deg | 76.2 | 75.4 | 76.2 | `ota_loop` |
+| CTIA loop, least phase margin | >= 60 deg | 88.6 | 88.0 | 88.7 | `ctia_loop` |
+| offset drift, calibrated at 27 C, code held (stretch) | <= 3 mV | 1.42 mV | | | `drift` |
+| real-number model against transistors on conversion gain (model: Icarus) | <= 2 % | 0.95 % | 0.86 % | 1.14 % | `model` |
+| failed checks of the logic bench around the model (Icarus; 5,837 checks, 30 listed misses) | 0 | 0 | | | `logic` |
+| outputs unknown after reset, rst_n in every state (Icarus; 575 resets) | 0 | 0 | | | `logic` |
+| worst setup slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 87.69 ns | | | `flow` |
+| worst hold slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 0.183 ns | | | `flow` |
 | router violations of the routed logic | 0 | 0 | | | `flow` |
 
-(*) The range bench tops at 75 fC; the figure is the whole measured span, every point within 1 % INL.
-In the `early` row "flagged" means cal_err or cal_sat rose (the figure is then 0). The rows of the
-`logic` and `flow` benches sit at one corner: no process corner bears on an RTL simulation, and the
-flow times its own slow and fast Liberty corners (ss 1.60 V -40 C, ff 1.95 V -40 C; slack at each in
-doc/flow.md). The logic bench's listed misses are cases that fail by design and stay in without
-failing the row: a front end settling exponentially in about 2 us, released early
-(doc/notes/check-transfer-decaying-climb.md).
+The project's own rows (signoff/arclume.toml and signoff/parts/), as binding as the
+specification's: the review's cases, the model's repairs (G1, G2), overexposure (G5) and the modes.
+The x4 rows run the same decks with `at` parameters (gain4 = 1).
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| dark offset after a calibration lit at 4 nA | <= 4 mV | 0.02 mV | 0.59 mV | 0.79 mV | `frame` |
+| 4 nA frame after 100 us idle vs back to back | <= 4 mV | 2.31 mV | 1.33 mV | 3.92 mV | `frame` |
+| calibration flags at the datasheet's power-up timing | 0 | 0 | 0 | 0 | `frame` |
+| rst_n released 2, 4.5, 6, 8 us after the supplies: flagged, or dark offset | <= 4 mV | flagged / 0.02 / 0.02 / 0.02 mV | flagged / 2.55 / 0.50 / 0.56 mV | 0.78 / 0.79 / 0.79 / 0.79 mV | `early` |
+| settling at ss, 85 C (a crossing kept as a row) | <= 400 ns | | 302.8 ns | | `settle` |
+| model against transistors: offset before trim (G1) | <= 1 mV | 0.04 mV | 0.05 mV | 0.76 mV | `model` |
+| model against transistors: trim code (G1) | <= 1 | 0 | 0 | 0 | `model` |
+| calibration flags over the 20 seeds, power-up in x2 (G2) | 0 | 0 | | | `cal` |
+| glint (1 uA) read above the 4 nA frame, tint 25 (G5) | >= 0 mV | 377 mV | 341 mV | 417 mV | `glint` |
+| PD's lowest level under a 1 uA glint (G5) | >= -0.3 V | 0.150 V | 0.121 V | 0.192 V | `glint` |
+| next dark frame after the glint (G5) | <= 4 mV | 0.13 mV | 1.05 mV | 0.92 mV | `glint` |
+| x4: linear range above dark (1 % INL) | >= 1.4 V | 1.692 V | 1.520 V | 1.887 V | `range` at gain4 1, tint 50 |
+| x4: INL over 1.4 V | <= 1 % | 0.136 % | 0.160 % | 0.124 % | `range` |
+| x4: settling at ss, -40 C and 85 C | <= 400 ns | | 193.7 / 267.8 ns | | `settle` |
+| x4: charge-amplifier loop, least phase margin | >= 60 deg | 80.0 | 80.7 | 79.0 | `ota_loop` |
+| x4: offset before trim (reported) | - | 18.2 mV | 8.6 mV | 29.8 mV | `cal` |
+| x4: residual offset after a calibration on demand, worst of 20 seeds | <= 4 mV | 3.39 mV (mean 1.50) | | | `cal` |
+| x4: calibration flags over the 20 seeds | 0 | 0 | | | `cal` |
+| x4: gain ratio x4 / x2, measured (reported; never taken as 2) | - | 1.783 | | | `modes` |
+| x4: 0.4 fC signal over the ratio | 8..16.6 mV | 9.96 mV (17.77 mV in x4) | | | `modes` |
+| x4: read noise at OUT, 85 C (estimate), and over the ratio | <= 600 uV x ratio | 821.5 uV; 460.6 uV over 1.783 | | | `noise` |
+| x4: dark frame after a power-up calibration in x2, gain4 raised and a calibration on demand | <= 4 mV | 0.99 mV | 0.03 mV | 2.50 mV | `modes` |
+| x4: that calibration on demand flagged | 0 | 0 | 0 | 0 | `modes` |
+| cycles of a calibration on demand | <= 64 | 60 | 60 | 60 | `cal` |
+| model against transistors in x4: gain / offset before trim / code | <= 2 % / 1 mV / 1 | 1.50 % / 0.22 mV / 0 | 1.46 % / 0.03 mV / 0 | 1.66 % / 1.00 mV / 0 | `model` |
+| exposure: 4 nA at tint 25 against tint 100, off proportion | <= 1 % | 0.01 % | 1.03 % | 1.06 % | `frame` (**unmet**, pending) |
+| readout's own dark signal over 1 ms, x2 / x4 | <= 10 mV | 0.003 / 0.005 mV | 0.0001 / 0.0001 mV | 4.00 / 6.83 mV | `dark_leak` |
+| supply current over a frame, comparator asleep | <= 112 uA | 109.6 uA | | | `supply` |
+| OUT's step as the comparator falls asleep | <= 0.2 mV | 0.093 mV | 0.045 mV | 0.097 mV | `sleep` |
+
+(*) The range bench runs the readout path without the logic, its controls in the controller's frame
+order and the trim code at 32 (doc/notes/range-bench-time.md); it tops at 75 fC (37.5 fC in x4), and
+the figure is the whole measured span where every point lies within 1 % INL. In the `early` row
+"flagged" means cal_err or cal_sat rose (the figure is then 0). The rows of the `logic` and `flow`
+benches sit at one corner: no process corner bears on an RTL simulation, and the flow times its own
+slow and fast Liberty corners (ss 1.60 V -40 C, ff 1.95 V -40 C; doc/flow.md). The logic bench's
+listed misses are cases that fail by design and stay in without failing the row: a front end
+settling exponentially in about 2 us, released early (doc/notes/check-transfer-decaying-climb.md).
+The x4 gain ratio is 1.785 at ss and 1.783 at ff (`modes`, same run). A whole 1 ms dark frame at ff
+reads 3.92 mV of dark signal (`make long-frame`, doc/long-frame.md, commit c2ed28b).
+
+Thin margins: the idle-frame row at ff (3.92 mV of 4), the model's x4 offset before trim at ff
+(1.00 mV of 1) and the x4 residual (3.39 mV of 4); the x4 check transfer of one seed passes by a
+fraction of a millivolt (doc/notes/x4-check-false-flag.md).
 
 Read noise is an estimate, as the specification says: ngspice has no periodic noise analysis, so the
 `noise` bench runs `.noise` with every switch open for the amplifiers and counts closed switches as
-kT/C of the capacitance they leave (its terms at OUT: CTIA 247, follower and column 191, bias bank
-182, OTA 268, S1 129, S3 92, trim switches 73, clamp 42 uV rms). With every block as schematic it
-gives 491.4 uV (`signoff sim signoff/arclume.toml noise --corner tt --at temp=85 --schematic`,
-2026-12-23, same commit).
+kT/C of the capacitance they leave (its terms at OUT in x2: OTA 279, CTIA 230, follower and column
+192, bias bank 155, S1 130, pixel reset 129, S3 92, trim switches 74, clamp 42, S2 19, mode switches
+19, references 11 uV rms).
 
 The drawn blocks pass their own configurations (DRC zero in KLayout and Magic, LVS match, a row on
-the block alone): `signoff run signoff/charge_amp.toml`, `cds_clamp.toml`, `trim_dac.toml`, each
-**SIGNOFF PASS** in the same CI run. The four planted faults are caught in it: a trim unit wired to
-the wrong bit fails LVS (signoff/trim_dac.toml); the bias block's OTA diode drawn ten times too wide
-fails the settling row (1942 ns); the channel top's wire load on B typed 20p for 20f leaves the block
-benches, and so the model, unchanged and fails the model's gain row (185 to 233 %); the half unit's
-drop typed at cycle 42 instead of 24 fails the logic bench (2,221 checks) (signoff/arclume.toml).
+the block alone): `signoff run signoff/charge_amp.toml`, `cds_clamp.toml`, `trim_dac.toml`,
+`level_shifter.toml`, each **SIGNOFF PASS** in the same CI run. The five planted faults are caught
+in it: a trim unit wired to the wrong bit fails LVS (signoff/trim_dac.toml); the bias block's OTA
+diode drawn ten times too wide fails the settling row; the channel top's wire load on B typed 20p for
+20f leaves the block benches, and so the model, unchanged and fails the x4 linear range; the half
+unit's drop typed at cycle 42 instead of 24 fails the logic bench; the gain register loaded in every
+frame (a gain4 change reaching the switches without a calibration) fails the controller's own bench
+(signoff/arclume.toml).
 
-What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints;
-it is empty: every row of the specification is met. Block figures, the noise budget, the model and
-its records, the logic and its flow, the crossings and the mismatch records are in
-`doc/datasheet.md`, `doc/model-records.md`, `doc/flow.md`, `doc/crossings.md` and `doc/mismatch.md`.
+What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints:
+the exposure row (1.03 % at ss and 1.06 % at ff, after three recorded attempts) and a glint against
+a 4 nA frame that saturates too (tint 400), which reads up to 133 mV below it. Block figures, the
+noise budget, the modes, overexposure, the model and its records, the logic and its flow, the
+crossings and the mismatch records are in `doc/datasheet.md`, `doc/model-records.md`, `doc/flow.md`,
+`doc/crossings.md`, `doc/mismatch.md` and `doc/long-frame.md`.
 
-Plots (drawn by `make plots` from the same CI run's waveforms; core extracted): the channel at tt
-through power-up, calibration with the detector lit, a dark, a 40 pA and a 4 nA frame, 100 us of idle
-and one more 4 nA frame (`doc/img/frame_tt.png`); OUT above dark against charge at the three corners
-(`doc/img/range.png`); the charge amplifier's settling and the calibration at ss
-(`doc/img/settle_ss.png`, `doc/img/cal_ss.png`). The residual offset over 10,000 channels of the model
-with the transistor seeds marked (`doc/img/residual_hist.png`, `make model-records`). The drawn blocks
-and the routed logic, from their GDS (`make layout-png`, `make flow-png`): `doc/img/charge_amp.png`,
-`doc/img/cds_clamp.png`, `doc/img/trim_dac.png`, `doc/img/arclume_ctrl.png`.
+Plots (drawn by `make plots` from the same CI run's waveforms; drawn blocks extracted): the channel
+at tt through power-up, calibration with the detector lit, a dark, a 40 pA and a 4 nA frame, 100 us
+of idle and one more 4 nA frame (`doc/img/frame_tt.png`); OUT above dark against charge at the three
+corners (`doc/img/range.png`); the charge amplifier's settling and the calibration at ss
+(`doc/img/settle_ss.png`, `doc/img/cal_ss.png`). The residual offset over 10,000 channels of the model with the transistor
+seeds marked (`doc/img/residual_hist.png`, `make model-records`). The drawn blocks and the routed
+logic, from their GDS (`make layout-png`, `make flow-png`): `doc/img/charge_amp.png`,
+`doc/img/cds_clamp.png`, `doc/img/trim_dac.png`, `doc/img/level_shifter.png`,
+`doc/img/arclume_ctrl.png`.
 
 ![frame at tt](doc/img/frame_tt.png)
 ![range](doc/img/range.png)
@@ -103,19 +146,23 @@ and the routed logic, from their GDS (`make layout-png`, `make flow-png`): `doc/
     make channel     # the main job: the whole channel at typical, its figures, and build/frame_tt.png
     make test        # the tests: netlists, logic and layouts from source, pytest (measurements,
                      # search logic, model bench, logic bench, flow, records, plots), then
-                     # `signoff run` whole on every configuration in
-                     # signoff/ (arclume, charge_amp, cds_clamp, trim_dac), then signoff/pending
+                     # `signoff run` whole on every configuration in signoff/ (arclume,
+                     # cds_clamp, charge_amp, level_shifter, trim_dac), then signoff/pending
 
 Both install the Python packages they import first (`make setup`, requirements.txt). `make test` is
-what `.ci/run` calls. A whole `make test` took 23 minutes on 8 cores (`.ci/run` on a clean clone of
-commit 6d65378, 2026-12-23): the whole simulation of signoff/arclume.toml 16 minutes, its planted
-faults 6 minutes (the model bench again at three corners), the drawn blocks' configurations and
-pytest the rest.
+what `.ci/run` calls. A whole `make test` took 76 minutes 29 seconds on 8 cores (`.ci/run` on
+a clean clone of commit 043e431, the run above): the whole simulation of signoff/arclume.toml 70
+minutes, its planted faults 4 minutes, pytest 2 minutes, the drawn blocks' configurations under a
+minute each. That is over the project's 30 minutes: on the same benches less the range bench's logic
+the clean run of commit 3f479e4 took 25 minutes 41 seconds the same day, on a machine that ran pytest
+1.6 to 1.9 times faster (59 s against 95-112 s). The longest runs are the frame bench's (about 40
+minutes of the clock each; their time-out, 40 minutes in that run, is now 60): every whole-channel bench with the logic pays each clock
+edge in the transient (doc/notes/range-bench-time.md). The excess stands in `signoff/pending`.
 
 Other targets: `make layout` (the GDS of the drawn blocks, build/layout/), `make layout-png` (their
 pictures in doc/img/), `make plots` (the datasheet's curves from a whole sign-off run's waveforms),
-`make crossings`, `make mismatch` and `make model-records` (records too long for CI, written to
-doc/crossings.md, doc/mismatch.md and doc/model-records.md), `make flow` (the logic through the stock
+`make crossings`, `make mismatch`, `make model-records` and `make long-frame` (records too long for
+CI, written to doc/crossings.md, doc/mismatch.md, doc/model-records.md and doc/long-frame.md), `make flow` (the logic through the stock
 OpenROAD flow into build/flow) and `make flow-png` (its picture), `make test-logic`, `make synth-logic`.
 
 The project needs `signoff`, the sign-off tool installed on this machine, and runs it whole: its

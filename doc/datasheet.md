@@ -10,16 +10,15 @@ real-number model of the channel (SystemVerilog, Icarus) whose parameters come f
 Contents: operation, pins, the channel's figures, read-noise budget, blocks, layout, crossings and
 mismatch, the real-number model and its records, the logic, known limits.
 
-**Where the figures come from.** The core (charge_amp with its OTA, cds_clamp, trim_dac) is drawn in
-Magic (layout/*.tcl) and simulated **extracted** (capacitance only); the pixel, bias bank, comparator,
-shifters and kit cells are **schematic** (junction areas, estimated wire loads between blocks). Each
-table names its run. Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors high, DVDD 1.62 V); ff
-3.6 V 85 C (low, DVDD 1.98 V). The specification's rows are in the README's table: the whole
-simulation of signoff/arclume.toml in `.ci/run` on a clean clone of commit 6d65378 (2026-12-23, 05:21-05:44 UTC) (core extracted), which gave
-every figure of the earlier run at commit d7cdf61 again. Block figures
-below come from `signoff sim signoff/arclume.toml BENCH --corner C` (2026-12-23, same design,
-core extracted unless said) and from each drawn block's own `signoff run signoff/CELL.toml`
-(2026-12-23, extracted).
+**Where the figures come from.** Four blocks are drawn in Magic (layout/*.tcl): charge_amp with its
+OTA, cds_clamp, trim_dac and level_shifter (every control's shifter); every bench simulates them
+**extracted** (capacitance only). The pixel, bias bank, comparator, down shifter and kit cells are
+**schematic** (junction areas, estimated wire loads between blocks). Each table names its run.
+Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors high, DVDD 1.62 V); ff 3.6 V 85 C (low,
+DVDD 1.98 V). Unless a table says otherwise, its figures come from the whole simulation of
+signoff/arclume.toml in `.ci/run` on a clean clone of commit 043e431 (2026-12-23 23:47 to 2026-12-24 01:04 UTC) (drawn blocks extracted), the
+run that the README's tables name, and the drawn blocks' figures from their own `signoff run
+signoff/CELL.toml` in the same run. Figures from earlier runs say so.
 
 ## Operation
 
@@ -122,22 +121,23 @@ A frame of exposure N = tint (cycles from the edge that takes start; N taken int
 | OUT | dark at VREF, rising with light; drives 1 pF |
 | arclume_ctrl: clk, rst_n, start, cal, gain4, tint[13:0], cmp in; the controls above (with g4 and cmp_en), cal_done, cal_sat, cal_err out | the logic, 10 MHz; start and tint synchronous to clk, cal and gain4 asynchronous (two-stage synchronisers) |
 
-## Channel (whole simulation of signoff/arclume.toml, CI on commit 6d65378, 2026-12-23, core extracted)
+## Channel (x2; whole simulation of signoff/arclume.toml, CI on commit 043e431)
 
 | | tt | ss | ff |
 |---|---|---|---|
-| conversion gain, 40 fC frame (`frame`) | 25.3 mV/fC | 22.5 mV/fC | 28.6 mV/fC |
-| weakest signal, 0.4 fC (`frame`) | 10.02 mV | 8.92 mV | 11.24 mV |
-| dark level after a calibration lit at 4 nA, OUT - VREF (`frame`) | +0.97 mV | -0.04 mV | +0.51 mV |
-| linear range above dark / INL over 1.4 V (`range`) | 1.90 V / 0.11 % | 1.68 V / 0.06 % | 2.14 V / 0.16 % |
+| conversion gain, 40 fC frame (`frame`) | 25.3 mV/fC | 22.6 mV/fC | 28.2 mV/fC |
+| weakest signal, 0.4 fC (`frame`) | 9.97 mV | 8.99 mV | 11.05 mV |
+| dark level after a calibration lit at 4 nA, OUT - VREF (`frame`) | +0.02 mV | -0.59 mV | +0.79 mV |
+| linear range above dark / INL over 1.4 V (`range`, no logic, code 32) | 1.895 V / 0.090 % | 1.695 V / 0.097 % | 2.121 V / 0.144 % |
 | calibration, clock edges from rst_n's release to cal_done (`cal`) | 60 | 60 | 60 |
-| residual offset (`cal`) | 2.15 mV worst of 20 seeds | 0.61 mV nominal | 0.45 mV nominal |
-| offset before trim (`cal`) | 20.7..24.3 mV (20 seeds) | 12.9 mV | 34.3 mV |
-| settling of a 1 V step to 0.1 % (`settle`) | | 220 ns (-40 C); 297 ns (85 C) | |
-| analog supply current over a frame (`supply`) | 120 uA | | |
-| read noise after CDS, 85 C, estimate (`noise`) | 485 uV rms (all schematic: 491 uV) | | |
-| offset drift, calibrated at 27 C, code held, to -40 / 85 C (`drift`) | 1.64 mV worst | | |
-| rst_n released 2 / 4.5 / 6 / 8 us after the supplies (`early`): flag, or dark offset | flagged / 0.97 / 0.97 / 0.97 mV | flagged / flagged / 2.17 / 0.03 mV | flagged / 0.51 / 0.51 / 0.51 mV |
+| residual offset (`cal`) | 2.22 mV worst of 20 seeds (mean 0.88) | 0.58 mV nominal | 0.08 mV nominal |
+| offset before trim (`cal`) | 17.8..21.7 mV (20 seeds; nominal 19.7) | 10.3 mV | 31.1 mV |
+| settling of a 1 V step to 0.1 % (`settle`) | | 224.5 ns (-40 C); 302.8 ns (85 C) | |
+| analog supply current over a frame, comparator asleep (`supply`) | 109.6 uA | | |
+| read noise after CDS, 85 C, estimate (`noise`) | 491.5 uV rms | | |
+| offset drift, calibrated at 27 C, code held, to -40 / 85 C (`drift`) | 1.42 mV worst | | |
+| rst_n released 2 / 4.5 / 6 / 8 us after the supplies (`early`): flag, or dark offset | flagged / 0.02 / 0.02 / 0.02 mV | flagged / 2.55 / 0.50 / 0.56 mV | 0.78 / 0.79 / 0.79 / 0.79 mV |
+| 4 nA frame after 100 us of idle against back to back (`frame`) | 2.31 mV | 1.33 mV | 3.92 mV |
 
 The 40 fC gain is (C1/C2) x alpha x Gsf / Cint with the charge amplifier's 1.84-1.88 in place of 2; the
 MIM corners move Cint by about +-15 %, which the ss and ff columns show. Read noise frozen into the
@@ -145,29 +145,81 @@ trim code by the single calibration transfer (about 0.3 mV rms) is invisible to 
 transient and adds to the residual offset's spread (design review R8); the real-number model carries
 it (one draw per transfer), and its record over 10,000 channels includes it (Real-number model, below).
 
-Curves from the same CI run's waveforms (`make plots PLOT_SPEC=<that run's spec folder>`, generated by
-arclume/plot.py; core extracted, the rest schematic): OUT above dark against charge at the three
-corners (`range`), the charge amplifier's settling at ss (`settle`, -40 C: the row's 220 ns), the
-calibration at ss (`cal`: the search, the check transfer and cal_done), and the whole channel at tt
-(`frame`: power-up, a lit calibration, dark, 40 pA and 4 nA frames, 100 us of idle, one more frame).
+Curves from the same run's waveforms (`make plots PLOT_SPEC=<that run's spec folder>`, generated by
+arclume/plot.py; drawn blocks extracted, the rest schematic): OUT above dark against charge at the
+three corners (`range`), the charge amplifier's settling at ss (`settle`, -40 C), the calibration at
+ss (`cal`: the search, the check transfer and cal_done, then the calibration on demand in x4), and
+the whole channel at tt (`frame`: power-up, a lit calibration, dark, 40 pA and 4 nA frames, 100 us of
+idle, one more frame, then the frames at tint 25).
 
 ![range](img/range.png)
 ![settling at ss](img/settle_ss.png)
 ![calibration at ss](img/cal_ss.png)
 ![frame at tt](img/frame_tt.png)
 
+## Modes (whole channel, same run)
+
+| | tt | ss | ff | run |
+|---|---|---|---|---|
+| x4 gain ratio, x4 over x2 (4 nA over 2.5 us in each gain, over its dark frame) | 1.783 | 1.785 | 1.783 | `modes` |
+| x4: linear range above dark / INL over 1.4 V (0 to 37.5 fC, tint 50) | 1.692 V / 0.136 % | 1.520 V / 0.160 % | 1.887 V / 0.124 % | `range` at gain4 1 |
+| x4: settling of a 1 V step to 0.1 %, -40 C / 85 C | | 193.7 / 267.8 ns | | `settle` at gain4 1 |
+| x4: charge-amplifier loop, least phase margin | 80.0 deg | 80.7 deg | 79.0 deg | `ota_loop` at gain4 1 |
+| x4: offset before trim, calibration on demand | 18.2 mV | 8.6 mV | 29.8 mV | `cal` |
+| x4: residual offset after a calibration on demand | 3.39 mV worst of 20 seeds (mean 1.50), 0 flags | 2.51 mV nominal | 1.25 mV nominal | `cal` |
+| x4: 0.4 fC signal / over the ratio | 17.77 / 9.96 mV | 15.99 / 8.96 mV | 19.68 / 11.04 mV | `modes` |
+| x4: read noise at OUT, 85 C (estimate) / over the ratio | 821.5 / 460.6 uV | | | `noise` at gain4 1 |
+| x4 dark frame after a power-up calibration in x2, gain4 raised and a calibration on demand (lit at 4 nA) | 0.99 mV, unflagged | 0.03 mV, unflagged | 2.50 mV, unflagged | `modes` |
+| cycles of a calibration on demand, from its first cycle to cal_done | 60 | 60 | 60 | `cal` |
+| exposure: 4 nA at tint 25 against tint 100, off proportion (row: 1 %) | 0.01 % | 1.03 % | 1.06 % | `frame` (**unmet**) |
+| readout's own dark signal over 1 ms (photodiode open), x2 / x4 | 0.003 / 0.005 mV | 0.0001 / 0.0001 mV | 4.00 / 6.83 mV | `dark_leak` |
+| OUT's step as the comparator falls asleep after a calibration | 0.093 mV | 0.045 mV | 0.097 mV | `sleep` |
+| analog supply current over a frame, comparator asleep (120 uA awake) | 109.6 uA | | | `supply` |
+
+The ratio is 1.78, not 2: the charge amplifier alone gives 1.98 (block figures below), and in x4 the
+clamp's capacitance divides the column's step between Cc and the larger C1 bank (alpha 0.810 against
+0.893). The x4 rows' limits that scale with the ratio use this measured ratio. **The 1 ms record**: a
+whole dark frame of tint 10,000 at ff, the channel with its logic, reads 3.92 mV of dark signal, the
+frame at tint 100 before it 0.07 mV (`make long-frame`, doc/long-frame.md, commit c2ed28b, 59
+minutes); the row above estimates the same 1 ms from a leakage rate in CI (4.00 mV in x2).
+
+## Overexposure (same run, `glint` bench)
+
+The channel saturates monotonically. Light beyond the range raises OUT to its saturation and holds it
+there: with tint 25 (a 2.5 us exposure), frames lit at 4, 10, 20, 40, 100, 200, 400, 700 and
+1,000 nA read above dark
+
+| | 4 nA | 10 nA | 40 nA | 100 nA | 400 nA | 1 uA | PD's lowest | next dark frame |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.253 V | 0.630 V | 2.109 V | 2.252 V | 2.251 V | 2.255 V | +0.150 V | 0.13 mV off |
+| ss | 0.229 V | 0.570 V | 1.903 V | 1.928 V | 1.909 V | 1.918 V | +0.121 V | 1.05 mV off |
+| ff | 0.280 V | 0.698 V | 2.330 V | 2.528 V | 2.537 V | 2.539 V | +0.192 V | 0.92 mV off |
+
+Every glint reads above the 4 nA frame (least margin 377 / 341 / 417 mV, at 10 nA), and above
+100 nA OUT stays within 20 mV of its saturation (at ss it dips 20 mV from 100 to 200 nA). The
+pixel's anti-blooming device feeds the photocurrent once the CTIA saturates, so PD stays above
++0.12 V (the row asks more than AVSS - 0.3 V), and the clamp holds for only 0.7 us after the pixel's
+reset opens, so that a glint climbs little before the clamp takes its reference
+(doc/notes/overexposure-glint.md). Not met: where the exposure is so long that the 4 nA frame
+saturates too (tint 400, 160 fC), a glint reads up to 133 mV (ss) below it; both read above the
+linear range's top, as saturated (signoff/pending).
+
 ## Read-noise budget (tt, 85 C, output-referred, `noise`, same run)
 
-| term | uV rms at OUT |
+| term | uV rms at OUT, x2 |
 |---|---|
-| CTIA (M1, M2 and the open reset switch; CL 3 pF) | 247 |
-| follower, column sink and column wire | 191 |
-| bias bank (VBP, VBN_COL feeds) | 182 |
-| charge-amplifier OTA: frozen on SUM as S3 opens 226, during the transfer 156, combined with their correlation | 268 |
-| S1's kT/C on C1 / S3's kT/C on C2 | 129 / 92 |
-| trim switches (frozen and held) / S2 held | 73 / 19 |
-| clamp's kT/C on B (9.6 pF) / references | 42 / 10 |
-| **total (rss)** | **485 (limit 600; target after the review of the first cut 510)** |
+| charge-amplifier OTA: frozen on SUM as S3 opens 235, during the transfer 163, combined with their correlation | 279 |
+| CTIA (M1, M2 and the open reset switch; CL 3 pF) | 230 |
+| follower, column sink and column wire | 192 |
+| bias bank (VBP, VBN_COL feeds) | 155 |
+| S1's kT/C on C1 / S3's kT/C on C2 | 130 / 92 |
+| pixel reset's release: the residue the 0.7 us clamp hold leaves | 129 |
+| trim switches (frozen and held) / S2 held / the gain's mode switches | 74 / 19 / 19 |
+| clamp's kT/C on B (9.6 pF) / references | 42 / 11 |
+| **total (rss)** | **491.5 (limit 600)** |
+
+In x4 the same bench gives 821.5 uV at OUT (`noise --at gain4=1`), 460.6 uV over the measured gain
+ratio 1.783, against the 600 uV that the x4 row allows there.
 
 The method (design review R5): `.noise` with every switch open for the amplifiers, each term referred
 to OUT by its gain and shaped by the CDS difference; closed switches as kT/C of the capacitance they
@@ -176,47 +228,48 @@ the amplify phase's bias, since the extracted devices lose their names); sparse 
 
 ## Blocks
 
+The block benches that no row uses (`pixel`, `trim`, `comparator`, `shifters`) ran as `signoff sim
+signoff/arclume.toml BENCH` at each corner on commit 043e431 (2026-12-24, 01:20 UTC); the drawn blocks'
+own rows come from their configurations, and the loop margins from the whole run, both named at the
+top.
+
 | block | figure | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| ctia_pixel | reset level (PD) | 1.48 V | 1.58 V | 1.39 V | `pixel` (schematic; clamp extracted) |
-| | CTIA swing at 75 fC | 1.16 V | 1.02 V | 1.33 V | `pixel` |
-| | AVDD - CTIA output at 75 fC (load headroom) | 0.61 V | 0.35 V | 0.82 V | `pixel` |
-| | front end's AVDD current in reset | 38.3 uA | 37.9 uA | 38.6 uA | `pixel` |
-| | CTIA loop, least phase margin | 89.1 deg | 88.8 deg | 89.1 deg | `ctia_loop` (whole run) |
+| ctia_pixel | reset level (PD) | 1.40 V | 1.51 V | 1.29 V | `pixel` (schematic; clamp extracted) |
+| | CTIA swing at 75 fC | 1.16 V | 1.03 V | 1.31 V | `pixel` |
+| | AVDD - CTIA output at 75 fC (load headroom) | 0.68 V | 0.40 V | 0.92 V | `pixel` |
+| | front end's AVDD current in reset | 38.3 uA | 38.0 uA | 38.7 uA | `pixel` |
+| | CTIA loop, least phase margin | 88.6 deg | 88.0 deg | 88.7 deg | `ctia_loop` (whole run) |
 | cds_clamp | alpha = dB / dCOL with C1 on B | 0.893 | 0.893 | 0.894 | signoff/cds_clamp.toml (extracted) |
 | | alpha in x4 (C1 and C1x, 2 pF, on B) | 0.810 | 0.810 | 0.811 | signoff/cds_clamp.toml (extracted) |
-| | node B at 75 fC | 2.16 V | 2.03 V | 2.31 V | `pixel` |
-| charge_amp | settling of a 1 V step, block alone | 233 ns | 229 ns | 228 ns | signoff/charge_amp.toml (extracted) |
+| | node B at 75 fC | 2.16 V | 2.04 V | 2.29 V | `pixel` |
+| charge_amp | settling of a 1 V step, block alone | 232 ns | 229 ns | 227 ns | signoff/charge_amp.toml (extracted) |
 | | closed-loop gain dOUT/dB | 1.876 | 1.891 | 1.857 | signoff/charge_amp.toml (extracted) |
 | | loop, least phase margin | 76.2 deg | 75.4 deg | 76.2 deg | `ota_loop` |
-| | x4: settling of a 1 V step, block alone | 204 ns | 202 ns | 199 ns | signoff/charge_amp.toml (extracted) |
-| | x4: closed-loop gain dOUT/dB | 3.716 | 3.749 | 3.675 | signoff/charge_amp.toml (extracted) |
+| | x4: settling of a 1 V step, block alone | 204 ns | 202 ns | 198 ns | signoff/charge_amp.toml (extracted) |
+| | x4: closed-loop gain dOUT/dB | 3.716 | 3.751 | 3.675 | signoff/charge_amp.toml (extracted) |
 | | x4: loop, least phase margin | 80.0 deg | 80.7 deg | 79.0 deg | `ota_loop --at gain4=1` |
-| | OTA supply current, either gain | 67.6 uA | 63.2 uA | 70.9 uA | `charge_amp_block` |
-| trim_dac | step, in the channel | 2.002 mV | 2.190 mV | 1.823 mV | `trim` |
-| | worst DNL / INL | 0.012 / 0.040 LSB | 0.010 / 0.024 LSB | 0.014 / 0.064 LSB | `trim` |
+| | OTA supply current, either gain | 67.6 uA | 63.2 uA | 70.9 uA | benches/charge_amp_block.sp (a block run of the `model` bench; run of 2026-12-23 before the level shifter was drawn) |
+| trim_dac | step, in the channel | 2.001 mV | 2.190 mV | 1.822 mV | `trim` |
+| | worst DNL / INL | 0.013 / 0.050 LSB | 0.010 / 0.028 LSB | 0.015 / 0.074 LSB | `trim` |
 | | worst DNL, block alone | 0.012 LSB | 0.010 LSB | 0.015 LSB | signoff/trim_dac.toml (extracted) |
-| | half unit | 0.57 LSB | 0.58 LSB | 0.56 LSB | `trim` |
-| comparator | offset (nominal) | -0.014 mV | 0.000 mV | -0.016 mV | `comparator` (schematic) |
-| | hysteresis | 0.11 mV | 0.10 mV | 0.08 mV | `comparator` |
-| | latch command to CMP, slowest | 22.1 ns | 32.8 ns | 18.6 ns | `comparator` |
-| | supply current | 13.1 uA | 11.3 uA | 14.9 uA | `comparator` |
-| level_shifter | delay rise / fall (Y) | 0.39 / 2.28 ns | 0.53 / 2.96 ns | 0.32 / 1.95 ns | `shifters` (schematic) |
+| | half unit | 0.55 LSB | 0.58 LSB | 0.54 LSB | `trim` |
+| comparator | offset (nominal) | -0.016 mV | -0.001 mV | -0.016 mV | `comparator` (schematic) |
+| | hysteresis | 0.10 mV | 0.10 mV | 0.08 mV | `comparator` |
+| | latch command to CMP, slowest | 22.5 ns | 32.0 ns | 18.2 ns | `comparator` |
+| | supply current, awake | 12.2 uA | 10.5 uA | 14.0 uA | `comparator` |
+| level_shifter | delay rise / fall (Y) | 0.42 / 2.82 ns | 0.58 / 3.69 ns | 0.34 / 2.41 ns | `shifters` (extracted) |
 | | static AVDD current | 0.03 nA | 0.01 nA | 1.1 nA | `shifters` |
-| down_shifter | delay rise / fall | 0.19 / 0.73 ns | 0.28 / 1.05 ns | 0.14 / 0.57 ns | `shifters` |
+| down_shifter | delay rise / fall | 0.19 / 0.77 ns | 0.28 / 1.11 ns | 0.14 / 0.61 ns | `shifters` (schematic) |
 
 **Gain x4 (blocks).** G4 high (static, AVDD level, changed only in the reset state) joins a second C1
 bank C1x to C1 (C1/C2 = 4 with C2 unchanged, so the trim step and S3's injection at OUT stay as in x2),
 switches the band limit CL out (x4 then settles faster than x2), and makes the clamp take VCDS4 =
 1.193 V (the dark level before trim then sits where x2's does: trim bench, code 32, +16.2 / +7.2 /
-+26.8 mV at tt / ss / ff against x2's +15.8 / +7.5 / +25.7 mV). Settling of a 1 V step in the channel's
-`settle` bench at ss: 194 ns at -40 C and 268 ns at 85 C (x2 225 and 303 ns). The gain ratio x4/x2 as
-measured: 1.98 for the charge amplifier alone, 1.80 from the column with alpha (tt). Read noise in
-x4, tt 85 C: 819 uV against 600 uV x 1.80 = 1078 uV (`noise --at gain4=1`, an estimate; x2 490.5 uV in
-the same run). The charge_amp and cds_clamp rows above and these figures come from runs of 2026-12-23
-on the design with the x4 gain (core extracted); the channel top does not carry G4 and VCDS4 yet, so
-no whole-channel figure exists in x4, and the channel's figures elsewhere in this datasheet are those
-of the design before it (doc/notes/charge-amp-x4.md).
++26.8 mV at tt / ss / ff against x2's +15.8 / +7.5 / +25.7 mV; runs of 2026-12-23 on the design with
+the x4 gain, core extracted). The gain ratio x4/x2: 1.98 for the charge amplifier alone (block rows
+above), 1.78 for the whole channel (Modes, above), where the clamp's alpha falls from 0.893 to 0.810
+with the larger C1 bank on B (doc/notes/charge-amp-x4.md).
 
 The trim step follows the MIM corner (the kit widens every MIM side by a fixed amount, which moves a
 1.4 um unit far more than C2, and the drawn array adds 0.69 fF of wiring to every unit): the search
@@ -230,15 +283,19 @@ trim-dac-layout.md).
 | charge_amp (OTA; C1x C1 C2 C1 C1x in 2 x 5 common-centroid in 18 dummies; CL; S1-S3; mode switches MG1, MG2, MCL, MCX) | 136.8 x 82.5 um | 0 | match (29 devices, 15 ports) | doc/img/charge_amp.png |
 | cds_clamp (Cc as two stacked MIM pairs, B in the middle; clamp TG; mode gates to VCDS, VCDS4; column sink) | 96.5 x 38.0 um | 0 | match (9 devices, 11 ports) | doc/img/cds_clamp.png |
 | trim_dac (63 units and the half unit in an 8 x 8 common-centroid grid, dummy ring, 14 switches in a row) | 42.5 x 48.5 um | 0 | match | doc/img/trim_dac.png |
+| level_shifter (cross-coupled pair and its pull-downs mirrored about the cell's axis, output inverters at the ends, the DVDD inverter in a row of its own) | 15.5 x 21.8 um (337 um2) | 0 | match (10 devices, 7 ports) | doc/img/level_shifter.png |
 
 DRC is the kit's KLayout deck and Magic's full rules, LVS Magic and netgen, both from each block's
-`signoff run signoff/CELL.toml` of 2026-12-23 (SIGNOFF PASS; charge_amp and cds_clamp again after the
-x4 gain was drawn, same day). The pictures are drawn from the GDS by
-`make layout-png` (arclume/layout_png.py, KLayout's Python module).
+`signoff run signoff/CELL.toml` in the run named at the top (SIGNOFF PASS for each). The level
+shifter's own row, its worst delay from a kit buffer into 100 fF on each output, extracted: 2.81 /
+3.68 / 2.39 ns at tt / ss / ff and 3.11 ns at DVDD 1.62 V with AVDD 3.6 V, -40 C (limit 10 ns,
+signoff/level_shifter.toml; doc/notes/level-shifter-layout.md). The pictures are drawn from the GDS
+by `make layout-png` (arclume/layout_png.py, KLayout's Python module).
 
 ![charge_amp](img/charge_amp.png)
 ![cds_clamp](img/cds_clamp.png)
 ![trim_dac](img/trim_dac.png)
+![level_shifter](img/level_shifter.png)
 
 ## Crossings and mismatch
 
@@ -336,26 +393,34 @@ gives two cycles); the CTIA's lag (the front end's conversion is taken at the fr
 holds it for a 10 us exposure, not for others); a deselected pixel; noise other than one draw per
 transfer.
 
-**Model against transistors** (the `model` bench in the whole simulation of `signoff/arclume.toml`
-that `.ci/run` made on a clean clone of commit 6d65378, 2026-12-23, 05:21-05:44 UTC; the model's
-parameters from block runs with the core extracted, the whole path on transistors with the core
-extracted and the rest schematic):
+**Model against transistors** (the `model` bench in the whole simulation named at the top; the
+model's parameters from block runs with the drawn blocks extracted, the whole path on transistors
+with them extracted and the rest schematic):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| conversion gain, transistors (3 frames: 0, 20, 40 fC) | 25.325 mV/fC | 22.462 mV/fC | 28.636 mV/fC |
-| conversion gain, model, same stimulus | 25.351 mV/fC | 22.516 mV/fC | 28.653 mV/fC |
-| gain_error_pct (row model_gain, at most 2 %) | 0.104 % | 0.241 % | 0.059 % |
-| dark frame, transistors / model | 0.9010 / 0.9006 V | 0.9000 / 0.8992 V | 0.9005 / 0.8996 V |
-| offset before trim, transistors / model | 22.6 / 18.7 mV | 13.0 / 10.2 mV | 34.3 / 28.8 mV |
-| trim code after calibration, transistors / model | 43 / 41 | 38 / 37 | 51 / 48 |
-| residual after calibration, transistors / model | +1.05 / +0.60 mV | +0.58 / -0.81 mV | -0.23 / -0.44 mV |
+| conversion gain, transistors / model (3 frames: 0, 20, 40 fC) | 25.253 / 25.494 mV/fC | 22.632 / 22.827 mV/fC | 28.206 / 28.527 mV/fC |
+| gain_error_pct (row model_gain, at most 2 %) | 0.95 % | 0.86 % | 1.14 % |
+| dark frame, transistors / model | 0.9000 / 0.8996 V | 0.8994 / 0.8994 V | 0.9008 / 0.8992 V |
+| offset before trim, transistors / model (row model_pretrim, at most 1 mV apart) | 19.75 / 19.72 mV | 10.35 / 10.40 mV | 31.04 / 30.28 mV |
+| trim code after calibration, transistors / model (row model_code, at most 1 apart) | 42 / 42 | 37 / 37 | 49 / 49 |
+| residual after calibration, transistors / model | +0.44 / -0.36 mV | +0.54 / -0.59 mV | +0.37 / -0.79 mV |
+| x4 (frames of 0, 10, 20 fC): gain, transistors / model; error | 45.06 / 45.74 mV/fC; 1.50 % | 40.43 / 41.02 mV/fC; 1.46 % | 50.25 / 51.09 mV/fC; 1.66 % |
+| x4: offset before trim, transistors / model | 18.16 / 17.95 mV | 8.60 / 8.62 mV | 29.86 / 28.86 mV |
+| x4: trim code, transistors / model | 41 / 41 | 36 / 36 | 48 / 48 |
+
+G1 is met: the model's offset before trim now carries the readout's own transfer at code 32 with the
+comparator awake, which the block benches had missed (doc/notes/model-pretrim-term.md), and its codes
+equal the transistors' at every corner in both gains. Its gain reads 0.9 to 1.7 % high: its curve
+bends less than the transistors' (below). The x4 offset at ff, 1.00 mV apart, is at its row's limit.
 
 The model's parameters at each corner, with the block run each came from, are in the bench's
 params.txt (build/signoff/arclume/spec/model/CORNER/); doc/model-records.md tabulates them. The planted
 fault wire_load_units_on_b (tests/faults/wire_load_units_on_b.patch: the channel top's wire load on B
 typed 20p for 20f) leaves every block bench, and so the model, as it was, and moves the whole path's
-gain to a third: the bench prints 185 to 233 % and the row fails (caught in the same CI run).
+gain to a third; in CI the fault is judged on the x4 linear range, which falls short of 1.4 V (caught
+in the run named at the top), and the model's gain row fails on it too (185 to 233 % in the run of
+commit 6d65378).
 
 **Records on the model** (`make model-records`, run of 2026-12-23 04:28-05:18 UTC at commit e03d5d7
 with the record's own five files then uncommitted and since committed unchanged; doc/model-records.md
@@ -376,33 +441,36 @@ No record failed. The residual histogram (model, with the transistor seeds marke
 
 ## Logic
 
-`rtl/arclume_ctrl.sv`: the sequencer, the offset search and its check transfer; 42 flip-flops,
-synthesisable SystemVerilog (yosys's read_slang). Its own checks, with the figures of the `logic`
-bench in `.ci/run` on a clean clone of commit 6d65378 (2026-12-23, 05:21-05:44 UTC):
+`rtl/arclume_ctrl.sv`: the sequencer, the offset search and its check transfer, the gain register,
+calibration on demand, the exposure and the comparator's sleep; synthesisable SystemVerilog (yosys's
+read_slang). Its own checks, with the figures of the `logic` bench in the run named at the top:
 
 | check | what | result | run |
 |---|---|---|---|
-| logic bench (row logic_bench) | benches/logic/logic_bench.sv: the controller with the real-number model, self-checking: 8 channels side by side (ideal, typical, trim weights off by up to 4 %, comparator offset and hysteresis of either sign, frozen noise, all together) over pre-trim offsets from -70 to +69 mV in 1.3 mV steps and across a few steps in 0.1 mV, both saturated ends, the five known answers, a detector lit at 4 nA during calibration, dark, weak, strong, clipped and interrupted frames, 100 us of idle, start at every awkward time, rst_n in a frame and in a calibration; 564 channels released early on a climbing pixel | 3,013 checks, 0 failures; 23 listed misses (exponential climbs that the channel does not show: doc/notes/check-transfer-decaying-climb.md) | `logic` |
-| reset test (row logic_reset) | benches/logic/reset_test.sv: rst_n asserted in every state (each cycle of calibration, idle, each cycle of a frame, with start high, between and on clock edges): no output x or z, the reset state at once and through the next release | 401 assertions, 0 unknown outputs, 0 reset-state errors | `logic` |
+| logic bench (row logic_bench) | benches/logic/logic_bench.sv: the controller with the real-number model, self-checking: 8 channels side by side (ideal, typical, trim weights off by up to 4 %, comparator offset and hysteresis of either sign, frozen noise, all together) over pre-trim offsets from -70 to +69 mV in 1.3 mV steps and across a few steps in 0.1 mV, both saturated ends, the five known answers, a detector lit at 4 nA during calibration, dark, weak, strong, clipped and interrupted frames, 100 us of idle, start at every awkward time, rst_n in a frame and in a calibration; 564 channels released early on a climbing pixel; each mode's cases (gain4 toggled and cal and start raised in every state, tint at 0, 9, 10, 10,000, 10,001 and 16,383, known answers in x4) | 5,837 checks, 0 failures; 30 listed misses (exponential climbs that the channel does not show: doc/notes/check-transfer-decaying-climb.md) | `logic` |
+| reset test (row logic_reset) | benches/logic/reset_test.sv: rst_n asserted in every state (each cycle of calibration, idle, each cycle of a frame, with start high, between and on clock edges): no output x or z, the reset state at once and through the next release | 575 assertions, 0 unknown outputs, 0 reset-state errors | `logic` |
 | search bench | tests/logic/tb_arclume_ctrl.sv around an integer comparator model (make test-logic, in pytest) | all pass | pytest |
 | planted fault | tests/faults/half_unit_at_rest_in_search.patch: the half unit's drop typed at cycle 42 instead of 24 | caught by the logic bench | `signoff run`, faults |
+| planted fault of a mode | tests/faults/gain_register_loaded_in_frames.patch: the gain register loaded in every frame too, so that a gain4 change reaches the switches without a calibration | caught by the search bench (make test-logic) | `signoff run`, faults |
 
 **Through the stock OpenROAD flow** (flow/run.sh, `flow` bench; doc/flow.md): sky130hd, CORNERS =
 slow fast (ss 1.60 V -40 C, ff 1.95 V -40 C), a 100 ns clock, a 5 % derate, hold repair to 0.2 ns;
 the routed layout timed at each Liberty corner with the flow's extracted parasitics. Figures from the
-`flow` bench in the same CI run (the flow took 2.3 minutes on 2 threads); they equal doc/flow.md's.
+`flow` bench in the same run (the flow took 4.3 minutes on 2 threads there; doc/flow.md has an
+earlier run's).
 
 | figure | value |
 |---|---|
-| worst setup slack, slow / slow at 100 C / fast (row flow_setup: at least 0) | 91.78 / 92.02 / 93.92 ns |
-| worst hold slack, slow / slow at 100 C / fast (row flow_hold: at least 0) | 0.568 / 0.602 / 0.186 ns |
+| worst setup slack, slow / slow at 100 C / fast (row flow_setup: at least 0) | 87.69 / 88.50 / 92.91 ns |
+| worst hold slack, slow / slow at 100 C / fast (row flow_hold: at least 0) | 0.281 / 0.282 / 0.183 ns |
 | detailed-route violations (row flow_violations: at most 0) | 0 |
-| cells (42 flip-flops, 73 timing-repair buffers, 8 clock-tree cells, 248 other gates) / their area | 371 / 3,428 um2 (77 well taps and 562 fill cells apart) |
-| die / utilisation of the core by the logic and taps | 86.1 x 86.1 um (7,411 um2) / 54.9 % |
+| cells / their area | 534 / 5,364 um2 (136 well taps and 899 fill cells apart) |
+| die / utilisation | 11,206 um2 / 54.3 % |
 
-The routed logic (`make flow-png`, drawn by arclume/layout_png.py from the GDS of the flow's run into
-build/flow of 2026-12-23 03:21 UTC, on the same RTL and flow settings as the CI run). signoff runs no DRC or LVS on the flow's layout: the figures above are the
-stock flow's own.
+The routed logic (`make flow-png`, drawn by arclume/layout_png.py from the GDS of the `make flow`
+run of 2026-12-23 near 10:30 UTC, the controller with its modes; doc/flow.md; the check transfer's
+latch has moved a cycle since, not redrawn). signoff runs no DRC or LVS on the flow's layout: the
+figures above are the stock flow's own.
 
 ![arclume_ctrl routed](img/arclume_ctrl.png)
 
@@ -416,15 +484,25 @@ stock flow's own.
   schematic's 0.890 stands). doc/notes/charge-amp-layout.md, trim-dac-layout.md.
 - A flagged calibration (cal_err, cal_sat) needs the camera to release rst_n again; an unflagged one
   after an early release may sit up to 2.4 mV from its settled offset by design of the check.
-- The real-number model: its offset before trim sits 4 to 5.5 mV below the whole channel's, so its
-  trim codes run one to three below the transistors'; its curve bends less at the top of the range
-  (OUT above dark 0.5 % high at 75 fC at tt and ss, 1.0 % at ff); its pixel climb after power-up,
-  fitted on the front end alone (benches/model/pixel_rise.sp), settles sooner than the whole
-  channel's, so it calls two early releases right that the transistors flag (ss at 4.5 us, ff at 2 us
-  after the supplies; doc/model-records.md). Its gain, the row it is held to, agrees within 0.25 %.
+- The real-number model: its curve bends less at the top of the range (OUT above dark 0.5 % high at
+  75 fC at tt and ss, 1.0 % at ff, in the record of commit e03d5d7), so its gain reads 0.9 to 1.7 %
+  above the transistors' (row: 2 %); its x4 offset before trim at ff is 1.00 mV from the
+  transistors' (row: 1 mV); its pixel climb after power-up, fitted on the front end alone
+  (benches/model/pixel_rise.sp), settles sooner than the whole channel's, so it calls some early
+  releases right that the transistors flag (doc/model-records.md).
 - The check transfer after the search catches a front end that drifts steadily, and the channel's own
   slew-limited climb, but not every exponential settling: a front end settling with a time constant
   near 2 us, released early, can end unflagged up to 10 mV off (doc/notes/check-transfer-decaying-climb.md;
   listed misses of the logic bench). The channel asks rst_n low 10 us after the supplies.
 - The routed logic's layout is the stock flow's: signoff runs no DRC or LVS on it, and the figures
   of the Logic section are the flow's own.
+- Thin margins, each met in the run named at the top: the 4 nA frame after 100 us of idle at ff
+  (3.92 mV of 4; 0.03 mV in the run of commit 6d65378, before the modes and the overexposure
+  repair; the cause of the growth is not traced);
+  the x4 residual (3.39 mV of 4, seed 8); the x4 check transfer of seed 8, which passes by a fraction
+  of a millivolt (doc/notes/x4-check-false-flag.md).
+- Not met, in signoff/pending: the exposure's proportion at tint 25 against 100 (1.03 % at ss,
+  1.06 % at ff; row 1 %), after three recorded attempts (doc/notes/overexposure-glint.md); and a
+  glint against a 4 nA frame that saturates too (tint 400), which reads up to 133 mV below it.
+- The range bench runs the readout path without the logic, with the trim code at 32: the logic's
+  timing and the calibrated dark level are the frame, cal and modes benches' (doc/notes/range-bench-time.md).

@@ -31,7 +31,9 @@ dark level sits at the offset before trim, up to +30 mV above VREF: the span bel
 that much smaller than after a calibration, so the figure errs low.
 
 The frame bench, the longest left (181.6 us with its logic; over 23 minutes of one core when it
-timed out in that run), keeps its rows and its deck; its time-out is 40 minutes. It does not start
+timed out in that run), keeps its rows and its deck; its time-out went to 40 minutes, and then, after its runs took 39 to
+40 minutes of the clock in `.ci/run` on a clean clone of commit 043e431 (76 min 29 s in all, exit 0),
+to 60. It does not start
 first: signoff starts the runs in the order of the locked rows that need them (tried: its bench and
 rows in a fragment included before the locked file, `.ci/run` on a clean clone of commit 99316da; the
 range and cal runs still started first), and the frame's first row is the locked file's ninth.
