@@ -303,3 +303,52 @@ def test_long_frame_known_answer_and_missing_frame(tmp_path):
     add_frame(w, 10e-6, 0.0, 0.9012)
     with pytest.raises(WaveformError):
         readout.long_frame_figures(read_wrdata(write(tmp_path, w, "long_frame") / "long_frame.txt"))
+
+
+T_S2_LIT = 10e-6 + 12.2e-6 + 1e-9    # the S2 edge's mid-swing of a frame started at 10 us
+
+
+def lit_frame(tau=50e-9, step=1.2, t_end=25e-6, kick_at=None):
+    """A calibration, then one frame from 10 us whose S2 closes at 22.2 us and holds to the record's
+    end; OUT steps from 1.3 V by `step` with time constant `tau` (and a 5 mV kick of 10 ns at
+    kick_at after the edge)."""
+    w = base(t_end=t_end)
+    add_frame(w, 10e-6, 6e-9, 0.0)
+    t = w["time"]
+    w["v(s2)"] = np.maximum(w["v(s2)"], logic(t, 10e-6 + 12.2e-6))
+    after = np.clip(t - T_S2_LIT, 0, None)
+    out = 1.3 + step * (1 - np.exp(-after / tau))
+    if kick_at is not None:
+        out = out + np.where(np.abs(t - T_S2_LIT - kick_at) < 5e-9, 5e-3, 0.0)
+    w["v(out)"] = np.where(t >= 10e-6, out, w["v(out)"])
+    return w
+
+
+@pytest.mark.parametrize("tau, settled_ns", [(50e-9, 345.4), (100e-9, 690.8)])
+def test_first_frame_settling_known_answer(tmp_path, tau, settled_ns):
+    wave = read_wrdata(write(tmp_path, lit_frame(tau=tau), "first_frame") / "first_frame.txt")
+    fig = readout.first_frame_figures(wave)
+    assert fig["settling_ns"] == pytest.approx(settled_ns, abs=1.0)   # 0.1 %: tau ln(1000)
+    assert fig["step_v"] == pytest.approx(1.2, abs=1e-6)
+    assert fig["out_final_v"] == pytest.approx(2.5, abs=1e-6)
+    assert fig["cal_flagged"] == 0
+
+
+def test_first_frame_late_kick_counts(tmp_path):
+    wave = read_wrdata(write(tmp_path, lit_frame(kick_at=900e-9), "first_frame") / "first_frame.txt")
+    assert readout.first_frame_figures(wave)["settling_ns"] == pytest.approx(905.0, abs=2.0)
+
+
+@pytest.mark.parametrize("kw", [dict(step=0.8), dict(step=-1.2), dict(t_end=24.4e-6)])
+def test_first_frame_small_or_falling_step_or_short_record_fails(tmp_path, kw):
+    wave = read_wrdata(write(tmp_path, lit_frame(**kw), "first_frame") / "first_frame.txt")
+    with pytest.raises(WaveformError):
+        readout.first_frame_figures(wave)
+
+
+def test_first_frame_needs_exactly_one_frame(tmp_path):
+    w = lit_frame(t_end=40e-6)
+    t = w["time"]
+    w["v(s2)"] = logic(t, 10e-6 + 12.2e-6, 25e-6) + logic(t, 38.2e-6)   # a second frame's S2
+    with pytest.raises(WaveformError):
+        readout.first_frame_figures(read_wrdata(write(tmp_path, w, "first_frame") / "first_frame.txt"))

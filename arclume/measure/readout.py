@@ -1,10 +1,10 @@
-"""Figures of the whole-channel benches (cal, frame, supply, early, modes, long_frame), from their
-waveforms; the range bench, without the logic, has its own (arclume.measure.range_path).
+"""Figures of the whole-channel benches (cal, frame, supply, early, modes, long_frame, first_frame),
+from their waveforms; the range bench, without the logic, has its own (arclume.measure.range_path).
 
 Each bench writes `<bench>.txt` in its run folder ($SIGNOFF_DIR) with ngspice's wrdata; this module
 reads it and prints `name = number` lines that signoff judges. Usage, as a bench's post script:
 
-    python3 -m arclume.measure.readout {cal|frame|supply|early|modes|long_frame} [run folder]
+    python3 -m arclume.measure.readout {cal|frame|supply|early|modes|long_frame|first_frame} [folder]
 
 Vectors it reads (1.8 V logic nets at the channel's ports, except OUT, VREF and the currents):
     v(clk) v(rst_n) v(start) v(cal_done) v(clamp) v(s2) v(s3) v(half) v(out) v(vrefc)
@@ -32,7 +32,7 @@ import sys
 
 import numpy as np
 
-from arclume.measure import linearity
+from arclume.measure import linearity, settling
 from arclume.measure.waveform import (WaveformError, column, crossings, integral_over, mean_over,
                                       print_figures, read_wrdata, value_at)
 
@@ -201,6 +201,33 @@ def supply_figures(wave):
             "frame_us": 1e6 * (t_s2 + VALID_NS * 1e-9 - t_start)}
 
 
+FIRST_FINAL_US = (2.2, 2.4)   # OUT's final value: its mean over this window after S2 closes, S2 holding
+FIRST_MIN_STEP_V = 1.0        # the specification's settling case: a 1 V step
+
+
+def first_frame_figures(wave):
+    """The first frame after the power-up calibration, lit: OUT's settling to 0.1 % of its step from
+    S2's closing edge (the logic's S2), its final value the mean over FIRST_FINAL_US after that edge."""
+    cal = calibration(wave)
+    fr = frames(wave, cal["t_done"])
+    if len(fr) != 1:
+        raise WaveformError(f"{len(fr)} frames read, expected one lit frame after calibration")
+    t_s2 = fr[0][2]
+    t, out = column(wave, "time"), column(wave, "v(out)")
+    t_end = t_s2 + FIRST_FINAL_US[1] * 1e-6
+    if t[-1] < t_end:
+        raise WaveformError(f"the record ends {1e6 * (t[-1] - t_s2):.2f} us after S2 closes, "
+                            f"before the final window's end ({FIRST_FINAL_US[1]} us)")
+    keep = t <= t_end
+    window = (FIRST_FINAL_US[1] - FIRST_FINAL_US[0]) * 1e-6
+    ts, step, v_final = settling.settling_time(t[keep], out[keep], t_s2, final_window=window)
+    if step < FIRST_MIN_STEP_V:
+        raise WaveformError(f"OUT stepped {step:.4f} V, less than the {FIRST_MIN_STEP_V} V of the settling case")
+    err, sat = calibration_flags(wave, cal)
+    return {"cal_flagged": err or sat, "settling_ns": 1e9 * ts, "step_v": step, "out_final_v": v_final,
+            "valid_error_mv": 1e3 * (fr[0][1] - v_final)}
+
+
 def flag_at(wave, name, when):
     """A status output (cal_sat, cal_err) at a time: 1 above the clock's logic threshold. A flag may
     stay low through a whole record, so its threshold comes from the clock, which always switches."""
@@ -285,7 +312,7 @@ def long_frame_figures(wave):
 
 BENCHES = {"cal": cal_figures, "frame": frame_figures,
            "supply": supply_figures, "early": early_figures, "modes": modes_figures,
-           "long_frame": long_frame_figures}
+           "long_frame": long_frame_figures, "first_frame": first_frame_figures}
 
 
 def main(argv=None):
