@@ -2,7 +2,8 @@
 *
 * Device: charge_amp (OTA, C1 = 2 C2, CL, S1-S3; C1x and the mode switches for x4), extracted layout
 * or schematic as signoff supplies it. Gain: .param gain4 (0: x2, default; 1: x4, a row's at = {gain4 = 1}).
-* Loads as in the channel: next stage 1 pF and comparator input 0.7 pF as kit MIMs on OUT; the trim
+* Loads as in the channel: next stage 1 pF and the comparator's input awake, 0.7 pF, as kit MIMs on OUT
+* (asleep in a frame, its input is switched off OUT: the frame's load is lighter); the trim
 * array on SUM stands as 0.33 pF of kit MIM (its units' top plates are SUM, the bottom plates sit on
 * driven, quiet nets at rest).
 * Bias: VBIAS 1.30 V through 100 ohm with 100 pF decoupling; VBN_OTA from a kit nfet diode W=7 L=1

@@ -129,7 +129,9 @@ XCOUT out AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCMP out inn latch_h latch_hb en_hb cmp_h vbp AVDD AVSS comparator
 XDS cmp_h cmp AVDD AVSS DVDD DVSS down_shifter
 
-.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd}
+* the SR latch starts reset: .ic holds it through the operating point, where a .nodeset is a hint
+* that the operating point may leave (q came up high at ss once the preamplifier's inputs were switched)
+.ic v(xcmp.q)=0 v(xcmp.qb)={vdd}
 
 .control
 set num_threads=1

@@ -2,7 +2,8 @@
 *
 * Device: bias bank -> ctia_pixel (photodiode open: no photocurrent) -> column wire (4-section RC,
 * 2 kohm / 2 pF) -> cds_clamp -> charge_amp with trim_dac on SUM at code 32 (half unit at VSTEP); OUT
-* loaded by the next stage (1 pF), the comparator's input (0.7 pF) and 100 fF of wiring.
+* loaded by the next stage (1 pF), 0.7 pF standing in for the comparator (its input awake; asleep, as
+* in a frame, it is switched off OUT, which the charge amplifier drives) and 100 fF of wiring.
 * Controls: AVDD-level sources through 1 kohm with 2 ns edges and 20 fF of wiring, standing in for the
 * level shifters' outputs (their levels are the rails, which is what sets a switch's leakage).
 *

@@ -3,7 +3,8 @@
 * Device: charge_amp (ota, C1, C2, S1-S3, C1x and the mode switches) with trim_dac on SUM, biased by the
 * bias block. Gain: .param gain4 (0: x2, default; 1: x4, signoff's --at gain4=1); B sits at VCDS in x2,
 * at VCDS4 in x4.
-* Load on OUT: next stage 1 pF, comparator input 0.7 pF, wiring 0.1 pF; wiring on SUM 20 fF, on B 50 fF.
+* Load on OUT: next stage 1 pF, the comparator cell asleep (as in every frame: its input cut off, the
+* lightest load OUT has), wiring 0.1 pF; wiring on SUM 20 fF, on B 50 fF.
 *
 * Method: the return ratio of the OTA's transconductance, by double injection at the loop's two
 * ends, SUM (the OTA's input INN) and OUT (its output). Two AC runs inject 1 A into SUM and then into
@@ -27,7 +28,7 @@
 .param avdd={vdd}
 .param gain4=0
 * B at the dark level of an ideal gain: (VREF + VBIAS)/2 in x2, (VREF + 3 VBIAS)/4 in x4
-.param vbias=1.30 vcds=1.10 vcds4=1.20 vstep=0.193
+.param vbias=1.30 vcds=1.10 vcds4=1.20 vstep=0.193 vref=0.9
 
 Vavdd AVDD 0 {avdd}
 Vavss AVSS 0 0
@@ -39,6 +40,9 @@ Cvbias VBIAS 0 100p
 Vvstep vstep_s 0 {vstep}
 Rvstep vstep_s VSTEP 100
 Cvstep VSTEP 0 100p
+Vvref vref_s 0 {vref}
+Rvref vref_s VREF 100
+Cvref VREF 0 100p
 
 * B: the clamp node, VCDS (VCDS4 in x4) through the clamp gate's ~1 kohm, Cc ~8 pF to the column
 Vvb vb_s 0 {vcds + gain4*(vcds4 - vcds)}
@@ -88,9 +92,9 @@ Rtlo tlo_s TLO 1k
 Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B G4 G4_B AVDD AVSS charge_amp
 Xdac SUM VSTEP TLO THI TLO THI TLO THI TLO THI TLO THI THI TLO THI TLO AVDD AVSS trim_dac
 
-* loads: next stage 1 pF, comparator input 0.7 pF, wiring
+* loads: next stage 1 pF, the comparator asleep (LATCH low, EN_B high), wiring
 Cnext OUT 0 1p
-Ccmp OUT 0 0.7p
+Xcmp OUT VREF TLO THI THI cmp_q VBP_CMP AVDD AVSS comparator
 Cw_out OUT 0 100f
 Cw_sum SUM 0 20f
 

@@ -2,8 +2,8 @@
 *
 * Device: charge_amp (ota, C1 = 2 C2, S1-S3) with trim_dac on SUM at rest (code 32, half unit at
 * VSTEP), VBN_OTA from the bias block; schematic with estimated wiring (SUM 20 fF, OUT 100 fF,
-* B 50 fF, 20 fF on each switch control). OUT drives the next stage (1 pF) and the comparator's input
-* (0.7 pF).
+* B 50 fF, 20 fF on each switch control). OUT drives the next stage (1 pF) and the comparator cell,
+* asleep as in every frame.
 * Transfer: B holds V1 = VBIAS + 0.5 V in x2, VBIAS + 0.25 V in x4 (the clamp node: 8 pF of Cc, fed
 * through the clamp gate's ~1 kohm), so OUT steps by (C1/C2) x (V1 - VBIAS) = 1 V, from its reset level
 * (VBIAS + OTA offset) to about VBIAS + 1 V = 2.3 V, the top of the linear range.
@@ -18,7 +18,7 @@
 
 .param avdd={vdd}
 .param gain4=0
-.param vbias=1.30 vstep=0.193 v1={vbias + 0.5/(1 + gain4)}
+.param vbias=1.30 vstep=0.193 vref=0.9 v1={vbias + 0.5/(1 + gain4)}
 .param ts3=1.0u ts1=1.1u ts2=1.2u tr=2n tstop=4.4u
 
 Vavdd AVDD 0 {avdd}
@@ -31,6 +31,9 @@ Cvbias VBIAS 0 100p
 Vvstep vstep_s 0 {vstep}
 Rvstep vstep_s VSTEP 100
 Cvstep VSTEP 0 100p
+Vvref vref_s 0 {vref}
+Rvref vref_s VREF 100
+Cvref VREF 0 100p
 
 * B: the clamp node at V1, through the clamp gate's ~1 kohm, Cc ~8 pF to the column
 Vvb vb_s 0 {v1}
@@ -77,9 +80,9 @@ Rtlo tlo_s TLO 1k
 Xamp B SUM OUT VBIAS VBN_OTA S1 S1_B S2 S2_B S3 S3_B G4 G4_B AVDD AVSS charge_amp
 Xdac SUM VSTEP TLO THI TLO THI TLO THI TLO THI TLO THI THI TLO THI TLO AVDD AVSS trim_dac
 
-* loads: next stage 1 pF, comparator input 0.7 pF, wiring
+* loads: next stage 1 pF, the comparator asleep (LATCH low, EN_B high), wiring
 Cnext OUT 0 1p
-Ccmp OUT 0 0.7p
+Xcmp OUT VREF TLO THI THI cmp_q VBP_CMP AVDD AVSS comparator
 Cw_out OUT 0 100f
 Cw_sum SUM 0 20f
 

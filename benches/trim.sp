@@ -1,7 +1,8 @@
 * trim: step and DNL of the trim DAC, seen at the charge amplifier's output
 *
 * Device: charge_amp with trim_dac on SUM, VBN_OTA from the bias block; schematic with estimated
-* wiring (SUM 20 fF, OUT 100 fF, B 50 fF, 20 fF on each control). OUT drives 1 pF + 0.7 pF.
+* wiring (SUM 20 fF, OUT 100 fF, B 50 fF, 20 fF on each control). OUT drives 1 pF + 0.7 pF (the
+* comparator's input, awake as in a calibration).
 * Gain: .param gain4 (0: x2, default; 1: x4, signoff's --at gain4=1); B at VCDS in x2, VCDS4 in x4.
 * One dark transfer (B at VCDS = 1.10 V: OUT = VREF = 0.9 V at code 32), then, with S2 still closed,
 * the code steps every 400 ns; charge on SUM is conserved, so each code moves OUT by

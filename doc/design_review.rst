@@ -233,7 +233,7 @@ the channel as built, by hand; nothing was simulated in the review. Each finding
      - ``dark_leak`` row dark_signal_1ms; ``frame`` row exposure_proportion (open, signoff/pending);
        ``make long-frame`` (doc/long-frame.md).
 
-Review of the drawn core and the model (G1-G5)
+Review of the drawn core and the model (G1-G6)
 ----------------------------------------------
 
 The channel with its core drawn was tried as a new user would (the datasheet's settings, then the
@@ -285,3 +285,10 @@ edges of them); each finding below is a case met that way.
        7 cycles in place of 15 (doc/notes/overexposure-glint.md).
      - ``glint`` rows glint_not_darker, glint_pd_protected, glint_lag (every corner). Open: a glint
        against a saturated 4 nA frame at long exposures (signoff/pending).
+   * - G6
+     - First lit frame after calibration: 813 ns at ss; the sleeping comparator returned gate charge
+       onto OUT.
+     - serious
+     - Comparator inputs switched off OUT while asleep; dummy switch on INN
+       (doc/notes/first-frame-settling.md).
+     - ``first_frame_settling`` (ss).

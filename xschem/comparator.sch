@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: pfet-input preamp (diode-loaded, gain about 4.5) into a pfet-input StrongARM latch and a NAND SR latch. OUTP high when INP > INN, held until the next latch. LATCH=1 evaluates; LATCH=0 resets the StrongARM low. The preamp tail mirrors the bias block VBP_CMP diode, assumed a pfet W=4 L=1 carrying 5 uA: two such units give 10 uA. EN_B (AVDD level, the complement of the logic's cmp_en; low: awake) wakes the preamplifier: MTS in series at the tail units' sources cuts their current while asleep, their gates left on VBP_CMP, which the bias block also copies into the OTA tail.} -400 -400 0 0 0.3 0.3 {}
+T {comparator: pfet-input preamp (diode-loaded, gain about 4.5) into a pfet-input StrongARM latch and a NAND SR latch. OUTP high when INP > INN, held until the next latch. LATCH=1 evaluates; LATCH=0 resets the StrongARM low. The preamp tail mirrors the bias block VBP_CMP diode, assumed a pfet W=4 L=1 carrying 5 uA: two such units give 10 uA. EN_B (AVDD level, the complement of the logic's cmp_en; low: awake) wakes the preamplifier: MTS in series at the tail units' sources cuts their current while asleep, their gates left on VBP_CMP, which the bias block also copies into the OTA tail. Asleep, MGN/MGP open INP from MI1's gate and MGH holds that gate at INN: the pair's tail and n-well float while asleep, so with its gate on OUT a 1 V climb of OUT would push that node and its charge would come back onto OUT over microseconds.} -400 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {MT1: W=4 L=1 nf=1 -- tail unit: same W, L as the bias VBP_CMP diode (5 uA)} -100 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 1 {name=l1 lab=ts}
@@ -26,13 +26,13 @@ C {lab_pin.sym} 20 -300 0 0 1 {name=l136 lab=AVDD}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MI1 L=3 W=320 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {MI1: W=320 L=3 nf=16 -- input pair in its own n-well (body at tail): W*L = 960 um^2 gives sigma 0.55 mV for the pair; W/L 107 keeps 5 uA near weak inversion} 500 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -30 0 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 580 0 0 0 0 {name=l10 lab=INP}
+C {lab_pin.sym} 580 0 0 0 0 {name=l10 lab=gp}
 C {lab_pin.sym} 620 30 0 0 1 {name=l11 lab=pn}
 C {lab_pin.sym} 620 0 0 0 1 {name=l12 lab=tail}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 0 0 0 {name=MI2 L=3 W=320 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {MI2: W=320 L=3 nf=16 -- as MI1} 800 60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -30 0 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} 880 0 0 0 0 {name=l14 lab=INN}
+C {lab_pin.sym} 880 0 0 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 920 30 0 0 1 {name=l15 lab=pp}
 C {lab_pin.sym} 920 0 0 0 1 {name=l16 lab=tail}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=ML1 L=20 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -206,3 +206,45 @@ C {opin.sym} -600 160 0 0 {name=p129 lab=OUTP}
 C {ipin.sym} -600 200 0 0 {name=p130 lab=VBP_CMP}
 C {iopin.sym} -600 240 0 0 {name=p131 lab=AVDD}
 C {iopin.sym} -600 280 0 0 {name=p132 lab=AVSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1800 0 0 {name=MGN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {MGN: W=2 L=0.5 nf=1 -- input switch, on while awake: INP (OUT) reaches MI1's gate only in a calibration, so the sleeping pair's gate charge stays off OUT in the frames; Ron ~4 kohm into MI1's ~1.5 pF settles in ~6 ns; small, for its charge at the opening} -100 1860 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1770 0 1 1 {name=l201 lab=INP}
+C {lab_pin.sym} -20 1800 0 0 0 {name=l202 lab=EN}
+C {lab_pin.sym} 20 1830 0 1 1 {name=l203 lab=gp}
+C {lab_pin.sym} 20 1800 0 1 1 {name=l204 lab=AVSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1800 0 0 {name=MGP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MGP: W=2 L=0.5 nf=1 -- input switch pfet, beside MGN: passes OUT's reset level as well} 200 1860 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 1770 0 1 1 {name=l205 lab=gp}
+C {lab_pin.sym} 280 1800 0 0 0 {name=l206 lab=EN_B}
+C {lab_pin.sym} 320 1830 0 1 1 {name=l207 lab=INP}
+C {lab_pin.sym} 320 1800 0 1 1 {name=l208 lab=AVDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1800 0 0 {name=MGH L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {MGH: W=1 L=0.5 nf=1 -- holds MI1's gate at INN (VREF) while asleep: the pair rests balanced, at the level where it wakes and decides} 500 1860 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 1770 0 1 1 {name=l209 lab=gp}
+C {lab_pin.sym} 580 1800 0 0 0 {name=l210 lab=EN_B}
+C {lab_pin.sym} 620 1830 0 1 1 {name=l211 lab=INN}
+C {lab_pin.sym} 620 1800 0 1 1 {name=l212 lab=AVSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1800 0 0 {name=MEN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {MEN: W=1 L=0.5 nf=1 -- inverter: EN, the switch's true drive, from EN_B} 800 1860 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 1770 0 1 1 {name=l213 lab=EN}
+C {lab_pin.sym} 880 1800 0 0 0 {name=l214 lab=EN_B}
+C {lab_pin.sym} 920 1830 0 1 1 {name=l215 lab=AVSS}
+C {lab_pin.sym} 920 1800 0 1 1 {name=l216 lab=AVSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MEP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MEP: W=2 L=0.5 nf=1 -- inverter pfet} 1100 1860 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 1770 0 1 1 {name=l217 lab=AVDD}
+C {lab_pin.sym} 1180 1800 0 0 0 {name=l218 lab=EN_B}
+C {lab_pin.sym} 1220 1830 0 1 1 {name=l219 lab=EN}
+C {lab_pin.sym} 1220 1800 0 1 1 {name=l220 lab=AVDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2100 0 0 {name=MDN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {MDN: W=2 L=0.5 nf=1 -- dummy of MGN on INN, always on: both gates see the same series resistance, so the latch's kick through the pair's drain overlap leaves no offset} -100 2160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 2070 0 1 1 {name=l231 lab=INN}
+C {lab_pin.sym} -20 2100 0 0 0 {name=l232 lab=AVDD}
+C {lab_pin.sym} 20 2130 0 1 1 {name=l233 lab=gn}
+C {lab_pin.sym} 20 2100 0 1 1 {name=l234 lab=AVSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2100 0 0 {name=MDP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MDP: W=2 L=0.5 nf=1 -- dummy of MGP, always on} 200 2160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 2070 0 1 1 {name=l235 lab=gn}
+C {lab_pin.sym} 280 2100 0 0 0 {name=l236 lab=AVSS}
+C {lab_pin.sym} 320 2130 0 1 1 {name=l237 lab=INN}
+C {lab_pin.sym} 320 2100 0 1 1 {name=l238 lab=AVDD}

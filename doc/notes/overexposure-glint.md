@@ -42,6 +42,12 @@ cycles puts all three corners within the exposure row's 1 %: 7 is the least wors
 exposure_proportion stays in signoff/pending with its figures (the three holds above are its
 recorded attempts).
 
+On the whole channel (`frame` bench, hold 7) the row read 1.03 % at ss and 1.06 % at ff until the
+comparator's inputs were switched off OUT while it sleeps (doc/notes/first-frame-settling.md): the
+tint-100 frame, the first lit one after the calibration, had carried the sleeping comparator's tail.
+With that repair it reads 0.21 / 0.88 / 1.39 % (tt / ss / ff; `signoff sim signoff/arclume.toml
+frame`, 2026-12-24): ss now within 1 %, ff further out, the row still pending.
+
 **Glints at the rows' tints.** With the hold at 7 the `glint` row holds at every corner (its figures
 in the README); OUT rises with light to its saturation and stays there up to 1 uA, and the next dark
 frame reads within 1.3 mV (ss).
