@@ -20,8 +20,10 @@ signals. Its key figure is the column offset after start-up calibration: at most
 
 ## Results
 
-Every figure below comes from one whole simulation of `signoff/arclume.toml`: the `make test` of
-`.ci/run` on a clean clone of commit 043e431 (2026-12-23 23:47 to 2026-12-24 01:04 UTC), whose verdict is **SIGNOFF OPEN** for arclume: every
+Every figure below comes from one simulation of every bench of `signoff/arclume.toml` but `logic`
+and `flow` (`signoff sim signoff/arclume.toml BENCHES -j 8`, commit fa45faa, 2026-12-24 15:07 to
+15:30 UTC); the `logic` and `flow` rows come from the `make test` of `.ci/run` on a clean clone of
+commit 043e431 (2026-12-23 23:47 to 2026-12-24 01:04 UTC), and the logic has not changed since. Every
 row of the specification is met, and what fails stands in `signoff/pending` (below). The drawn
 blocks (charge_amp, cds_clamp, trim_dac and level_shifter, drawn in Magic) are simulated
 **extracted** (capacitance only); the other blocks (pixel, bias bank, comparator, down shifter, kit
@@ -34,20 +36,20 @@ The specification's rows:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| linear output range above dark (1 % INL) | >= 1.4 V | 1.895 V | 1.695 V | 2.121 V | `range` (*) |
-| INL over 1.4 V above dark | <= 1 % | 0.090 % | 0.097 % | 0.144 % | `range` |
-| residual offset after calibration, worst of 20 seeds | <= 4 mV | 2.22 mV (mean 0.88) | | | `cal` |
-| offset before trim (reported) | - | 17.8..21.7 mV (20 seeds) | 10.3 mV, nominal | 31.1 mV, nominal | `cal` |
+| linear output range above dark (1 % INL) | >= 1.4 V | 1.899 V | 1.698 V | 2.126 V | `range` (*) |
+| INL over 1.4 V above dark | <= 1 % | 0.132 % | 0.079 % | 0.187 % | `range` |
+| residual offset after calibration, worst of 20 seeds | <= 4 mV | 2.00 mV (mean 0.74) | | | `cal` |
+| offset before trim (reported) | - | 17.6..21.5 mV (20 seeds) | 10.2 mV, nominal | 30.8 mV, nominal | `cal` |
 | calibration cycles (10 MHz) | <= 64 | 60 | 60 | 60 | `cal` |
-| settling to 0.1 % of a 1 V step | <= 400 ns | | 224.5 ns | | `settle` |
-| read noise after CDS, 85 C | <= 600 uV rms | 491.5 uV | | | `noise` (estimate) |
+| settling to 0.1 % of a 1 V step | <= 400 ns | | 183.9 ns | | `settle` |
+| read noise after CDS, 85 C | <= 600 uV rms | 507.4 uV | | | `noise` (estimate) |
 | analog supply current over a frame | <= 200 uA | 109.6 uA | | | `supply` |
-| 40 fC signal after calibration | 0.75..1.7 V | 1.0101 V | 0.9054 V | 1.1282 V | `frame` |
-| 0.4 fC (40 pA) signal after calibration | 8..16.6 mV | 9.97 mV | | | `frame` |
-| charge-amplifier loop, least phase margin | >= 60 deg | 76.2 | 75.4 | 76.2 | `ota_loop` |
+| 40 fC signal after calibration | 0.75..1.7 V | 1.0123 V | 0.9067 V | 1.1319 V | `frame` |
+| 0.4 fC (40 pA) signal after calibration | 8..16.6 mV | 9.99 mV | | | `frame` |
+| charge-amplifier loop, least phase margin | >= 60 deg | 75.1 | 74.5 | 74.9 | `ota_loop` |
 | CTIA loop, least phase margin | >= 60 deg | 88.6 | 88.0 | 88.7 | `ctia_loop` |
-| offset drift, calibrated at 27 C, code held (stretch) | <= 3 mV | 1.42 mV | | | `drift` |
-| real-number model against transistors on conversion gain (model: Icarus) | <= 2 % | 0.95 % | 0.86 % | 1.14 % | `model` |
+| offset drift, calibrated at 27 C, code held (stretch) | <= 3 mV | 1.40 mV | | | `drift` |
+| real-number model against transistors on conversion gain (model: Icarus) | <= 2 % | 0.73 % | 0.72 % | 0.81 % | `model` |
 | failed checks of the logic bench around the model (Icarus; 5,837 checks, 30 listed misses) | 0 | 0 | | | `logic` |
 | outputs unknown after reset, rst_n in every state (Icarus; 575 resets) | 0 | 0 | | | `logic` |
 | worst setup slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 87.69 ns | | | `flow` |
@@ -60,35 +62,36 @@ The x4 rows run the same decks with `at` parameters (gain4 = 1).
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| dark offset after a calibration lit at 4 nA | <= 4 mV | 0.02 mV | 0.59 mV | 0.79 mV | `frame` |
-| 4 nA frame after 100 us idle vs back to back | <= 4 mV | 2.31 mV | 1.33 mV | 3.92 mV | `frame` |
+| dark offset after a calibration lit at 4 nA | <= 4 mV | 0.43 mV | 0.90 mV | 0.19 mV | `frame` |
+| 4 nA frame after 100 us idle vs back to back | <= 4 mV | 0.002 mV | 0.013 mV | 0.002 mV | `frame` |
 | calibration flags at the datasheet's power-up timing | 0 | 0 | 0 | 0 | `frame` |
-| rst_n released 2, 4.5, 6, 8 us after the supplies: flagged, or dark offset | <= 4 mV | flagged / 0.02 / 0.02 / 0.02 mV | flagged / 2.55 / 0.50 / 0.56 mV | 0.78 / 0.79 / 0.79 / 0.79 mV | `early` |
-| settling at ss, 85 C (a crossing kept as a row) | <= 400 ns | | 302.8 ns | | `settle` |
-| model against transistors: offset before trim (G1) | <= 1 mV | 0.04 mV | 0.05 mV | 0.76 mV | `model` |
-| model against transistors: trim code (G1) | <= 1 | 0 | 0 | 0 | `model` |
+| rst_n released 2, 4.5, 6, 8 us after the supplies: flagged, or dark offset | <= 4 mV | flagged / 0.43 / 0.43 / 0.43 mV | flagged / 2.86 / 0.81 / 0.87 mV | 2.00 / 0.19 / 0.19 / 0.19 mV | `early` |
+| settling at ss, 85 C (a crossing kept as a row) | <= 400 ns | | 248.5 ns | | `settle` |
+| settling of a 1 V step in the first lit frame after a calibration, whole channel with its logic | <= 400 ns | | 187.3 ns | | `first_frame` |
+| model against transistors: offset before trim (G1) | <= 1 mV | 0.08 mV | 0.01 mV | 0.75 mV | `model` |
+| model against transistors: trim code (G1) | <= 1 | 0 | 0 | 1 | `model` |
 | calibration flags over the 20 seeds, power-up in x2 (G2) | 0 | 0 | | | `cal` |
 | glint (1 uA) read above the 4 nA frame, tint 25 (G5) | >= 0 mV | 377 mV | 341 mV | 417 mV | `glint` |
 | PD's lowest level under a 1 uA glint (G5) | >= -0.3 V | 0.150 V | 0.121 V | 0.192 V | `glint` |
-| next dark frame after the glint (G5) | <= 4 mV | 0.13 mV | 1.05 mV | 0.92 mV | `glint` |
-| x4: linear range above dark (1 % INL) | >= 1.4 V | 1.692 V | 1.520 V | 1.887 V | `range` at gain4 1, tint 50 |
-| x4: INL over 1.4 V | <= 1 % | 0.136 % | 0.160 % | 0.124 % | `range` |
-| x4: settling at ss, -40 C and 85 C | <= 400 ns | | 193.7 / 267.8 ns | | `settle` |
-| x4: charge-amplifier loop, least phase margin | >= 60 deg | 80.0 | 80.7 | 79.0 | `ota_loop` |
-| x4: offset before trim (reported) | - | 18.2 mV | 8.6 mV | 29.8 mV | `cal` |
-| x4: residual offset after a calibration on demand, worst of 20 seeds | <= 4 mV | 3.39 mV (mean 1.50) | | | `cal` |
+| next dark frame after the glint (G5) | <= 4 mV | 0.51 mV | 1.28 mV | 0.36 mV | `glint` |
+| x4: linear range above dark (1 % INL) | >= 1.4 V | 1.697 V | 1.524 V | 1.892 V | `range` at gain4 1, tint 50 |
+| x4: INL over 1.4 V | <= 1 % | 0.100 % | 0.044 % | 0.166 % | `range` |
+| x4: settling at ss, -40 C and 85 C | <= 400 ns | | 138.0 / 192.2 ns | | `settle` |
+| x4: charge-amplifier loop, least phase margin | >= 60 deg | 80.7 | 82.1 | 79.2 | `ota_loop` |
+| x4: offset before trim (reported) | - | 17.8 mV | 8.2 mV | 29.3 mV | `cal` |
+| x4: residual offset after a calibration on demand, worst of 20 seeds | <= 4 mV | 2.84 mV (mean 1.38) | | | `cal` |
 | x4: calibration flags over the 20 seeds | 0 | 0 | | | `cal` |
 | x4: gain ratio x4 / x2, measured (reported; never taken as 2) | - | 1.783 | | | `modes` |
-| x4: 0.4 fC signal over the ratio | 8..16.6 mV | 9.96 mV (17.77 mV in x4) | | | `modes` |
-| x4: read noise at OUT, 85 C (estimate), and over the ratio | <= 600 uV x ratio | 821.5 uV; 460.6 uV over 1.783 | | | `noise` |
-| x4: dark frame after a power-up calibration in x2, gain4 raised and a calibration on demand | <= 4 mV | 0.99 mV | 0.03 mV | 2.50 mV | `modes` |
+| x4: 0.4 fC signal over the ratio | 8..16.6 mV | 10.00 mV (17.84 mV in x4) | | | `modes` |
+| x4: read noise at OUT, 85 C (estimate), and over the ratio | <= 600 uV x ratio | 863.1 uV; 484.0 uV over 1.783 | | | `noise` |
+| x4: dark frame after a power-up calibration in x2, gain4 raised and a calibration on demand | <= 4 mV | 0.17 mV | 0.85 mV | 1.03 mV | `modes` |
 | x4: that calibration on demand flagged | 0 | 0 | 0 | 0 | `modes` |
 | cycles of a calibration on demand | <= 64 | 60 | 60 | 60 | `cal` |
-| model against transistors in x4: gain / offset before trim / code | <= 2 % / 1 mV / 1 | 1.50 % / 0.22 mV / 0 | 1.46 % / 0.03 mV / 0 | 1.66 % / 1.00 mV / 0 | `model` |
-| exposure: 4 nA at tint 25 against tint 100, off proportion | <= 1 % | 0.01 % | 1.03 % | 1.06 % | `frame` (**unmet**, pending) |
+| model against transistors in x4: gain / offset before trim / code | <= 2 % / 1 mV / 1 | 1.29 % / 0.26 mV / 0 | 1.32 % / 0.09 mV / 0 | 1.35 % / 0.89 mV / 0 | `model` |
+| exposure: 4 nA at tint 25 against tint 100, off proportion | <= 1 % | 0.21 % | 0.88 % | 1.39 % | `frame` (**unmet**, pending) |
 | readout's own dark signal over 1 ms, x2 / x4 | <= 10 mV | 0.003 / 0.005 mV | 0.0001 / 0.0001 mV | 4.00 / 6.83 mV | `dark_leak` |
 | supply current over a frame, comparator asleep | <= 112 uA | 109.6 uA | | | `supply` |
-| OUT's step as the comparator falls asleep | <= 0.2 mV | 0.093 mV | 0.045 mV | 0.097 mV | `sleep` |
+| OUT's step as the comparator falls asleep | <= 0.2 mV | 0.051 mV | 0.027 mV | 0.047 mV | `sleep` |
 
 (*) The range bench runs the readout path without the logic, its controls in the controller's frame
 order and the trim code at 32 (doc/notes/range-bench-time.md); it tops at 75 fC (37.5 fC in x4), and
@@ -101,20 +104,20 @@ settling exponentially in about 2 us, released early (doc/notes/check-transfer-d
 The x4 gain ratio is 1.785 at ss and 1.783 at ff (`modes`, same run). A whole 1 ms dark frame at ff
 reads 3.92 mV of dark signal (`make long-frame`, doc/long-frame.md, commit c2ed28b).
 
-Thin margins: the idle-frame row at ff (3.92 mV of 4), the model's x4 offset before trim at ff
-(1.00 mV of 1) and the x4 residual (3.39 mV of 4); the x4 check transfer of one seed passes by a
-fraction of a millivolt (doc/notes/x4-check-false-flag.md).
+Thin margins: the model's trim code at ff (1 of 1) and its x4 offset before trim at ff (0.89 mV of
+1).
 
 Read noise is an estimate, as the specification says: ngspice has no periodic noise analysis, so the
 `noise` bench runs `.noise` with every switch open for the amplifiers and counts closed switches as
-kT/C of the capacitance they leave (its terms at OUT in x2: OTA 279, CTIA 230, follower and column
-192, bias bank 155, S1 130, pixel reset 129, S3 92, trim switches 74, clamp 42, S2 19, mode switches
-19, references 11 uV rms).
+kT/C of the capacitance they leave (its terms at OUT in x2: OTA 306, CTIA 229, follower and column
+191, bias bank 155, S1 130, pixel reset 129, S3 92, trim switches 74, mode switches 23, clamp 42, S2
+21, references 11 uV rms). OUT's load in a frame is the next stage and the sleeping comparator, whose
+input is then switched off OUT.
 
 The drawn blocks pass their own configurations (DRC zero in KLayout and Magic, LVS match, a row on
 the block alone): `signoff run signoff/charge_amp.toml`, `cds_clamp.toml`, `trim_dac.toml`,
-`level_shifter.toml`, each **SIGNOFF PASS** in the same CI run. The five planted faults are caught
-in it: a trim unit wired to the wrong bit fails LVS (signoff/trim_dac.toml); the bias block's OTA
+`level_shifter.toml`, each **SIGNOFF PASS** in the CI run of commit 043e431. The five planted faults
+are caught in that run: a trim unit wired to the wrong bit fails LVS (signoff/trim_dac.toml); the bias block's OTA
 diode drawn ten times too wide fails the settling row; the channel top's wire load on B typed 20p for
 20f leaves the block benches, and so the model, unchanged and fails the x4 linear range; the half
 unit's drop typed at cycle 42 instead of 24 fails the logic bench; the gain register loaded in every
@@ -122,13 +125,14 @@ frame (a gain4 change reaching the switches without a calibration) fails the con
 (signoff/arclume.toml).
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints:
-the exposure row (1.03 % at ss and 1.06 % at ff, after three recorded attempts) and a glint against
+the exposure row (1.39 % at ff, after three recorded attempts) and a glint against
 a 4 nA frame that saturates too (tint 400), which reads up to 133 mV below it. Block figures, the
 noise budget, the modes, overexposure, the model and its records, the logic and its flow, the
 crossings and the mismatch records are in `doc/datasheet.md`, `doc/model-records.md`, `doc/flow.md`,
 `doc/crossings.md`, `doc/mismatch.md` and `doc/long-frame.md`.
 
-Plots (drawn by `make plots` from the same CI run's waveforms; drawn blocks extracted): the channel
+Plots (drawn by `make plots PLOT_SPEC=build/sim/all/spec` from the waveforms of the run of commit
+fa45faa named above; drawn blocks extracted): the channel
 at tt through power-up, calibration with the detector lit, a dark, a 40 pA and a 4 nA frame, 100 us
 of idle and one more 4 nA frame (`doc/img/frame_tt.png`); OUT above dark against charge at the three
 corners (`doc/img/range.png`); the charge amplifier's settling and the calibration at ss
@@ -151,13 +155,16 @@ logic, from their GDS (`make layout-png`, `make flow-png`): `doc/img/charge_amp.
 
 Both install the Python packages they import first (`make setup`, requirements.txt). `make test` is
 what `.ci/run` calls. A whole `make test` took 76 minutes 29 seconds on 8 cores (`.ci/run` on
-a clean clone of commit 043e431, the run above): the whole simulation of signoff/arclume.toml 70
+a clean clone of commit 043e431): the whole simulation of signoff/arclume.toml 70
 minutes, its planted faults 4 minutes, pytest 2 minutes, the drawn blocks' configurations under a
 minute each. That is over the project's 30 minutes: on the same benches less the range bench's logic
 the clean run of commit 3f479e4 took 25 minutes 41 seconds the same day, on a machine that ran pytest
 1.6 to 1.9 times faster (59 s against 95-112 s). The longest runs are the frame bench's (about 40
 minutes of the clock each; their time-out, 40 minutes in that run, is now 60): every whole-channel bench with the logic pays each clock
-edge in the transient (doc/notes/range-bench-time.md). The excess stands in `signoff/pending`.
+edge in the transient (doc/notes/range-bench-time.md). The excess stands in `signoff/pending`. The
+`first_frame` bench, added since, is one run at ss of 32 us with the logic: 1.9 CPU-minutes alone
+on this machine, 3.1 with five other runs beside it.
+The benches of the run of commit fa45faa above took 176 CPU-minutes (23 minutes on 8 cores).
 
 Other targets: `make layout` (the GDS of the drawn blocks, build/layout/), `make layout-png` (their
 pictures in doc/img/), `make plots` (the datasheet's curves from a whole sign-off run's waveforms),
@@ -198,7 +205,8 @@ kit under `PDK_ROOT`.
   rst_n again, later (doc/notes/early-reset-check.md).
 - A frame starts on a rising edge of `start` while idle: pixel reset 0.5 us, the clamp held 0.7 us
   more, `tint` cycles of integration (10 us at 100), then S3, S1 and S2; OUT is valid 400 ns after S2
-  closes (11.8 us after `start` at `tint` 100). Between frames the channel idles with the pixel in
+  closes (11.8 us after `start` at `tint` 100): a 1 V step settles to 0.1 % in 187 ns at ss, -40 C,
+  in the first lit frame after a calibration too (`first_frame`). Between frames the channel idles with the pixel in
   reset, the clamp closed and S2 holding OUT.
 - Exposure: `tint[13:0]`, read with `start`, sets the clamp-open-to-S3-open interval in cycles of
   100 ns, 10 (1 us) to 10,000 (1 ms); a value below 10 gives 10, above 10,000 gives 10,000.
@@ -209,8 +217,8 @@ kit under `PDK_ROOT`.
 - Calibration on demand: a rising edge of `cal` runs the whole calibration (search and check) without
   rst_n; `cal_done` falls at once and rises when the new code is in. A `cal` or `start` that lands in
   a frame or a calibration waits until idle.
-- The comparator sleeps (CMP_EN low) outside calibration; the logic wakes it at the first cycle of
-  every calibration. Timing diagrams of each mode are in doc/datasheet.md (Operation).
+- The comparator sleeps (CMP_EN low) outside calibration, its input switched off OUT; the logic wakes
+  it at the first cycle of every calibration. Timing diagrams of each mode are in doc/datasheet.md (Operation).
 - Overexposure: OUT rises with light to its saturation and stays there up to 1 uA of photocurrent;
   anti-blooming holds PD above AVSS, and the next dark frame reads as before (datasheet,
   Overexposure).

@@ -15,10 +15,12 @@ OTA, cds_clamp, trim_dac and level_shifter (every control's shifter); every benc
 **extracted** (capacitance only). The pixel, bias bank, comparator, down shifter and kit cells are
 **schematic** (junction areas, estimated wire loads between blocks). Each table names its run.
 Corners: tt 3.3 V 27 C; ss 3.0 V -40 C (MIM and resistors high, DVDD 1.62 V); ff 3.6 V 85 C (low,
-DVDD 1.98 V). Unless a table says otherwise, its figures come from the whole simulation of
-signoff/arclume.toml in `.ci/run` on a clean clone of commit 043e431 (2026-12-23 23:47 to 2026-12-24 01:04 UTC) (drawn blocks extracted), the
-run that the README's tables name, and the drawn blocks' figures from their own `signoff run
-signoff/CELL.toml` in the same run. Figures from earlier runs say so.
+DVDD 1.98 V). Unless a table says otherwise, its figures come from one simulation of every bench of
+signoff/arclume.toml but `logic` and `flow` (`signoff sim signoff/arclume.toml BENCHES -j 8` on
+commit fa45faa, 2026-12-24 15:07 to 15:30 UTC; drawn blocks extracted), the run that the README's
+tables name; the logic's and the flow's figures, and the drawn blocks' from their own `signoff run
+signoff/CELL.toml`, come from `.ci/run` on a clean clone of commit 043e431 (2026-12-23 23:47 to
+2026-12-24 01:04 UTC), and none of those has changed since. Figures from earlier runs say so.
 
 ## Operation
 
@@ -38,7 +40,8 @@ signoff/CELL.toml` in the same run. Figures from earlier runs say so.
   up the light's ramp, while a glint can climb only 0.7 us at the CTIA's slew before the clamp takes
   its reference: doc/notes/overexposure-glint.md); 12 clamp opens, integration of N = tint cycles;
   N + 12 S3 opens; N + 13 S1 opens; N + 14 S2 closes with the code; OUT is valid 400 ns later
-  (11.8 us after start at N = 100). From N + 15 the channel idles: pixel reset and clamp closed, S2
+  (11.8 us after start at N = 100; a 1 V step settles to 0.1 % in 187 ns at ss, -40 C, in the first
+  lit frame after a calibration too: `first_frame`). From N + 15 the channel idles: pixel reset and clamp closed, S2
   holding OUT. It stays busy 8 cycles after S2 closes (OUT valid, then held 400 ns for the next
   stage): the next frame or calibration starts at N + 22 at the earliest.
 - **Exposure (tint[13:0]).** The clamp-open-to-S3-open interval in cycles of 100 ns, read at the edge
@@ -63,7 +66,9 @@ signoff/CELL.toml` in the same run. Figures from earlier runs say so.
 - **Comparator asleep (cmp_en, inside the channel).** The comparator's preamplifier is awake from the
   first cycle of every calibration (2.6 us before its first latch) to 5 cycles after cal_done rises,
   asleep otherwise (its tail units cut at their sources; VBP_CMP, which also sets the OTA's tail, is
-  left alone). Its sleep moves OUT by a settled 0.1 mV or less; it lands once OUT has been valid after
+  left alone; its input switched off OUT and the pair's gates held at VREF, so that a sleeping
+  pair takes no charge from OUT as OUT climbs in a frame). Its sleep moves OUT by a settled 0.1 mV
+  or less; it lands once OUT has been valid after
   the calibration (doc/notes/comparator-sleep-kick.md).
 - **Idle.** After calibration and after each frame the channel idles with the pixel in reset, the
   clamp closed and S2 holding OUT with the code; the comparator sleeps. A lit pixel never saturates
@@ -121,23 +126,24 @@ A frame of exposure N = tint (cycles from the edge that takes start; N taken int
 | OUT | dark at VREF, rising with light; drives 1 pF |
 | arclume_ctrl: clk, rst_n, start, cal, gain4, tint[13:0], cmp in; the controls above (with g4 and cmp_en), cal_done, cal_sat, cal_err out | the logic, 10 MHz; start and tint synchronous to clk, cal and gain4 asynchronous (two-stage synchronisers) |
 
-## Channel (x2; whole simulation of signoff/arclume.toml, CI on commit 043e431)
+## Channel (x2; the run of commit fa45faa)
 
 | | tt | ss | ff |
 |---|---|---|---|
-| conversion gain, 40 fC frame (`frame`) | 25.3 mV/fC | 22.6 mV/fC | 28.2 mV/fC |
-| weakest signal, 0.4 fC (`frame`) | 9.97 mV | 8.99 mV | 11.05 mV |
-| dark level after a calibration lit at 4 nA, OUT - VREF (`frame`) | +0.02 mV | -0.59 mV | +0.79 mV |
-| linear range above dark / INL over 1.4 V (`range`, no logic, code 32) | 1.895 V / 0.090 % | 1.695 V / 0.097 % | 2.121 V / 0.144 % |
+| conversion gain, 40 fC frame (`frame`) | 25.3 mV/fC | 22.7 mV/fC | 28.3 mV/fC |
+| weakest signal, 0.4 fC (`frame`) | 9.99 mV | 9.00 mV | 11.08 mV |
+| dark level after a calibration lit at 4 nA, OUT - VREF (`frame`) | -0.43 mV | -0.90 mV | +0.19 mV |
+| linear range above dark / INL over 1.4 V (`range`, no logic, code 32) | 1.899 V / 0.132 % | 1.698 V / 0.079 % | 2.126 V / 0.187 % |
 | calibration, clock edges from rst_n's release to cal_done (`cal`) | 60 | 60 | 60 |
-| residual offset (`cal`) | 2.22 mV worst of 20 seeds (mean 0.88) | 0.58 mV nominal | 0.08 mV nominal |
-| offset before trim (`cal`) | 17.8..21.7 mV (20 seeds; nominal 19.7) | 10.3 mV | 31.1 mV |
-| settling of a 1 V step to 0.1 % (`settle`) | | 224.5 ns (-40 C); 302.8 ns (85 C) | |
+| residual offset (`cal`) | 2.00 mV worst of 20 seeds (mean 0.74) | 0.41 mV nominal | 0.19 mV nominal |
+| offset before trim (`cal`) | 17.6..21.5 mV (20 seeds; nominal 19.6) | 10.2 mV | 30.8 mV |
+| settling of a 1 V step to 0.1 % (`settle`) | | 183.9 ns (-40 C); 248.5 ns (85 C) | |
+| settling of a 1 V step to 0.1 %, first lit frame after a calibration, whole channel with its logic (`first_frame`) | | 187.3 ns (-40 C) | |
 | analog supply current over a frame, comparator asleep (`supply`) | 109.6 uA | | |
-| read noise after CDS, 85 C, estimate (`noise`) | 491.5 uV rms | | |
-| offset drift, calibrated at 27 C, code held, to -40 / 85 C (`drift`) | 1.42 mV worst | | |
-| rst_n released 2 / 4.5 / 6 / 8 us after the supplies (`early`): flag, or dark offset | flagged / 0.02 / 0.02 / 0.02 mV | flagged / 2.55 / 0.50 / 0.56 mV | 0.78 / 0.79 / 0.79 / 0.79 mV |
-| 4 nA frame after 100 us of idle against back to back (`frame`) | 2.31 mV | 1.33 mV | 3.92 mV |
+| read noise after CDS, 85 C, estimate (`noise`) | 507.4 uV rms | | |
+| offset drift, calibrated at 27 C, code held, to -40 / 85 C (`drift`) | 1.40 mV worst | | |
+| rst_n released 2 / 4.5 / 6 / 8 us after the supplies (`early`): flag, or dark offset | flagged / 0.43 / 0.43 / 0.43 mV | flagged / 2.86 / 0.81 / 0.87 mV | 2.00 / 0.19 / 0.19 / 0.19 mV |
+| 4 nA frame after 100 us of idle against back to back (`frame`) | 0.002 mV | 0.013 mV | 0.002 mV |
 
 The 40 fC gain is (C1/C2) x alpha x Gsf / Cint with the charge amplifier's 1.84-1.88 in place of 2; the
 MIM corners move Cint by about +-15 %, which the ss and ff columns show. Read noise frozen into the
@@ -145,7 +151,7 @@ trim code by the single calibration transfer (about 0.3 mV rms) is invisible to 
 transient and adds to the residual offset's spread (design review R8); the real-number model carries
 it (one draw per transfer), and its record over 10,000 channels includes it (Real-number model, below).
 
-Curves from the same run's waveforms (`make plots PLOT_SPEC=<that run's spec folder>`, generated by
+Curves from the same run's waveforms (`make plots PLOT_SPEC=build/sim/all/spec`, generated by
 arclume/plot.py; drawn blocks extracted, the rest schematic): OUT above dark against charge at the
 three corners (`range`), the charge amplifier's settling at ss (`settle`, -40 C), the calibration at
 ss (`cal`: the search, the check transfer and cal_done, then the calibration on demand in x4), and
@@ -162,18 +168,18 @@ idle, one more frame, then the frames at tint 25).
 | | tt | ss | ff | run |
 |---|---|---|---|---|
 | x4 gain ratio, x4 over x2 (4 nA over 2.5 us in each gain, over its dark frame) | 1.783 | 1.785 | 1.783 | `modes` |
-| x4: linear range above dark / INL over 1.4 V (0 to 37.5 fC, tint 50) | 1.692 V / 0.136 % | 1.520 V / 0.160 % | 1.887 V / 0.124 % | `range` at gain4 1 |
-| x4: settling of a 1 V step to 0.1 %, -40 C / 85 C | | 193.7 / 267.8 ns | | `settle` at gain4 1 |
-| x4: charge-amplifier loop, least phase margin | 80.0 deg | 80.7 deg | 79.0 deg | `ota_loop` at gain4 1 |
-| x4: offset before trim, calibration on demand | 18.2 mV | 8.6 mV | 29.8 mV | `cal` |
-| x4: residual offset after a calibration on demand | 3.39 mV worst of 20 seeds (mean 1.50), 0 flags | 2.51 mV nominal | 1.25 mV nominal | `cal` |
-| x4: 0.4 fC signal / over the ratio | 17.77 / 9.96 mV | 15.99 / 8.96 mV | 19.68 / 11.04 mV | `modes` |
-| x4: read noise at OUT, 85 C (estimate) / over the ratio | 821.5 / 460.6 uV | | | `noise` at gain4 1 |
-| x4 dark frame after a power-up calibration in x2, gain4 raised and a calibration on demand (lit at 4 nA) | 0.99 mV, unflagged | 0.03 mV, unflagged | 2.50 mV, unflagged | `modes` |
+| x4: linear range above dark / INL over 1.4 V (0 to 37.5 fC, tint 50) | 1.697 V / 0.100 % | 1.524 V / 0.044 % | 1.892 V / 0.166 % | `range` at gain4 1 |
+| x4: settling of a 1 V step to 0.1 %, -40 C / 85 C | | 138.0 / 192.2 ns | | `settle` at gain4 1 |
+| x4: charge-amplifier loop, least phase margin | 80.7 deg | 82.1 deg | 79.2 deg | `ota_loop` at gain4 1 |
+| x4: offset before trim, calibration on demand | 17.8 mV | 8.2 mV | 29.3 mV | `cal` |
+| x4: residual offset after a calibration on demand | 2.84 mV worst of 20 seeds (mean 1.38), 0 flags | 2.05 mV nominal | 0.61 mV nominal | `cal` |
+| x4: 0.4 fC signal / over the ratio | 17.84 / 10.00 mV | 16.03 / 8.98 mV | 19.75 / 11.08 mV | `modes` |
+| x4: read noise at OUT, 85 C (estimate) / over the ratio | 863.1 / 484.0 uV | | | `noise` at gain4 1 |
+| x4 dark frame after a power-up calibration in x2, gain4 raised and a calibration on demand (lit at 4 nA) | 0.17 mV, unflagged | 0.85 mV, unflagged | 1.03 mV, unflagged | `modes` |
 | cycles of a calibration on demand, from its first cycle to cal_done | 60 | 60 | 60 | `cal` |
-| exposure: 4 nA at tint 25 against tint 100, off proportion (row: 1 %) | 0.01 % | 1.03 % | 1.06 % | `frame` (**unmet**) |
+| exposure: 4 nA at tint 25 against tint 100, off proportion (row: 1 %) | 0.21 % | 0.88 % | 1.39 % | `frame` (**unmet**) |
 | readout's own dark signal over 1 ms (photodiode open), x2 / x4 | 0.003 / 0.005 mV | 0.0001 / 0.0001 mV | 4.00 / 6.83 mV | `dark_leak` |
-| OUT's step as the comparator falls asleep after a calibration | 0.093 mV | 0.045 mV | 0.097 mV | `sleep` |
+| OUT's step as the comparator falls asleep after a calibration | 0.051 mV | 0.027 mV | 0.047 mV | `sleep` |
 | analog supply current over a frame, comparator asleep (120 uA awake) | 109.6 uA | | | `supply` |
 
 The ratio is 1.78, not 2: the charge amplifier alone gives 1.98 (block figures below), and in x4 the
@@ -191,11 +197,11 @@ there: with tint 25 (a 2.5 us exposure), frames lit at 4, 10, 20, 40, 100, 200, 
 
 | | 4 nA | 10 nA | 40 nA | 100 nA | 400 nA | 1 uA | PD's lowest | next dark frame |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.253 V | 0.630 V | 2.109 V | 2.252 V | 2.251 V | 2.255 V | +0.150 V | 0.13 mV off |
-| ss | 0.229 V | 0.570 V | 1.903 V | 1.928 V | 1.909 V | 1.918 V | +0.121 V | 1.05 mV off |
-| ff | 0.280 V | 0.698 V | 2.330 V | 2.528 V | 2.537 V | 2.539 V | +0.192 V | 0.92 mV off |
+| tt | 0.253 V | 0.630 V | 2.115 V | 2.255 V | 2.251 V | 2.255 V | +0.150 V | 0.51 mV off |
+| ss | 0.229 V | 0.570 V | 1.906 V | 1.929 V | 1.909 V | 1.919 V | +0.121 V | 1.28 mV off |
+| ff | 0.280 V | 0.698 V | 2.338 V | 2.532 V | 2.538 V | 2.539 V | +0.192 V | 0.36 mV off |
 
-Every glint reads above the 4 nA frame (least margin 377 / 341 / 417 mV, at 10 nA), and above
+Every glint reads above the 4 nA frame (least margin 377 / 341 / 418 mV, at 10 nA), and above
 100 nA OUT stays within 20 mV of its saturation (at ss it dips 20 mV from 100 to 200 nA). The
 pixel's anti-blooming device feeds the photocurrent once the CTIA saturates, so PD stays above
 +0.12 V (the row asks more than AVSS - 0.3 V), and the clamp holds for only 0.7 us after the pixel's
@@ -208,18 +214,19 @@ linear range's top, as saturated (signoff/pending).
 
 | term | uV rms at OUT, x2 |
 |---|---|
-| charge-amplifier OTA: frozen on SUM as S3 opens 235, during the transfer 163, combined with their correlation | 279 |
-| CTIA (M1, M2 and the open reset switch; CL 3 pF) | 230 |
-| follower, column sink and column wire | 192 |
+| charge-amplifier OTA: frozen on SUM as S3 opens 256, during the transfer 179, combined with their correlation | 306 |
+| CTIA (M1, M2 and the open reset switch; CL 3 pF) | 229 |
+| follower, column sink and column wire | 191 |
 | bias bank (VBP, VBN_COL feeds) | 155 |
 | S1's kT/C on C1 / S3's kT/C on C2 | 130 / 92 |
 | pixel reset's release: the residue the 0.7 us clamp hold leaves | 129 |
-| trim switches (frozen and held) / S2 held / the gain's mode switches | 74 / 19 / 19 |
+| trim switches (frozen and held) / S2 held / the gain's mode switches | 74 / 21 / 23 |
 | clamp's kT/C on B (9.6 pF) / references | 42 / 11 |
-| **total (rss)** | **491.5 (limit 600)** |
+| **total (rss)** | **507.4 (limit 600)** |
 
-In x4 the same bench gives 821.5 uV at OUT (`noise --at gain4=1`), 460.6 uV over the measured gain
-ratio 1.783, against the 600 uV that the x4 row allows there.
+OUT's load in a frame is the next stage and the sleeping comparator, whose input is then switched off
+OUT. In x4 the same bench gives 863.1 uV at OUT (`noise --at gain4=1`), 484.0 uV over the
+measured gain ratio 1.783, against the 600 uV that the x4 row allows there.
 
 The method (design review R5): `.noise` with every switch open for the amplifiers, each term referred
 to OUT by its gain and shaped by the CDS difference; closed switches as kT/C of the capacitance they
@@ -228,10 +235,9 @@ the amplify phase's bias, since the extracted devices lose their names); sparse 
 
 ## Blocks
 
-The block benches that no row uses (`pixel`, `trim`, `comparator`, `shifters`) ran as `signoff sim
-signoff/arclume.toml BENCH` at each corner on commit 043e431 (2026-12-24, 01:20 UTC); the drawn blocks'
-own rows come from their configurations, and the loop margins from the whole run, both named at the
-top.
+The block benches that no row uses (`pixel`, `trim`, `comparator`, `shifters`) ran at each corner in
+the run of commit fa45faa named at the top, as did the loop margins; the drawn blocks' own rows come
+from their configurations in the CI of commit 043e431.
 
 | block | figure | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -245,17 +251,17 @@ top.
 | | node B at 75 fC | 2.16 V | 2.04 V | 2.29 V | `pixel` |
 | charge_amp | settling of a 1 V step, block alone | 232 ns | 229 ns | 227 ns | signoff/charge_amp.toml (extracted) |
 | | closed-loop gain dOUT/dB | 1.876 | 1.891 | 1.857 | signoff/charge_amp.toml (extracted) |
-| | loop, least phase margin | 76.2 deg | 75.4 deg | 76.2 deg | `ota_loop` |
+| | loop, least phase margin, the comparator asleep on OUT | 75.1 deg | 74.5 deg | 74.9 deg | `ota_loop` |
 | | x4: settling of a 1 V step, block alone | 204 ns | 202 ns | 198 ns | signoff/charge_amp.toml (extracted) |
 | | x4: closed-loop gain dOUT/dB | 3.716 | 3.751 | 3.675 | signoff/charge_amp.toml (extracted) |
-| | x4: loop, least phase margin | 80.0 deg | 80.7 deg | 79.0 deg | `ota_loop --at gain4=1` |
+| | x4: loop, least phase margin | 80.7 deg | 82.1 deg | 79.2 deg | `ota_loop --at gain4=1` |
 | | OTA supply current, either gain | 67.6 uA | 63.2 uA | 70.9 uA | benches/charge_amp_block.sp (a block run of the `model` bench; run of 2026-12-23 before the level shifter was drawn) |
 | trim_dac | step, in the channel | 2.001 mV | 2.190 mV | 1.822 mV | `trim` |
 | | worst DNL / INL | 0.013 / 0.050 LSB | 0.010 / 0.028 LSB | 0.015 / 0.074 LSB | `trim` |
 | | worst DNL, block alone | 0.012 LSB | 0.010 LSB | 0.015 LSB | signoff/trim_dac.toml (extracted) |
 | | half unit | 0.55 LSB | 0.58 LSB | 0.54 LSB | `trim` |
-| comparator | offset (nominal) | -0.016 mV | -0.001 mV | -0.016 mV | `comparator` (schematic) |
-| | hysteresis | 0.10 mV | 0.10 mV | 0.08 mV | `comparator` |
+| comparator | offset (nominal) | -0.017 mV | -0.010 mV | -0.016 mV | `comparator` (schematic) |
+| | hysteresis | 0.10 mV | 0.12 mV | 0.09 mV | `comparator` |
 | | latch command to CMP, slowest | 22.5 ns | 32.0 ns | 18.2 ns | `comparator` |
 | | supply current, awake | 12.2 uA | 10.5 uA | 14.0 uA | `comparator` |
 | level_shifter | delay rise / fall (Y) | 0.42 / 2.82 ns | 0.58 / 3.69 ns | 0.34 / 2.41 ns | `shifters` (extracted) |
@@ -286,7 +292,7 @@ trim-dac-layout.md).
 | level_shifter (cross-coupled pair and its pull-downs mirrored about the cell's axis, output inverters at the ends, the DVDD inverter in a row of its own) | 15.5 x 21.8 um (337 um2) | 0 | match (10 devices, 7 ports) | doc/img/level_shifter.png |
 
 DRC is the kit's KLayout deck and Magic's full rules, LVS Magic and netgen, both from each block's
-`signoff run signoff/CELL.toml` in the run named at the top (SIGNOFF PASS for each). The level
+`signoff run signoff/CELL.toml` in the CI of commit 043e431 (SIGNOFF PASS for each). The level
 shifter's own row, its worst delay from a kit buffer into 100 fF on each output, extracted: 2.81 /
 3.68 / 2.39 ns at tt / ss / ff and 3.11 ns at DVDD 1.62 V with AVDD 3.6 V, -40 C (limit 10 ns,
 signoff/level_shifter.toml; doc/notes/level-shifter-layout.md). The pictures are drawn from the GDS
@@ -393,33 +399,35 @@ gives two cycles); the CTIA's lag (the front end's conversion is taken at the fr
 holds it for a 10 us exposure, not for others); a deselected pixel; noise other than one draw per
 transfer.
 
-**Model against transistors** (the `model` bench in the whole simulation named at the top; the
+**Model against transistors** (the `model` bench in the run named at the top; the
 model's parameters from block runs with the drawn blocks extracted, the whole path on transistors
 with them extracted and the rest schematic):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| conversion gain, transistors / model (3 frames: 0, 20, 40 fC) | 25.253 / 25.494 mV/fC | 22.632 / 22.827 mV/fC | 28.206 / 28.527 mV/fC |
-| gain_error_pct (row model_gain, at most 2 %) | 0.95 % | 0.86 % | 1.14 % |
-| dark frame, transistors / model | 0.9000 / 0.8996 V | 0.8994 / 0.8994 V | 0.9008 / 0.8992 V |
-| offset before trim, transistors / model (row model_pretrim, at most 1 mV apart) | 19.75 / 19.72 mV | 10.35 / 10.40 mV | 31.04 / 30.28 mV |
-| trim code after calibration, transistors / model (row model_code, at most 1 apart) | 42 / 42 | 37 / 37 | 49 / 49 |
-| residual after calibration, transistors / model | +0.44 / -0.36 mV | +0.54 / -0.59 mV | +0.37 / -0.79 mV |
-| x4 (frames of 0, 10, 20 fC): gain, transistors / model; error | 45.06 / 45.74 mV/fC; 1.50 % | 40.43 / 41.02 mV/fC; 1.46 % | 50.25 / 51.09 mV/fC; 1.66 % |
-| x4: offset before trim, transistors / model | 18.16 / 17.95 mV | 8.60 / 8.62 mV | 29.86 / 28.86 mV |
+| conversion gain, transistors / model (3 frames: 0, 20, 40 fC) | 25.308 / 25.494 mV/fC | 22.665 / 22.827 mV/fC | 28.297 / 28.527 mV/fC |
+| gain_error_pct (row model_gain, at most 2 %) | 0.73 % | 0.72 % | 0.81 % |
+| dark frame, transistors / model | 0.8996 / 0.8994 V | 0.8991 / 0.8992 V | 0.9002 / 0.9008 V |
+| offset before trim, transistors / model (row model_pretrim, at most 1 mV apart) | 19.59 / 19.51 mV | 10.22 / 10.23 mV | 30.83 / 30.08 mV |
+| trim code after calibration, transistors / model (row model_code, at most 1 apart) | 42 / 42 | 37 / 37 | 49 / 48 |
+| residual after calibration, transistors / model | +0.24 / -0.57 mV | +0.35 / -0.76 mV | +0.10 / +0.84 mV |
+| x4 (frames of 0, 10, 20 fC): gain, transistors / model; error | 45.15 / 45.74 mV/fC; 1.29 % | 40.49 / 41.02 mV/fC; 1.32 % | 50.41 / 51.09 mV/fC; 1.35 % |
+| x4: offset before trim, transistors / model | 17.73 / 17.47 mV | 8.27 / 8.18 mV | 29.31 / 28.42 mV |
 | x4: trim code, transistors / model | 41 / 41 | 36 / 36 | 48 / 48 |
 
 G1 is met: the model's offset before trim now carries the readout's own transfer at code 32 with the
 comparator awake, which the block benches had missed (doc/notes/model-pretrim-term.md), and its codes
-equal the transistors' at every corner in both gains. Its gain reads 0.9 to 1.7 % high: its curve
-bends less than the transistors' (below). The x4 offset at ff, 1.00 mV apart, is at its row's limit.
+equal the transistors' at every corner in both gains but ff in x2, where the offsets before trim lie
+0.75 mV apart and the codes one apart (the row allows one). Its gain reads 0.7 to 1.4 % high: its
+curve bends less than the transistors' (below). The x4 offset at ff is 0.89 mV apart (row: 1 mV).
 
 The model's parameters at each corner, with the block run each came from, are in the bench's
-params.txt (build/signoff/arclume/spec/model/CORNER/); doc/model-records.md tabulates them. The planted
+params.txt (build/signoff/arclume/spec/model/CORNER/ in a sign-off run); doc/model-records.md
+tabulates them. The planted
 fault wire_load_units_on_b (tests/faults/wire_load_units_on_b.patch: the channel top's wire load on B
 typed 20p for 20f) leaves every block bench, and so the model, as it was, and moves the whole path's
 gain to a third; in CI the fault is judged on the x4 linear range, which falls short of 1.4 V (caught
-in the run named at the top), and the model's gain row fails on it too (185 to 233 % in the run of
+in the CI of commit 043e431), and the model's gain row fails on it too (185 to 233 % in the run of
 commit 6d65378).
 
 **Records on the model** (`make model-records`, run of 2026-12-23 04:28-05:18 UTC at commit e03d5d7
@@ -443,7 +451,7 @@ No record failed. The residual histogram (model, with the transistor seeds marke
 
 `rtl/arclume_ctrl.sv`: the sequencer, the offset search and its check transfer, the gain register,
 calibration on demand, the exposure and the comparator's sleep; synthesisable SystemVerilog (yosys's
-read_slang). Its own checks, with the figures of the `logic` bench in the run named at the top:
+read_slang). Its own checks, with the figures of the `logic` bench in the CI of commit 043e431:
 
 | check | what | result | run |
 |---|---|---|---|
@@ -456,7 +464,7 @@ read_slang). Its own checks, with the figures of the `logic` bench in the run na
 **Through the stock OpenROAD flow** (flow/run.sh, `flow` bench; doc/flow.md): sky130hd, CORNERS =
 slow fast (ss 1.60 V -40 C, ff 1.95 V -40 C), a 100 ns clock, a 5 % derate, hold repair to 0.2 ns;
 the routed layout timed at each Liberty corner with the flow's extracted parasitics. Figures from the
-`flow` bench in the same run (the flow took 4.3 minutes on 2 threads there; doc/flow.md has an
+`flow` bench in the CI of commit 043e431 (the flow took 4.3 minutes on 2 threads there; doc/flow.md has an
 earlier run's).
 
 | figure | value |
@@ -485,9 +493,9 @@ figures above are the stock flow's own.
 - A flagged calibration (cal_err, cal_sat) needs the camera to release rst_n again; an unflagged one
   after an early release may sit up to 2.4 mV from its settled offset by design of the check.
 - The real-number model: its curve bends less at the top of the range (OUT above dark 0.5 % high at
-  75 fC at tt and ss, 1.0 % at ff, in the record of commit e03d5d7), so its gain reads 0.9 to 1.7 %
-  above the transistors' (row: 2 %); its x4 offset before trim at ff is 1.00 mV from the
-  transistors' (row: 1 mV); its pixel climb after power-up, fitted on the front end alone
+  75 fC at tt and ss, 1.0 % at ff, in the record of commit e03d5d7), so its gain reads 0.7 to 1.4 %
+  above the transistors' (row: 2 %); at ff its trim code is 1 from the transistors' (row: 1) and
+  its x4 offset before trim 0.89 mV (row: 1 mV); its pixel climb after power-up, fitted on the front end alone
   (benches/model/pixel_rise.sp), settles sooner than the whole channel's, so it calls some early
   releases right that the transistors flag (doc/model-records.md).
 - The check transfer after the search catches a front end that drifts steadily, and the channel's own
@@ -496,13 +504,10 @@ figures above are the stock flow's own.
   listed misses of the logic bench). The channel asks rst_n low 10 us after the supplies.
 - The routed logic's layout is the stock flow's: signoff runs no DRC or LVS on it, and the figures
   of the Logic section are the flow's own.
-- Thin margins, each met in the run named at the top: the 4 nA frame after 100 us of idle at ff
-  (3.92 mV of 4; 0.03 mV in the run of commit 6d65378, before the modes and the overexposure
-  repair; the cause of the growth is not traced);
-  the x4 residual (3.39 mV of 4, seed 8); the x4 check transfer of seed 8, which passes by a fraction
-  of a millivolt (doc/notes/x4-check-false-flag.md).
-- Not met, in signoff/pending: the exposure's proportion at tint 25 against 100 (1.03 % at ss,
-  1.06 % at ff; row 1 %), after three recorded attempts (doc/notes/overexposure-glint.md); and a
+- Thin margins, each met in the run named at the top: the model's trim code at ff (1 of 1) and its
+  x4 offset before trim at ff (0.89 mV of 1).
+- Not met, in signoff/pending: the exposure's proportion at tint 25 against 100 (1.39 % at ff,
+  0.88 % at ss; row 1 %), after three recorded attempts (doc/notes/overexposure-glint.md); and a
   glint against a 4 nA frame that saturates too (tint 400), which reads up to 133 mV below it.
 - The range bench runs the readout path without the logic, with the trim code at 32: the logic's
   timing and the calibrated dark level are the frame, cal and modes benches' (doc/notes/range-bench-time.md).

@@ -38,4 +38,17 @@ load in place of the 0.7 pF (lighter: the worse case for phase margin).
 operating point at ss left it set, so CMP never rose at the first latch and the slowest decision
 read 1,630 ns. It now starts from an .ic (31.9 ns at ss, as before).
 
-The figures of the landed circuit are in the README and the datasheet, with their run.
+**What moved with it** (`signoff sim signoff/arclume.toml` of every bench but logic and flow, commit
+fa45faa, against the CI of commit 043e431): the row first_frame_settling 187.3 ns at ss; `settle`
+224.5 -> 183.9 ns at ss (its load lighter); the idle-frame row 3.92 -> 0.002 mV at ff, 0.013 mV
+worst; read noise 491.5 -> 507.4 uV (limit 600), the OTA's term rising with the lighter load; least
+phase margin 75.4 -> 74.5 deg; the exposure row, still pending, 1.03 / 1.06 -> 0.88 / 1.39 % at
+ss / ff (doc/notes/overexposure-glint.md). The bias fault still fails settling (1,629 ns at ss, a
+patched copy). The README and the datasheet carry the run's figures.
+
+**Crossings** (`signoff sim signoff/parts/crossings.toml BENCH --corner ss_hot,ff_lowv_hot,ff_cold,
+ss_rc_low,ff_rc_high`, commit fa45faa): `first_frame` settles in 252.1 / 187.4 / 147.5 / 167.9 /
+225.4 ns (6.3 nA at ss_hot and 6.5 nA at ff_rc_high, where 6.15 nA steps OUT less than 1 V); the
+comparator's offset stays within 0.017 mV of zero, its slowest decision 37.1 ns (ss_hot); `cosim` ends
+on code 34 unflagged at each; `sleep_step` at most 0.083 mV (ff_cold); least phase margin 72.6 deg
+(ss_rc_low), 77.6 deg in x4 (ff_cold).
