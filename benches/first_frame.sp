@@ -21,7 +21,7 @@ Cpd pd detc 100f
 Vphm pd pdm 0
 Iph pdm detc PWL(0 4n 18.00u 4n 18.01u {ilit})
 
-* one start pulse (100 ns, sampled at the next clock edge): S2 closes at 29.52 us
+* one start pulse (100 ns, sampled at the next clock edge): S2 closes at 29.50 us
 Vstart start_s 0 PWL(0 0 18.020u 0 18.022u {dvdd} 18.120u {dvdd} 18.122u 0)
 
 .save v(out) v(vrefc) v(clk) v(rst_n) v(cal_done) v(cal_sat) v(cal_err) v(clamp) v(s2) v(s3) v(half)
