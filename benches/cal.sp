@@ -4,7 +4,7 @@
 * AVDD ramp with the reset timing of R3. The column is driven by a stand-in for a pixel in reset: its
 * follower's level (1.1 V) through the follower's output resistance (~5 kohm at 10 uA) and the column
 * line (~2 kohm, ~2 pF). Each mismatch sample is one run, and calibrates twice:
-*   1. at power-up, in x2 (gain4 low): rst_n rises at 11.02 us, cal_done 60 cycles later;
+*   1. at power-up, in x2 (gain4 low): rst_n rises at 11.02 us, cal_done 63 cycles later;
 *   2. on demand, in x4: gain4 rises at 17.52 us (cal_done falls: the pin differs from the gain
 *      register), a 200 ns cal pulse at 17.62 us; the logic loads gain4 into its register as that
 *      calibration starts (the comparator wakes with it) and raises cal_done when the x4 code is in.

@@ -8,14 +8,14 @@ cosim: the logic in d_cosim, through the kit cells and level shifters, decides w
 * OUT follows what the charge amplifier would give for a pre-trim offset of +4.5 mV along the
 * search's trial codes (32, 48, 40, 36, 34, 35, half unit dropped: +5.5, -26.5, -10.5, -2.5, +1.5,
 * -0.5 mV), each changed 10 ns after the decision edge, so the chain must carry every decision
-* right to end on code 34. The check transfer then closes S2 at edge 51 with code 33 (+3.5 mV, must
-* read 1) and applies code 36 at edge 56 (-2.5 mV, must read 0): cal_err stays 0.
+* right to end on code 34. The check transfer then closes S2 at edge 54 with code 33 (+3.5 mV, must
+* read 1) and applies code 36 at edge 58 (-2.5 mV, must read 0): cal_err stays 0.
 * Timing: clock edges at 50 ns + n x 100 ns; rst_n low for 3 us from the start, released at 3.0 us;
 * edge 0 is then at 3.05 us, the latch cycles at edges 26 + 3k, the trials change at edges 27 + 3k.
 * Figures: cal_cycles (rst_n release to cal_done, in 100 ns cycles, on the waveform), final_code,
-* cal_sat and cal_err (0 or 1), cmp_delay_max_ns (latch command to CMP, the slowest of the four decisions that
+* cal_sat and cal_err (0 or 1, read at 9.5 us), cmp_delay_max_ns (latch command to CMP, the slowest of the four decisions that
 * change CMP), cmp_en_lead_us (CMP_EN's rise to the first latch: the comparator's time to wake, 2.6 us by
-* the table), cmp_en_after and g4_after (CMP_EN and G4 at 9.7 us, 0 and 0: asleep in idle, 5 cycles
+* the table), cmp_en_after and g4_after (CMP_EN and G4 at 10.0 us, 0 and 0: asleep in idle, 5 cycles
 * after cal_done, x2).
 
 .include $ROOT/spice/ctrl_io.spice
@@ -122,8 +122,8 @@ XCREF inn AVSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 * OUT: trials change at 5.75, 6.05, 6.35, 6.65, 6.95 us (edges 27 + 3k), 10 ns later, 20 ns ramps
 VOUT out_s 0 PWL(0 {vref+5.5m} 5.76u {vref+5.5m} 5.78u {vref-26.5m} 6.06u {vref-26.5m} 6.08u {vref-10.5m}
 + 6.36u {vref-10.5m} 6.38u {vref-2.5m} 6.66u {vref-2.5m} 6.68u {vref+1.5m} 6.96u {vref+1.5m} 6.98u {vref-0.5m}
-+ 7.26u {vref-0.5m} 7.28u {vref+0.5m} 8.16u {vref+0.5m} 8.18u {vref+3.5m} 8.66u {vref+3.5m}
-+ 8.68u {vref-2.5m} 8.96u {vref-2.5m} 8.98u {vref+0.5m})
++ 7.26u {vref-0.5m} 7.28u {vref+0.5m} 8.46u {vref+0.5m} 8.48u {vref+3.5m} 8.86u {vref+3.5m}
++ 8.88u {vref-2.5m} 9.26u {vref-2.5m} 9.28u {vref+0.5m})
 ROUT out_s out 100
 XCOUT out AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 XCMP out inn latch_h latch_hb en_hb cmp_h vbp AVDD AVSS comparator
@@ -137,19 +137,19 @@ XDS cmp_h cmp AVDD AVSS DVDD DVSS down_shifter
 set num_threads=1
 save v(rst_n) v(cal_done) v(cal_sat) v(cal_err) v(latch) v(cmp) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(dvdd)
 save v(cmp_en) v(g4)
-tran 0.5n 9.8u 0 0.5n
+tran 0.5n 10.1u 0 0.5n
 let hd = v(dvdd)[0] / 2
 meas tran t_rel when v(rst_n)=$&hd rise=1
 meas tran t_done when v(cal_done)=$&hd rise=1
 let cal_cycles = (t_done - t_rel) / 100e-9
-meas tran b5 find v(t5) at=9.2u
-meas tran b4 find v(t4) at=9.2u
-meas tran b3 find v(t3) at=9.2u
-meas tran b2 find v(t2) at=9.2u
-meas tran b1 find v(t1) at=9.2u
-meas tran b0 find v(t0) at=9.2u
-meas tran sat find v(cal_sat) at=9.2u
-meas tran err find v(cal_err) at=9.2u
+meas tran b5 find v(t5) at=9.5u
+meas tran b4 find v(t4) at=9.5u
+meas tran b3 find v(t3) at=9.5u
+meas tran b2 find v(t2) at=9.5u
+meas tran b1 find v(t1) at=9.5u
+meas tran b0 find v(t0) at=9.5u
+meas tran sat find v(cal_sat) at=9.5u
+meas tran err find v(cal_err) at=9.5u
 let final_code = 32*(b5 gt hd) + 16*(b4 gt hd) + 8*(b3 gt hd) + 4*(b2 gt hd) + 2*(b1 gt hd) + (b0 gt hd)
 let cal_sat = sat gt hd
 let cal_err = err gt hd
@@ -171,8 +171,8 @@ let cmp_delay_max_ns = vecmax(dl) * 1e9
 * the comparator awake from the calibration's first edge: CMP_EN's rise to the first latch; asleep after
 meas tran t_en when v(cmp_en)=$&hd rise=1
 let cmp_en_lead_us = (tl1 - t_en) * 1e6
-meas tran en_end find v(cmp_en) at=9.7u
-meas tran g4_end find v(g4) at=9.7u
+meas tran en_end find v(cmp_en) at=10.0u
+meas tran g4_end find v(g4) at=10.0u
 let cmp_en_after = en_end gt hd
 let g4_after = g4_end gt hd
 print cal_cycles final_code cal_sat cal_err cmp_delay_max_ns cmp_en_lead_us cmp_en_after g4_after

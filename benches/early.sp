@@ -21,10 +21,10 @@
 Xch avdd 0 dvdd 0 pd vpixc vcdsc vcds4c vbiasc vrefc vstepc ibias rst_pix sel clamp s1 s2 s3 latch
 + trim5 trim4 trim3 trim2 trim1 trim0 half g4 cmp_en cmp out arclume_channel
 
-* photodiode: 100 fF to the detector common, lit at 4 nA until calibration is done (6 us after trel)
+* photodiode: 100 fF to the detector common, lit at 4 nA until calibration is done (6.3 us after trel)
 Cpd pd detc 100f
 Vphm pd pdm 0
-Iph pdm detc PWL(0 4n {trel + 6.2u} 4n {trel + 6.21u} 0)
+Iph pdm detc PWL(0 4n {trel + 6.5u} 4n {trel + 6.51u} 0)
 
 * one start pulse (100 ns) after calibration
 Vstart start_s 0 PWL(0 0 {trel + 7u} 0 {trel + 7.002u} {dvdd} {trel + 7.1u} {dvdd} {trel + 7.102u} 0)

@@ -233,7 +233,7 @@ the channel as built, by hand; nothing was simulated in the review. Each finding
      - ``dark_leak`` row dark_signal_1ms; ``frame`` row exposure_proportion (open, signoff/pending);
        ``make long-frame`` (doc/long-frame.md).
 
-Review of the drawn core and the model (G1-G6)
+Review of the drawn core and the model (G1-G7)
 ----------------------------------------------
 
 The channel with its core drawn was tried as a new user would (the datasheet's settings, then the
@@ -292,3 +292,9 @@ edges of them); each finding below is a case met that way.
      - Comparator inputs switched off OUT while asleep; dummy switch on INN
        (doc/notes/first-frame-settling.md).
      - ``first_frame_settling`` (ss).
+   * - G7
+     - ss, 3.0 V, 85 C: the check transfer flagged right codes (x4 every run, x2 one seed).
+     - serious
+     - B re-clamped six cycles after S1's share; cal_done 63 edges after release
+       (doc/notes/check-reclamp.md).
+     - ``cal``: calibration_flags_ss_hot and two x4 rows.

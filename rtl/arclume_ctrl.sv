@@ -37,26 +37,29 @@
 // neighbours: a settled front end gives the same OUT(code) as the search saw, so OUT(c-1) lies at least
 // one step above VREF and OUT(c+2) one step below it; a moving one fails one of the two tests as soon
 // as the three extra cycles have moved OUT by more than that step (doc/notes/early-reset-check.md).
-//   42-44   reset state (trim at rest), B re-clamped, the amplifier reset
-//   45      clamp opens
-//   49      S3 opens (4 cycles after the clamp)
-//   50      S1 opens
-//   51      S2 closes with trim = c-1, half = 0
-//   54      latch: check A, cmp must be 1 (OUT(c-1) > VREF); not made when c = 0
-//   55      trim = c+2 (half stays 0): three cycles to settle before check B, as check A has from
-//           S2's closing (with two, OUT(c+2) in x4 was still falling at 58 for one mismatch seed and
-//           raised a false cal_err: doc/notes/x4-check-false-flag.md)
-//   58      latch: check B, cmp must be 0 (OUT(c+2) < VREF); not made when c > 61
-//   59      idle (half = 1, clamp = 1, S2 holds with the code c),
+//   42-47   reset state (trim at rest), the amplifier reset, B re-clamped: S1's closing at 42 shares
+//           C1's plate, held at VBIAS through the search, onto B, and the clamp and the column settle
+//           B with a time constant of 110-125 ns at ss, 85 C; six cycles leave it within 0.1 mV of
+//           the clamp's reference as the clamp opens (doc/notes/check-reclamp.md)
+//   48      clamp opens
+//   52      S3 opens (4 cycles after the clamp)
+//   53      S1 opens
+//   54      S2 closes with trim = c-1, half = 0
+//   57      latch: check A, cmp must be 1 (OUT(c-1) > VREF); not made when c = 0
+//   58      trim = c+2 (half stays 0): three cycles to settle before check B, as check A has from
+//           S2's closing (with two, OUT(c+2) in x4 was still falling at the latch for one mismatch
+//           seed and raised a false cal_err: doc/notes/x4-check-false-flag.md)
+//   61      latch: check B, cmp must be 0 (OUT(c+2) < VREF); not made when c > 61
+//   62      idle (half = 1, clamp = 1, S2 holds with the code c),
 //           cal_sat if the search ended at 0 or 63 (offset beyond the +-62 mV of the trim),
 //           cal_err if a check failed (the front end moved: release rst_n later and calibrate again),
 //           cal_done = 1 unless a cal request came in since this calibration began or gain4 differs
-//           from g4. The power-up calibration thus ends 60 edges after rst_n's release, one on demand
-//           59 edges after the edge that began it (cycle 0). A request held pending begins at 60.
-//   64      cmp_en = 0 (SLEEP_CYCLES = 5 after cal_done's edge), unless a calibration runs again: the
+//           from g4. The power-up calibration thus ends 63 edges after rst_n's release, one on demand
+//           62 edges after the edge that began it (cycle 0). A request held pending begins at 63.
+//   67      cmp_en = 0 (SLEEP_CYCLES = 5 after cal_done's edge), unless a calibration runs again: the
 //           comparator's input pair lets go of OUT as its tail is cut, a kick of 1-2 mV at OUT that
 //           decays over microseconds (benches/sleep.sp); sleeping once OUT has been valid 400 ns keeps
-//           that kick off the calibrated level as it is read. A frame begun at 60 has it in its reset
+//           that kick off the calibrated level as it is read. A frame begun at 63 has it in its reset
 //           state.
 //
 // Idle (after calibration and after each frame): rst_pix=1 clamp=1 s1=0 s3=0 s2=1 trim=code half=1
@@ -89,7 +92,7 @@
 //   pending      runs at the first edge of idle (one idle cycle after a calibration or a frame):
 //                a pending cal before a pending start; more edges of one pin while its request
 //                is pending merge into it; rst_n clears both
-// cal_done = 0 from the edge where a cal request is seen until that calibration's cycle 59, and
+// cal_done = 0 from the edge where a cal request is seen until that calibration's cycle 62, and
 // while the synchronised gain4 differs from g4 (g4 changes only at cycle 2 of a calibration).
 // cal_sat and cal_err describe the last calibration; each calibration clears them at its cycle 0.
 `timescale 1ns/1ps
@@ -134,6 +137,16 @@ module arclume_ctrl (
   localparam logic [5:0]  F_S2    = F_CLAMP + 6'd3;                // S2 closes
   localparam logic [5:0]  F_IDLE  = F_CLAMP + 6'd4;                // idle outputs
   localparam logic [5:0]  F_END   = F_S2 + 6'(READ_CYCLES) - 6'd2;  // last step: one idle cycle follows
+
+  // The check transfer's steps (calibration cycles), from its reset state at 42.
+  localparam int          RECLAMP_CYCLES = 6;  // reset state: B re-clamped after S1's share
+  localparam logic [5:0]  C_CLAMP   = 6'd42 + 6'(RECLAMP_CYCLES);  // clamp opens
+  localparam logic [5:0]  C_S3      = C_CLAMP + 6'd4;               // S3 opens: 4x the search's interval
+  localparam logic [5:0]  C_S1      = C_S3 + 6'd1;                  // S1 opens
+  localparam logic [5:0]  C_S2      = C_S3 + 6'd2;                  // S2 closes with c-1
+  localparam logic [5:0]  C_LATCH_A = C_S2 + 6'd3;                  // check A
+  localparam logic [5:0]  C_TRIM_B  = C_LATCH_A + 6'd1;             // c+2 applied
+  localparam logic [5:0]  C_LATCH_B = C_TRIM_B + 6'd3;              // check B; idle from the next cycle
 
   // Release of rst_n, synchronised to clk (assertion stays asynchronous).
   logic [1:0] rsync;
@@ -182,17 +195,17 @@ module arclume_ctrl (
           if (tt >= 6'd21) begin a2 = 1'b1; tr = c; end
           if (tt >= 6'd24) hf = 1'b0;
         end else begin                  // check transfer, from the reset state at 42: c-1, then c+2
-          if (tt >= 6'd45) cl = 1'b0;
-          if (tt >= 6'd49) a3 = 1'b0;
-          if (tt >= 6'd50) a1 = 1'b0;
-          if (tt >= 6'd51) begin
+          if (tt >= C_CLAMP) cl = 1'b0;
+          if (tt >= C_S3)    a3 = 1'b0;
+          if (tt >= C_S1)    a1 = 1'b0;
+          if (tt >= C_S2) begin
             a2 = 1'b1; hf = 1'b0;
-            if (tt >= 6'd55) tr = (c > 6'd61) ? 6'd63 : c + 6'd2;
-            else             tr = (c == 6'd0) ? 6'd0 : c - 6'd1;
+            if (tt >= C_TRIM_B) tr = (c > 6'd61) ? 6'd63 : c + 6'd2;
+            else                tr = (c == 6'd0) ? 6'd0 : c - 6'd1;
           end
         end
         case (tt)
-          6'd26, 6'd29, 6'd32, 6'd35, 6'd38, 6'd41, 6'd54, 6'd58: la = 1'b1;
+          6'd26, 6'd29, 6'd32, 6'd35, 6'd38, 6'd41, C_LATCH_A, C_LATCH_B: la = 1'b1;
           default: ;
         endcase
       end
@@ -241,8 +254,8 @@ module arclume_ctrl (
             t_n = t + 6'd1;
             case (t)                           // the end of a latch cycle: the decision is in
               6'd26, 6'd29, 6'd32, 6'd35, 6'd38, 6'd41: begin code_n = decided; mask_n = bit_mask >> 1; end
-              6'd54: check_ok_n = cmp || (code == 6'd0);           // check A: OUT(c-1) above VREF
-              6'd58: begin                                         // check B: OUT(c+2) below VREF
+              C_LATCH_A: check_ok_n = cmp || (code == 6'd0);       // check A: OUT(c-1) above VREF
+              C_LATCH_B: begin                                     // check B: OUT(c+2) below VREF
                 mode_n = IDLE;
                 sat_n = (code == 6'd63) || (code == 6'd0);
                 err_n = !(check_ok && (!cmp || code > 6'd61));

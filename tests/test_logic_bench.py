@@ -140,7 +140,7 @@ def test_both_benches_pass(tmp_path):
     # the modes' cases are all there: a request in every state, the known answers in x4, the exposures
     lines = (Path(tmp_path) / "logic_bench.log").read_text().splitlines()
     count = lambda head: sum(1 for line in lines if line.startswith(head))
-    assert count("PASS mode [mode lane ") == 708
+    assert count("PASS mode [mode lane ") == 732
     assert count("PASS known answer x4 [") == 10
     for tint in (0, 9, 10, 100, 10000, 10001, 16383):
         assert count(f"PASS exposure tint {tint} -> ") == 9

@@ -37,7 +37,7 @@ from arclume.measure.waveform import WaveformError, column, print_figures, read_
 
 ROOT = Path(__file__).resolve().parents[2]
 HOLD_TEMPS_C = (-40.0, 85.0)       # the ends of the specification's temperature range
-T_STOP_US = 31.0                   # calibration done ~17.0 us; the dark frame's output valid ~30.7 us
+T_STOP_US = 31.0                   # calibration done ~17.3 us; the dark frame's output valid ~30.7 us
 T_MAX_NS = 5                       # largest step: keeps a replayed clock edge in the guard's window
 START_US = 18.02                   # the frame bench's first start pulse
 LOGIC_LOW, LOGIC_HIGH = 0.2, 0.8   # a trim net reads 0 below 20 % and 1 above 80 % of DVDD

@@ -86,7 +86,7 @@ Cnext out 0 1p
 
 * Finer time steps while the comparator decides: it regenerates from a few mV in a few ns, and steps
 * of 1 ns can decide it instead of the input (doc/notes/comparator-timestep.md). A calibration latches
-* at its cycles 26, 29, 32, 35, 38, 41 (the search) and 54, 58 (the check transfer); the comparator
+* at its cycles 26, 29, 32, 35, 38, 41 (the search) and 57, 61 (the check transfer); the comparator
 * evaluates from LATCH's rise, a few ns after that cycle's clock edge, and has decided within 33 ns
 * (ss). latch_steps holds the steps to 0.5 ns from 1 ns before each of those eight edges to 59 ns
 * after, with the breakpoints of sources that drive nothing but their own resistors; e0 is the clock
@@ -106,10 +106,10 @@ V38 s38 ref PULSE(0 1 {e0 + 38*100n - 1n} 0.25n 0.25n 0 0.5n 120)
 R38 s38 ref 1k
 V41 s41 ref PULSE(0 1 {e0 + 41*100n - 1n} 0.25n 0.25n 0 0.5n 120)
 R41 s41 ref 1k
-V54 s54 ref PULSE(0 1 {e0 + 54*100n - 1n} 0.25n 0.25n 0 0.5n 120)
-R54 s54 ref 1k
-V58 s58 ref PULSE(0 1 {e0 + 58*100n - 1n} 0.25n 0.25n 0 0.5n 120)
-R58 s58 ref 1k
+V57 s57 ref PULSE(0 1 {e0 + 57*100n - 1n} 0.25n 0.25n 0 0.5n 120)
+R57 s57 ref 1k
+V61 s61 ref PULSE(0 1 {e0 + 61*100n - 1n} 0.25n 0.25n 0 0.5n 120)
+R61 s61 ref 1k
 .ends latch_steps
 * the power-up calibration: its cycle 0 is the first clock edge (every 100 ns) after rst_n rises
 Xfine 0 latch_steps e0={ceil(trst/100n)*100n}

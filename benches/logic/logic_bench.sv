@@ -24,7 +24,7 @@
 //     PIX_RISE_TAU_S; six climbs, p_rise_v below) with rst_n released 0.5 to 12 us after the supplies
 //     (time 0) in steps of 0.25 us, at pre-trim offsets of +22 and -15 mV. Their clock stops once
 //     every one has been judged (about 31 us).
-//   mode lanes (708, each its own pins; ideal figures, dark, pre-trim +13.37 mV in x2 and -9.1 mV in
+//   mode lanes (732, each its own pins; ideal figures, dark, pre-trim +13.37 mV in x2 and -9.1 mV in
 //     x4, codes 39 and 27): one request, or a gain4 change, in one state of the controller each (see
 //     "mode" below). Each lane's clock stops once it has been judged (27 to 60 us).
 //
@@ -64,9 +64,9 @@
 //                photocurrent times N cycles of 100 ns
 //   idle         100 us idle at 4 nA (the idle state at every cycle), then a 4 nA frame reads as back
 //                to back
-//   start        during calibration (held: one frame from cycle 60), seen at the edge of cycle 59 and
-//                of cycle 60 (a frame from 60), held high across the end of calibration (one frame
-//                from 60, none more), twice in one frame (cycles 50 and 115: held as one, the next
+//   start        during calibration (held: one frame from cycle 63), seen at the edge of cycle 62 and
+//                of cycle 63 (a frame from 63), held high across the end of calibration (one frame
+//                from 63, none more), twice in one frame (cycles 50 and 115: held as one, the next
 //                frame from 122), at frame cycles 116 and 121 (the next from 122), 122 and 123 (from
 //                there), held high across a frame's end (one frame), a one-cycle pulse
 //   exposure     tint 0, 9, 10, 100, 10000, 10001 and 16383 at 10 pA: the clamp-to-S3 interval counted
@@ -87,8 +87,8 @@
 //                and 5 (exponential, not the channel's) a wrong unflagged ending is a listed miss
 //   mode         each mode lane: one of cal, start, gain4 (0 to 1), cal and start together, raised
 //                so that the controller sees it (after the synchronisers of cal and gain4) in one of:
-//                rst_n low (the pin high at the release), every edge 0..60 of the power-up
-//                calibration, every edge 0..60 of a calibration on demand, every edge 0..40 of a
+//                rst_n low (the pin high at the release), every edge 0..63 of the power-up
+//                calibration, every edge 0..63 of a calibration on demand, every edge 0..40 of a
 //                frame at tint 10, edges 1, 11, 12, 60, 111..115, 118, 121 and 122 of a frame at tint
 //                100, and idle (lane edge 340); around it a background of requests (cal seen at lane
 //                edges 70 and 200, start at 140 with tint 10; for the states in the tint 100 frame and
@@ -114,7 +114,7 @@ module logic_bench;
   localparam integer NP    = 6;                 // early lanes: climbs (4 and 5: listed misses)
   localparam integer NO    = 2;                 // early lanes: pre-trim offsets
   localparam integer NE    = NT * NP * NO;
-  localparam integer NS    = 177;               // mode lanes: states
+  localparam integer NS    = 183;               // mode lanes: states
   localparam integer NX    = 4 * NS;            // mode lanes: four kinds of request in each state
   localparam integer XM    = NM + NE;           // the first mode lane
   localparam integer NL    = NM + NE + NX;
@@ -207,7 +207,7 @@ module logic_bench;
   // either side of the 1.33 mV a cycle from which the check flags a drift that lasts, each ending in a
   // 1 mV tail before 7 us. Climbs 4 and 5 are exponential, which the channel's pixel does not show:
   // -0.3 V from 2 us with tau 1.5 us, and +0.5 V from 4 us with tau 2.5 us. The check transfer looks
-  // about 2.7 us after the search, when such a climb has slowed so much that its four cycles move OUT
+  // about 3 us after the search, when such a climb has slowed so much that its four cycles move OUT
   // about as far as the search's one: some releases end unflagged and wrong
   // (doc/notes/check-transfer-decaying-climb.md). Their checks stay in as listed misses: a miss prints
   // "MISS name" and counts in listed_misses, not in failures.
@@ -283,10 +283,10 @@ module logic_bench;
     f100[6] = 113; f100[7] = 114; f100[8] = 115; f100[9] = 118; f100[10] = 121; f100[11] = 122;
     s = (i - XM) / 4;
     if (s == 0) return -1;                       // rst_n low
-    if (s <= 61) return s - 1;                   // power-up calibration, edges 0..60
-    if (s <= 122) return 70 + (s - 62);          // calibration on demand from lane edge 70: its 0..60
-    if (s <= 163) return 140 + (s - 123);        // frame at tint 10 from lane edge 140: its 0..40
-    if (s <= 175) return 190 + f100[s - 164];    // frame at tint 100 from lane edge 190
+    if (s <= 64) return s - 1;                   // power-up calibration, edges 0..63
+    if (s <= 128) return 70 + (s - 65);          // calibration on demand from lane edge 70: its 0..63
+    if (s <= 169) return 140 + (s - 129);        // frame at tint 10 from lane edge 140: its 0..40
+    if (s <= 181) return 190 + f100[s - 170];    // frame at tint 100 from lane edge 190
     return 340;                                  // idle
   endfunction
   function automatic string x_state(input integer i);
@@ -294,10 +294,10 @@ module logic_bench;
     s = (i - XM) / 4;
     l = x_seen(i);
     if (s == 0) return "with rst_n low (high at the release)";
-    if (s <= 61) return $sformatf("at power-up calibration edge %0d", l);
-    if (s <= 122) return $sformatf("at edge %0d of a calibration on demand", l - 70);
-    if (s <= 163) return $sformatf("at frame cycle %0d (tint 10)", l - 140);
-    if (s <= 175) return $sformatf("at frame cycle %0d (tint 100)", l - 190);
+    if (s <= 64) return $sformatf("at power-up calibration edge %0d", l);
+    if (s <= 128) return $sformatf("at edge %0d of a calibration on demand", l - 70);
+    if (s <= 169) return $sformatf("at frame cycle %0d (tint 10)", l - 140);
+    if (s <= 181) return $sformatf("at frame cycle %0d (tint 100)", l - 190);
     return "in idle";
   endfunction
   function automatic string x_kind_name(input integer i);
@@ -520,7 +520,7 @@ module logic_bench;
       // 10 ns, cal and gain4 37 ns after edge m - 1. cal and gain4 reach the logic two edges after
       // they are sampled (their synchronisers): a cal high at samples L-2..L is seen at edge L.
       localparam integer KIND = (i - XM) % 4;
-      localparam bit     LONG = ((i - XM) / 4) >= 164;            // states in the tint 100 frame, idle
+      localparam bit     LONG = ((i - XM) / 4) >= 170;            // states in the tint 100 frame, idle
       localparam integer LAST = LONG ? 360 : 200;                 // the background's last calibration
       integer   sn;                               // the state's edge (x_seen)
       function automatic bit start_at(input integer m);
@@ -574,7 +574,7 @@ module logic_bench;
           cal_rise = hc2 && !hc3;
           start_rise = start && !hs;
           gs = hg2;
-          free = (seg == 2) || (seg == 0 && kc >= 59) || (seg == 1 && kc >= nx + 21);
+          free = (seg == 2) || (seg == 0 && kc >= 62) || (seg == 1 && kc >= nx + 21);
           pc = pc | cal_rise;
           ps = ps | start_rise;
           if (free) begin
@@ -588,10 +588,10 @@ module logic_bench;
             end else seg = 2;
           end else kc = kc + 1;
           if (seg == 0 && kc == 2) begin gx = gs; cx = gs ? c4x : c2x; end
-          if (seg == 0 && kc == 59) begin satx = (cx == 6'd0) || (cx == 6'd63); errx = 1'b0; end
-          dn = !(seg == 0 && kc < 59) && !pc && (gs == gx);
+          if (seg == 0 && kc == 62) begin satx = (cx == 6'd0) || (cx == 6'd63); errx = 1'b0; end
+          dn = !(seg == 0 && kc < 62) && !pc && (gs == gx);
           case (seg)
-            0:       want = (kc < 59) ? {want_cal(kc, cx, gx), 2'b00} : {want_idle(cx, gx, dn), satx, errx};
+            0:       want = (kc < 62) ? {want_cal(kc, cx, gx), 2'b00} : {want_idle(cx, gx, dn), satx, errx};
             1:       want = {want_frame(kc, cx, gx, nx, dn), satx, errx};
             default: want = {want_idle(cx, gx, dn), satx, errx};
           endcase
@@ -621,7 +621,7 @@ module logic_bench;
         cal_p = cal_at(lx + 1);
         gain4_p = gain4_at(lx + 1);
         // judged once the background's last calibration has run and nothing is held
-        if (lx == X_END || (lx >= LAST + 60 && seg == 2 && !pc && !ps)) begin
+        if (lx == X_END || (lx >= LAST + 63 && seg == 2 && !pc && !ps)) begin
           check(bad == 0 && asleep_l[i] == 0 && done === 1'b1 && g4 === gain4_at(X_END) && lx < X_END,
                 $sformatf("mode [%s]: ran%s (C: a calibration, F: a frame, from that lane edge), idle at %0d, %0d edges off the table%s, cal_done %b, g4 %b, %0d latches asleep",
                           lane_name(i), story, lx, bad, pick(bad == 0, "", {", first at ", first}), done, g4, asleep_l[i]));
@@ -669,7 +669,7 @@ module logic_bench;
   function automatic [16:0] want_idle(input [5:0] c, input bit g, input bit dn);
     return pack(1, 1, 0, 0, 1, 0, 1, c, g, 0, dn);
   endfunction
-  // calibration cycle e = 0..58 (from 59: idle); c = the code the search ends on; g = g4 in that cycle
+  // calibration cycle e = 0..61 (from 62: idle); c = the code the search ends on; g = g4 in that cycle
   function automatic [16:0] want_cal(input integer e, input [5:0] c, input bit g);
     bit cl, s1, s3, s2, la, hf;
     logic [5:0] tr;
@@ -686,13 +686,13 @@ module logic_bench;
         tr = (c & (6'h3f << (5 - k))) | (6'd1 << (4 - k));
       end
     end else begin                        // check transfer
-      if (e >= 45) cl = 0;
-      if (e >= 49) s3 = 0;
-      if (e >= 50) s1 = 0;
-      if (e >= 51) begin s2 = 1; hf = 0; tr = (c == 6'd0) ? 6'd0 : c - 6'd1; end
-      if (e >= 55) tr = (c > 6'd61) ? 6'd63 : c + 6'd2;
+      if (e >= 48) cl = 0;
+      if (e >= 52) s3 = 0;
+      if (e >= 53) s1 = 0;
+      if (e >= 54) begin s2 = 1; hf = 0; tr = (c == 6'd0) ? 6'd0 : c - 6'd1; end
+      if (e >= 58) tr = (c > 6'd61) ? 6'd63 : c + 6'd2;
     end
-    if (e == 26 || e == 29 || e == 32 || e == 35 || e == 38 || e == 41 || e == 54 || e == 58) la = 1;
+    if (e == 26 || e == 29 || e == 32 || e == 35 || e == 38 || e == 41 || e == 57 || e == 61) la = 1;
     return pack(1, cl, s1, s3, s2, la, hf, tr, g, 1, 0);
   endfunction
   // frame cycle f (0: the edge that begins it) with n cycles of exposure: reset 0-4, pixel reset open
@@ -721,7 +721,7 @@ module logic_bench;
     for (int j = 0; j < n; j++) begin
       got = tr[k * DEPTH + ((e0 + j) % DEPTH)];
       case (kind)
-        K_CAL:   want = (j < 59) ? {want_cal(j, c, (j < 2) ? g0 : g1), 2'b00} : {want_idle(c, g1, dn), sat_f, err_f};
+        K_CAL:   want = (j < 62) ? {want_cal(j, c, (j < 2) ? g0 : g1), 2'b00} : {want_idle(c, g1, dn), sat_f, err_f};
         K_FRAME: want = {want_frame(j, c, g1, nf, dn), sat_f, err_f};
         K_IDLE:  want = {want_idle(c, g1, dn), sat_f, err_f};
         default: want = {want_reset(), 2'b00};
@@ -885,17 +885,17 @@ module logic_bench;
   endtask
 
   // Release rst_n 30 ns after an edge and run n_edges edges; start is high at edge e when seen[e] is
-  // set. A request (seen[e] after seen[e-1] low, e >= 1) up to edge 60 begins a frame at edge 60: the
-  // calibration's results are then taken 10 ns after edge 59 and judge_cal compares 60 edges with the
-  // table; else 10 ns after edge 62, and 66 edges.
-  integer cal_trace_n = 66;
+  // set. A request (seen[e] after seen[e-1] low, e >= 1) up to edge 63 begins a frame at edge 63: the
+  // calibration's results are then taken 10 ns after edge 62 and judge_cal compares 63 edges with the
+  // table; else 10 ns after edge 65, and 69 edges.
+  integer cal_trace_n = 69;
   task automatic release_run(input logic [255:0] seen, input integer n_edges);
     integer e_take;
-    bit fr60;
-    fr60 = 1'b0;
-    for (int e = 1; e <= 60; e++) if (seen[e] && !seen[e - 1]) fr60 = 1'b1;
-    e_take = fr60 ? 59 : 62;
-    cal_trace_n = fr60 ? 60 : 66;
+    bit fr63;
+    fr63 = 1'b0;
+    for (int e = 1; e <= 63; e++) if (seen[e] && !seen[e - 1]) fr63 = 1'b1;
+    e_take = fr63 ? 62 : 65;
+    cal_trace_n = fr63 ? 63 : 69;
     g_prev = 1'b0;
     g_cal = gain4_m;
     @(posedge clk);
@@ -917,15 +917,15 @@ module logic_bench;
     main_rst(1'b0);
     apply(off, reseed);
     #(hold_ns);
-    release_run('0, 66);
+    release_run('0, 69);
   endtask
 
   // A calibration on demand: cal high 37 ns after an edge for three edges; the controller sees it at
-  // the third (its synchroniser), cycle 0. Results 10 ns after its edge 62; 66 edges in all.
+  // the third (its synchroniser), cycle 0. Results 10 ns after its edge 65; 69 edges in all.
   task automatic cal_run();
     g_prev = g4_v[0];
     g_cal = gain4_m;
-    cal_trace_n = 66;
+    cal_trace_n = 69;
     @(posedge clk);
     #37;
     cal_m = 1'b1;
@@ -933,9 +933,9 @@ module logic_bench;
     after_edge(e_rel + 1, 37.0);
     t_rel = $realtime - 37.0;               // the edge of cycle 0
     cal_m = 1'b0;
-    after_edge(e_rel + 1 + 62, 10.0);
+    after_edge(e_rel + 1 + 65, 10.0);
     take();
-    after_edge(e_rel + 1 + 65, 25.0);
+    after_edge(e_rel + 1 + 68, 25.0);
   endtask
 
   // Judge lane k's last calibration (the whole of it: sequence, code, flags, residual); returns ok.
@@ -1138,7 +1138,7 @@ module logic_bench;
     // --- power-up: rst_n low 10 us from time 0 (the datasheet's hold), the model's own offset ---------
     apply(22.0e-3, 1'b0);
     #(10000.0 - $realtime);
-    release_run('0, 66);
+    release_run('0, 69);
     judge_all("power-up");
 
     // --- known answers of the half-unit rounding (architecture, R1) ----------------------------------
@@ -1256,63 +1256,63 @@ module logic_bench;
     iph_m = 0.0;
 
     // --- start at awkward times ---------------------------------------------------------------------
-    // pulses seen at calibration edges 5, 20, 30, 45 and 57: held as one request, the calibration as
-    // without them, then one frame from edge 60
+    // pulses seen at calibration edges 5, 20, 30, 48 and 60: held as one request, the calibration as
+    // without them, then one frame from edge 63
     main_rst(1'b0);
     apply(off_now, 1'b1);
     #1000;
     seen = '0;
-    seen[5] = 1; seen[20] = 1; seen[30] = 1; seen[45] = 1; seen[57] = 1;
+    seen[5] = 1; seen[20] = 1; seen[30] = 1; seen[48] = 1; seen[60] = 1;
     fr_seen_now();
-    release_run(seen, 66);
+    release_run(seen, 69);
     judge_all("start during calibration");
     judge_same_code("start during calibration, same code");
-    e_frame = e_rel + 1 + 60;
+    e_frame = e_rel + 1 + 63;
     wait_frame_cycle(FLEN);
-    judge_frame("start during calibration: held, its frame from cycle 60", FLEN, 0.0, 100);
+    judge_frame("start during calibration: held, its frame from cycle 63", FLEN, 0.0, 100);
     repeat (200) @(posedge clk);
     #25;
     judge_idle("start during calibration: one frame for five pulses, then idle", e_frame + FLEN, 200);
 
-    // seen at edge 59, where the calibration ends: held; a frame from edge 60
+    // seen at edge 62, where the calibration ends: held; a frame from edge 63
     main_rst(1'b0);
     apply(off_now, 1'b1);
     #1000;
     seen = '0;
-    seen[59] = 1;
+    seen[62] = 1;
     fr_seen_now();
-    release_run(seen, 66);
+    release_run(seen, 69);
     judge_all("start at the edge of cal_done");
-    e_frame = e_rel + 1 + 60;
+    e_frame = e_rel + 1 + 63;
     wait_frame_cycle(FLEN);
-    judge_frame("start seen at the edge where cal_done rises: held, a frame from cycle 60", FLEN, 0.0, 100);
+    judge_frame("start seen at the edge where cal_done rises: held, a frame from cycle 63", FLEN, 0.0, 100);
 
-    // rising in the cycle where cal_done rose (seen at edge 60, the first idle edge): a frame from there
+    // rising in the cycle where cal_done rose (seen at edge 63, the first idle edge): a frame from there
     main_rst(1'b0);
     apply(off_now, 1'b1);
     #1000;
     seen = '0;
-    seen[60] = 1;
+    seen[63] = 1;
     fr_seen_now();
-    release_run(seen, 66);
+    release_run(seen, 69);
     judge_all("start as cal_done rises");
-    e_frame = e_rel + 1 + 60;
+    e_frame = e_rel + 1 + 63;
     wait_frame_cycle(FLEN);
     judge_frame("frame started in the cycle cal_done rose", FLEN, 0.0, 100);
 
     // held high from calibration edge 30 to 20 cycles after cal_done: its rise at 30 is held, one
-    // frame from edge 60, and no other (no other rising edge)
+    // frame from edge 63, and no other (no other rising edge)
     main_rst(1'b0);
     apply(off_now, 1'b1);
     #1000;
     seen = '0;
-    for (int e = 30; e <= 79; e++) seen[e] = 1;
+    for (int e = 30; e <= 82; e++) seen[e] = 1;
     fr_seen_now();
     release_run(seen, 100);
     judge_all("start held across the end of calibration");
-    e_frame = e_rel + 1 + 60;
+    e_frame = e_rel + 1 + 63;
     wait_frame_cycle(FLEN);
-    judge_frame("start held across the end of calibration: one frame from cycle 60", FLEN, 0.0, 100);
+    judge_frame("start held across the end of calibration: one frame from cycle 63", FLEN, 0.0, 100);
     repeat (200) @(posedge clk);
     #25;
     judge_idle("start held across the end of calibration: no second frame", e_frame + FLEN, 200);
@@ -1475,7 +1475,7 @@ module logic_bench;
     judge_reset("rst_n in x4 idle", e_mark, 5);
     apply(off_now, 1'b1);
     #1000;
-    release_run('0, 66);
+    release_run('0, 69);
     judge_all("power-up calibration with gain4 high: x4 again");
     // gain4 back to 0: cal_done low, g4 held at 1; a calibration on demand back to x2
     @(posedge clk);
@@ -1504,7 +1504,7 @@ module logic_bench;
     judge_reset("rst_n in a frame (cycle 70)", e_mark, 5);
     apply(off_now, 1'b1);
     #1000;
-    release_run('0, 66);
+    release_run('0, 69);
     judge_all("calibration after rst_n in a frame");
     judge_same_code("calibration after rst_n in a frame, same code");
 
@@ -1525,7 +1525,7 @@ module logic_bench;
     judge_reset("rst_n in a calibration (cycle 33)", e_mark, 4);
     apply(off_now, 1'b1);
     #1000;
-    release_run('0, 66);
+    release_run('0, 69);
     judge_all("calibration after rst_n in a calibration");
     judge_same_code("calibration after rst_n in a calibration, same code");
 

@@ -10,10 +10,10 @@
 // others take 0, 0, 0 and 100 then. Then rst_n is asserted again, one assertion after another, in
 // every state:
 //   calibration   10 ns after the release, before edge 0 (the synchroniser's first cycle; twice), and
-//                 at every edge 0..62 after the release (synchroniser, search, check transfer, the edge
+//                 at every edge 0..65 after the release (synchroniser, search, check transfer, the edge
 //                 of cal_done, idle after it); at edge 0 rst_n has been high across one edge (the
 //                 synchroniser's first stage set)
-//   on demand     at every edge 0..62 of a calibration on demand (cal raised in idle, seen at the third
+//   on demand     at every edge 0..65 of a calibration on demand (cal raised in idle, seen at the third
 //                 edge: its cycle 0)
 //   idle          1, 2, 5 and 50 cycles after cal_done; at idle cycle 5 with start high (risen two
 //                 cycles before, held through the release, dropped at the next calibration's edge 30);
@@ -40,8 +40,8 @@
 // while rst_n is low; from the release through edge 17 the calibration's first rows: the same
 // switches and flags, cmp_en 1 (from edge 0), g4 0 at edges 0 and 1 and gain4 from edge 2. From edge
 // 18 on, through the next calibration (or until the next assertion, when that comes first), no output
-// may be x or z; a calibration that runs to its end must raise cal_done at edge 59 after the release,
-// and the channel must be idle at edges 60 and 61 (rst_pix 1, clamp 1, s1 0, s3 0, s2 1, cmp_en 1: the
+// may be x or z; a calibration that runs to its end must raise cal_done at edge 62 after the release,
+// and the channel must be idle at edges 63 and 64 (rst_pix 1, clamp 1, s1 0, s3 0, s2 1, cmp_en 1: the
 // comparator sleeps 5 edges after cal_done's,
 // cal_done 1, g4 = gain4): no request held before the reset survives it. Every frame that runs to
 // S3's opening must hold the clamp open for the tint the bench set (10 to 10000 cycles): the frame
@@ -50,7 +50,7 @@
 // Prints one line for each assertion, "PASS reset k: ..." or "FAIL reset k: ...", then
 //   unknown_outputs = N      output bits found x or z, summed over every check
 //   reset_state_errors = K   known output bits off the state due (reset state, the calibration's first
-//                            rows, idle at 60 and 61), summed over every check; wrong exposures count
+//                            rows, idle at 63 and 64), summed over every check; wrong exposures count
 //   assertions = A           resets made (the fall from x at 130 ns included)
 //   samples = S              checks of the outputs made (each of all 19 output bits)
 //   checks = A               one named check for each assertion
@@ -101,7 +101,7 @@ module reset_test;
   bit     armed = 1'b0;                        // from the first assertion on
 
   // The state due: 0 none (known bits only), 1 the reset state or the calibration's first rows,
-  // 2 idle (edges 60 and 61 after the release)
+  // 2 idle (edges 63 and 64 after the release)
   integer due = 0;
   integer samples = 0;                         // checks of the outputs made
   integer e_rel = -1000;                       // edge count at the last release (edge 0 = e_rel + 1)
@@ -143,16 +143,16 @@ module reset_test;
   always @(posedge clk) begin
     cyc = cyc + 1;
     #20;
-    if (rst_n === 1'b1 && (cyc - e_rel - 1 == 60 || cyc - e_rel - 1 == 61) && cal_end_due()) due = 2;
+    if (rst_n === 1'b1 && (cyc - e_rel - 1 == 63 || cyc - e_rel - 1 == 64) && cal_end_due()) due = 2;
     if (armed) check_now($sformatf("edge %0d after the release", cyc - e_rel - 1));
     if (due == 2) due = 0;
     if (armed && done_edge < 0 && cal_done === 1'b1 && rst_n === 1'b1) done_edge = cyc - e_rel - 1;
   end
 
-  // idle is due at edges 60 and 61 once the calibration after the release ran through
+  // idle is due at edges 63 and 64 once the calibration after the release ran through
   bit release_ran = 1'b0;
   function automatic bit cal_end_due();
-    return release_ran && done_edge == 59;
+    return release_ran && done_edge == 62;
   endfunction
 
   // Frames: the clamp must stay open for the tint set (n_want cycles) until S3 opens.
@@ -176,18 +176,18 @@ module reset_test;
 
   // --- one assertion --------------------------------------------------------------------------------
   string cur_what = "";
-  bit    cal_end = 1'b0;                      // the calibration after the last release reached edge 62
+  bit    cal_end = 1'b0;                      // the calibration after the last release reached edge 65
   integer k_off = 0;
 
   task automatic finish_assertion();
     bit late;
     if (assertions == 0) return;
-    late = cal_end && (done_edge != 59);
+    late = cal_end && (done_edge != 62);
     if (cur_unknown != 0 || cur_wrong != 0 || late) failures = failures + 1;
     $display("%s reset %0d: %s: %0d unknown output bits, %0d off the state due%s%s",
              pick(cur_unknown == 0 && cur_wrong == 0 && !late, "PASS", "FAIL"), assertions, cur_what,
              cur_unknown, cur_wrong,
-             pick(late, $sformatf(", cal_done at edge %0d after the release (want 59)", done_edge), ""),
+             pick(late, $sformatf(", cal_done at edge %0d after the release (want 62)", done_edge), ""),
              pick(cur_first == "", "", {", first at ", cur_first}));
   endtask
 
@@ -222,7 +222,7 @@ module reset_test;
     #25;
     if (due == 1 && rst_n === 1'b1 && cyc - e_rel - 1 >= 17) due = 0;
     if (rst_n === 1'b1 && cyc - e_rel - 1 >= 0) release_ran = 1'b1;
-    if (rst_n === 1'b1 && cyc - e_rel - 1 >= 62) cal_end = 1'b1;
+    if (rst_n === 1'b1 && cyc - e_rel - 1 >= 65) cal_end = 1'b1;
   end
 
   function automatic real offsets(input integer k);
@@ -294,53 +294,53 @@ module reset_test;
     start = 1'b0; cal = 1'b0; gain4 = 1'b0; tint = 14'd100;
     reset_here("power-up: rst_n from unknown to low, between edges", 3);
 
-    // calibration: before edge 0 (synchroniser), then every edge 0..62 after the release
+    // calibration: before edge 0 (synchroniser), then every edge 0..65 after the release
     for (int on = 0; on < 2; on++) begin
       #10.0;                                          // 40 ns after the release: before edge 0
       reset_here($sformatf("calibration before edge 0 (synchroniser), between edges, held %0d edges", 1 + on), 1 + on);
-      for (int e = 0; e <= 62; e++) begin
+      for (int e = 0; e <= 65; e++) begin
         at_edge(e_rel + 1 + e, on[0]);
         reset_here(where("calibration edge", e, on[0]), 1 + (e % 3));
       end
     end
 
-    // a calibration on demand: every edge 0..62 of it
+    // a calibration on demand: every edge 0..65 of it
     for (int on = 0; on < 2; on++)
-      for (int e = 0; e <= 62; e++) begin
-        cal_from(e_rel + 1 + 62, e0);
+      for (int e = 0; e <= 65; e++) begin
+        cal_from(e_rel + 1 + 65, e0);
         at_edge(e0 + e, on[0]);
         reset_here(where("calibration on demand, edge", e, on[0]), 1 + (e % 3));
       end
 
-    // idle after cal_done (edge 59): 1, 2, 5, 50 cycles on
+    // idle after cal_done (edge 62): 1, 2, 5, 50 cycles on
     for (int on = 0; on < 2; on++) begin
       int ms [4];
       ms[0] = 1; ms[1] = 2; ms[2] = 5; ms[3] = 50;
       for (int a = 0; a < 4; a++) begin
-        at_edge(e_rel + 1 + 59 + ms[a], on[0]);
+        at_edge(e_rel + 1 + 62 + ms[a], on[0]);
         reset_here(where("idle cycle", ms[a], on[0]), 2);
       end
     end
     // idle with start high: held from a cycle before the assertion through the release, dropped at
     // calibration edge 30; and rising in the same time step as rst_n falls
     for (int on = 0; on < 2; on++) begin
-      after_edge(e_rel + 1 + 59 + 3, 10.0);
+      after_edge(e_rel + 1 + 62 + 3, 10.0);
       start = 1'b1;
-      at_edge(e_rel + 1 + 59 + 5, on[0]);
+      at_edge(e_rel + 1 + 62 + 5, on[0]);
       reset_here(where("idle with start high, idle cycle", 5, on[0]), 2);
       after_edge(e_rel + 1 + 30, 10.0);
       start = 1'b0;
     end
-    at_edge(e_rel + 1 + 59 + 4, 1'b1);
+    at_edge(e_rel + 1 + 62 + 4, 1'b1);
     start = 1'b1;
     reset_here("idle, start rising with rst_n falling, on the clock edge", 1);
     after_edge(cyc + 1, 10.0);
     start = 1'b0;
     // idle with cal high: risen in idle, held through the release (no request), dropped at edge 30
     for (int on = 0; on < 2; on++) begin
-      after_edge(e_rel + 1 + 59 + 3, 37.0);
+      after_edge(e_rel + 1 + 62 + 3, 37.0);
       cal = 1'b1;
-      at_edge(e_rel + 1 + 59 + 5, on[0]);
+      at_edge(e_rel + 1 + 62 + 5, on[0]);
       reset_here(where("idle with cal high, idle cycle", 5, on[0]), 2);
       after_edge(e_rel + 1 + 30, 37.0);
       cal = 1'b0;
@@ -349,7 +349,7 @@ module reset_test;
     // every frame cycle, between and on edges; frames start 2 cycles after cal_done
     for (int on = 0; on < 2; on++)
       for (int f = 0; f <= 131; f++) begin
-        frame_from(e_rel + 1 + 61, 1, e0);
+        frame_from(e_rel + 1 + 64, 1, e0);
         at_edge(e0 + f, on[0]);
         reset_here(where("frame cycle", f, on[0]), 1 + (f % 3));
       end
@@ -359,7 +359,7 @@ module reset_test;
       int fs [3];
       fs[0] = 10; fs[1] = 60; fs[2] = 121;
       for (int a = 0; a < 3; a++) begin
-        after_edge(e_rel + 1 + 61, 10.0);
+        after_edge(e_rel + 1 + 64, 10.0);
         start = 1'b1;
         n_want = 100;
         e0 = cyc + 1;
@@ -376,41 +376,41 @@ module reset_test;
       fl[7] = 10014; fl[8] = 10015; fl[9] = 10021;
       for (int a = 0; a < 10; a++) begin
         tint = 14'd10000;
-        frame_from(e_rel + 1 + 61, 1, e0);
+        frame_from(e_rel + 1 + 64, 1, e0);
         tint = 14'd100;
         at_edge(e0 + fl[a], 1'b0);
         reset_here(where("frame of tint 10000, frame cycle", fl[a], 1'b0), 2);
         tint = 14'd37;
-        frame_from(e_rel + 1 + 62, 1, e0);
+        frame_from(e_rel + 1 + 65, 1, e0);
         tint = 14'd100;
         after_edge(e0 + 70, 10.0);
       end
     end
 
-    // held requests, then rst_n 10 cycles after: none survives (idle at 60 and 61 after the release)
+    // held requests, then rst_n 10 cycles after: none survives (idle at 63 and 64 after the release)
     for (int a = 0; a < 2; a++) begin
       start_at(e_rel + 1 + 30);                                     // a start in a calibration
       at_edge(e_rel + 1 + 40, 1'b0);
       reset_here("a start held from calibration edge 30, rst_n at edge 40, between edges", 2);
-      frame_from(e_rel + 1 + 61, 1, e0);                            // a cal in a frame
+      frame_from(e_rel + 1 + 64, 1, e0);                            // a cal in a frame
       after_edge(e0 + 49, 37.0);
       cal = 1'b1;
       after_edge(e0 + 52, 37.0);
       cal = 1'b0;
       at_edge(e0 + 60, 1'b0);
       reset_here("a cal held from frame cycle 50, rst_n at frame cycle 60, between edges", 2);
-      frame_from(e_rel + 1 + 61, 1, e0);                            // a start in a frame
+      frame_from(e_rel + 1 + 64, 1, e0);                            // a start in a frame
       start_at(e0 + 50);
       at_edge(e0 + 60, 1'b0);
       reset_here("a start held from frame cycle 50, rst_n at frame cycle 60, between edges", 2);
-      cal_from(e_rel + 1 + 62, e0);                                 // a cal in a calibration on demand
+      cal_from(e_rel + 1 + 65, e0);                                 // a cal in a calibration on demand
       after_edge(e0 + 17, 37.0);
       cal = 1'b1;
       after_edge(e0 + 20, 37.0);
       cal = 1'b0;
       at_edge(e0 + 30, 1'b0);
       reset_here("a cal held from edge 20 of a calibration on demand, rst_n at its edge 30, between edges", 2);
-      frame_from(e_rel + 1 + 61, 1, e0);                            // a cal and a start in a frame
+      frame_from(e_rel + 1 + 64, 1, e0);                            // a cal and a start in a frame
       after_edge(e0 + 47, 37.0);
       cal = 1'b1;
       start_at(e0 + 50);
@@ -421,28 +421,28 @@ module reset_test;
     end
 
     // x4: gain4 high from idle on
-    after_edge(e_rel + 1 + 70, 37.0);
+    after_edge(e_rel + 1 + 73, 37.0);
     gain4 = 1'b1;
     for (int on = 0; on < 2; on++) begin
       int ce [4];
       ce[0] = 1; ce[1] = 2; ce[2] = 3; ce[3] = 30;
-      at_edge(e_rel + 1 + 72, on[0]);
+      at_edge(e_rel + 1 + 75, on[0]);
       reset_here(where("x4: idle after a calibration in x2, gain4 high, idle cycle", 13, on[0]), 2);
       for (int a = 0; a < 4; a++) begin
         at_edge(e_rel + 1 + ce[a], on[0]);
         reset_here(where("x4: calibration edge", ce[a], on[0]), 2);
       end
-      at_edge(e_rel + 1 + 59 + 5, on[0]);
+      at_edge(e_rel + 1 + 62 + 5, on[0]);
       reset_here(where("x4: idle cycle", 5, on[0]), 2);
-      frame_from(e_rel + 1 + 61, 1, e0);
+      frame_from(e_rel + 1 + 64, 1, e0);
       at_edge(e0 + 60, on[0]);
       reset_here(where("x4: frame cycle", 60, on[0]), 2);
     end
-    after_edge(e_rel + 1 + 62, 37.0);
+    after_edge(e_rel + 1 + 65, 37.0);
     gain4 = 1'b0;
 
     // release glitches: rst_n high for 20 ns, and for 1 ns, between two edges
-    after_edge(e_rel + 1 + 70, 37.0);
+    after_edge(e_rel + 1 + 73, 37.0);
     reset_here("idle cycle 11, between edges (before a release glitch)", 1);
     #20.0;
     reset_here("release glitch of 20 ns between edges", 2);
@@ -450,7 +450,7 @@ module reset_test;
     reset_here("release glitch of 1 ns between edges", 2);
 
     // the last calibration to its end
-    after_edge(e_rel + 1 + 70, 25.0);
+    after_edge(e_rel + 1 + 73, 25.0);
     finish_assertion();
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("reset_state_errors = %0d", reset_state_errors);

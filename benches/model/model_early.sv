@@ -23,7 +23,7 @@
 
 module model_early #(parameter integer NREL = 1);
   localparam real IPH_LIT_A   = 4.0e-9;
-  localparam real DARK_AT_NS  = 6205.0;    // photocurrent off, after trel
+  localparam real DARK_AT_NS  = 6505.0;    // photocurrent off, after trel
   localparam real START_AT_NS = 7000.0;    // the dark frame's start pulse, after trel
   localparam real START_W_NS  = 100.0;
   localparam real VALID_NS    = 400.0;

@@ -161,10 +161,10 @@ module tb_arclume_ctrl;
           $sformatf("calibration: clamp/S3/S1/S2 at cycles %0d/%0d/%0d/%0d after the first edge (want 18/19/20/21)",
                     cycles(t_release, t_clamp_off1) - 1, cycles(t_release, t_s3_off1) - 1,
                     cycles(t_release, t_s1_off1) - 1, cycles(t_release, t_s2_on1) - 1));
-    check(cycles(t_release, t_clamp_off) == 46 && cycles(t_release, t_s3_off) == 50 &&
-          cycles(t_release, t_s1_off) == 51 && cycles(t_release, t_s2_on) == 52 &&
+    check(cycles(t_release, t_clamp_off) == 49 && cycles(t_release, t_s3_off) == 53 &&
+          cycles(t_release, t_s1_off) == 54 && cycles(t_release, t_s2_on) == 55 &&
           clamp_drops == 2 && s3_drops == 2 && s1_drops == 2 && s2_rises == 2,
-          $sformatf("check transfer: clamp/S3/S1/S2 at cycles %0d/%0d/%0d/%0d (want 45/49/50/51: four times the search's clamp-to-S3)",
+          $sformatf("check transfer: clamp/S3/S1/S2 at cycles %0d/%0d/%0d/%0d (want 48/52/53/54: four times the search's clamp-to-S3)",
                     cycles(t_release, t_clamp_off) - 1, cycles(t_release, t_s3_off) - 1,
                     cycles(t_release, t_s1_off) - 1, cycles(t_release, t_s2_on) - 1));
     check(latches == 8, $sformatf("calibration: %0d latch pulses (want 6 of the search and 2 of the check)", latches));
@@ -303,8 +303,8 @@ module tb_arclume_ctrl;
     wait (cal_done === 1'b1);
     #1;
     check(trim == 6'd38 && cal_sat === 0 && cal_err === 0 && rst_pix_drops == 0 && latches == 8 && clamp_drops == 2 &&
-          cycles(t_en, t_done) == 59 && cycles(t_en, t_clamp_off) == 45 && cycles(t_en, t_s2_on) == 51,
-          $sformatf("cal on demand: code %0d (want 38), %0d latches, cal_done %0d cycles after cycle 0 (want 59; at most 64), check transfer's S2 at %0d (want 51)",
+          cycles(t_en, t_done) == 62 && cycles(t_en, t_clamp_off) == 48 && cycles(t_en, t_s2_on) == 54,
+          $sformatf("cal on demand: code %0d (want 38), %0d latches, cal_done %0d cycles after cycle 0 (want 62; at most 64), check transfer's S2 at %0d (want 54)",
                     trim, latches, cycles(t_en, t_done), cycles(t_en, t_s2_on)));
     @(posedge clk) #10;
     check(in_idle_state(6'd38), "cal on demand: idle with the new code");
@@ -320,7 +320,7 @@ module tb_arclume_ctrl;
     check(cal_done === 0 && rst_pix === 0, "cal during a frame: cal_done low at once, the frame goes on");
     wait (cal_done === 1'b1);
     #1;
-    check(trim == 6'd34 && cycles(t_start, t_en) == 122 && cycles(t_start, t_s2_on) == 122 + 51 &&
+    check(trim == 6'd34 && cycles(t_start, t_en) == 122 && cycles(t_start, t_s2_on) == 122 + 54 &&
           cycles(t_s3_off, t_s1_off) == 1,
           $sformatf("cal during a frame: calibration from frame cycle %0d (want 122), code %0d (want 34)",
                     cycles(t_start, t_en), trim));

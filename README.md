@@ -200,7 +200,7 @@ kit under `PDK_ROOT`.
 - Power-up: hold `rst_n` low for at least 10 us after AVDD and DVDD are good (the pixel climbs to its
   reset level through its 2 uA load once the bias bank's filters have settled). Calibration then runs
   by itself: the search, then a check transfer with four times its clamp-to-S3 interval; `cal_done`
-  rises 60 cycles after the release. `cal_sat` flags an offset beyond the trim's +-62 mV; `cal_err`
+  rises 63 cycles after the release. `cal_sat` flags an offset beyond the trim's +-62 mV; `cal_err`
   flags a front end that moved while calibration sampled it (rst_n released too early): release
   rst_n again, later (doc/notes/early-reset-check.md).
 - A frame starts on a rising edge of `start` while idle: pixel reset 0.5 us, the clamp held 0.7 us

@@ -30,10 +30,11 @@ signoff/CELL.toml`, come from `.ci/run` on a clean clone of commit 043e431 (2026
 - **Calibration** (cycles of the 10 MHz clock after rst_n's release; the pixel stays in reset):
   cycles 0-17 reset state; 18 clamp opens; 19 S3 opens; 20 S1 opens; 21 S2 closes with code 32; 24 the
   half unit drops (OUT rises half a step, so the search ends on the nearer code); latches at 26 + 3k,
-  bit 5 - k kept while OUT(trial) > VREF. Then the check transfer: 42-44 reset state; 45 clamp opens;
-  49 S3 opens (four times the search's clamp-to-S3 interval); 50 S1; 51 S2 closes with code c - 1;
-  latch at 54 (must read OUT > VREF); 55 code c + 2; latch at 58 (must read OUT < VREF). At 59 the channel
-  idles with code c: cal_done = 1 (60 clock edges after the release), cal_sat if the code is 0 or 63,
+  bit 5 - k kept while OUT(trial) > VREF. Then the check transfer: 42-47 reset state (S1 shares C1's
+  plate onto B, and the clamp settles B again: doc/notes/check-reclamp.md); 48 clamp opens; 52 S3
+  opens (four times the search's clamp-to-S3 interval); 53 S1; 54 S2 closes with code c - 1; latch at
+  57 (must read OUT > VREF); 58 code c + 2; latch at 61 (must read OUT < VREF). At 62 the channel
+  idles with code c: cal_done = 1 (63 clock edges after the release), cal_sat if the code is 0 or 63,
   cal_err if a check failed. A flagged code is not to be used: release rst_n again, later.
 - **Frame** (on a rising edge of start, taken when idle): 0-4 reset state; 5 pixel reset opens, the
   clamp stays closed HOLD = 7 cycles (0.7 us: the CTIA settles the reset switch's release and takes
@@ -56,7 +57,7 @@ signoff/CELL.toml`, come from `.ci/run` on a clean clone of commit 043e431 (2026
   calibration (cal); frames meanwhile run in the gain of the last calibration.
 - **Calibration on demand (cal).** A rising edge of cal (asynchronous; high and low at least two
   cycles each) runs the whole calibration above (search and check transfer) from its cycle 0, with no
-  rst_n: cal_done falls 2-3 edges after the request and rises at its cycle 59. cal_sat and cal_err
+  rst_n: cal_done falls 2-3 edges after the request and rises at its cycle 62. cal_sat and cal_err
   describe the last calibration.
 - **Requests while busy.** A cal or a start that lands in a calibration or a frame is held and runs
   at the first idle edge (the calibration first when both wait); more edges of the same pin merge
@@ -75,13 +76,13 @@ signoff/CELL.toml`, come from `.ci/run` on a clean clone of commit 043e431 (2026
   while it waits.
 
 ```
- rst_n   ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
- clamp   ~~~~~~~~~~\____________________________/~~~\___________/~~~~~~~~~~~~~~~~~~~~~~~
- S3      ~~~~~~~~~~~\___________________________/~~~~~~~\_______________________________
- S2      ___________ /~~~~~~~~~~~~~~~~~~~~~~~~~~\________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
- latch   __________________|_ _|_ _|_ _|_ _|_ _|____________|__|_______________________
- cal_done ______________________________________________________________/~~~~~~~~~~~~~~
-          0         18 19 21  26 ...      41 42  45   49 51  54 58 59   (cycles after release)
+ rst_n   ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ clamp   ~~~~~~~~~~\____________________________/~~~~\_________________/~~~~~~~~~~~~~~~~~~
+ S3      ~~~~~~~~~~~\___________________________/~~~~~~~~~\_______________________________
+ S2      ___________ /~~~~~~~~~~~~~~~~~~~~~~~~~~\____________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ latch   __________________|___|___|___|___|___|_________________|__|_____________________
+ cal_done _____________________________________________________________/~~~~~~~~~~~~~~~~~~
+          0         18 19 21  26 ...      41 42     48   52 54  57 61 62   (cycles after release)
 ```
 
 A calibration on demand in x4 after a power-up calibration in x2 (the `cal` and `modes` benches run
@@ -93,8 +94,8 @@ this sequence; cycles of the calibration from the edge that begins it):
  cal_done ~~~~~~~\_______________________________________________________/~~~~~~~~~~~~
  g4       _____________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
  cmp_en   ___________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____
- clamp    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____/~~~~~~~\_______/~~~~~~~~~~~~~~~~~~~~~~~~~
-          gain4 up: cal_done falls   0  2 (g4 = gain4)  18 ... 42 45 ... 59 (cal_done)  64 (asleep)
+ clamp    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_____/~~~~~~~~~~\_______/~~~~~~~~~~~~~~~~~~~~~~
+          gain4 up: cal_done falls   0  2 (g4 = gain4)  18 ... 42 48 ... 62 (cal_done)  67 (asleep)
 ```
 
 A frame of exposure N = tint (cycles from the edge that takes start; N taken into 10..10,000):
