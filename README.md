@@ -20,11 +20,12 @@ signals. Its key figure is the column offset after start-up calibration: at most
 
 ## Results
 
-Every figure below comes from one simulation of every bench of `signoff/arclume.toml` but `logic`
-and `flow` (`signoff sim signoff/arclume.toml BENCHES -j 8`, commit fa45faa, 2026-12-24 15:07 to
-15:30 UTC); the `logic` and `flow` rows come from the `make test` of `.ci/run` on a clean clone of
-commit 043e431 (2026-12-23 23:47 to 2026-12-24 01:04 UTC), and the logic has not changed since. Every
-row of the specification is met, and what fails stands in `signoff/pending` (below). The drawn
+The figures of the benches that run the logic (`cal`, `frame`, `early`, `supply`, `modes`,
+`first_frame`, `cosim`, `drift`, `model`, `logic`, `flow`) come from one simulation of them
+(`signoff sim signoff/arclume.toml BENCHES -j 8` on commit 97aadc8, 2026-12-24 17:58 to 18:22 UTC);
+the other benches' from one simulation of every bench but `logic` and `flow` (the same command on
+commit fa45faa, 2026-12-24 15:07 to 15:30 UTC), whose sources they have kept since. Every row of the
+specification is met, and what fails stands in `signoff/pending` (below). The drawn
 blocks (charge_amp, cds_clamp, trim_dac and level_shifter, drawn in Magic) are simulated
 **extracted** (capacitance only); the other blocks (pixel, bias bank, comparator, down shifter, kit
 cells) are **schematic**, with junction areas and estimated wire loads; the logic acts in ngspice's
@@ -38,9 +39,9 @@ The specification's rows:
 |---|---|---|---|---|---|
 | linear output range above dark (1 % INL) | >= 1.4 V | 1.899 V | 1.698 V | 2.126 V | `range` (*) |
 | INL over 1.4 V above dark | <= 1 % | 0.132 % | 0.079 % | 0.187 % | `range` |
-| residual offset after calibration, worst of 20 seeds | <= 4 mV | 2.00 mV (mean 0.74) | | | `cal` |
+| residual offset after calibration, worst of 20 seeds | <= 4 mV | 1.21 mV (mean 0.58) | | | `cal` |
 | offset before trim (reported) | - | 17.6..21.5 mV (20 seeds) | 10.2 mV, nominal | 30.8 mV, nominal | `cal` |
-| calibration cycles (10 MHz) | <= 64 | 60 | 60 | 60 | `cal` |
+| calibration cycles (10 MHz) | <= 64 | 63 | 63 | 63 | `cal` |
 | settling to 0.1 % of a 1 V step | <= 400 ns | | 183.9 ns | | `settle` |
 | read noise after CDS, 85 C | <= 600 uV rms | 507.4 uV | | | `noise` (estimate) |
 | analog supply current over a frame | <= 200 uA | 109.6 uA | | | `supply` |
@@ -50,10 +51,10 @@ The specification's rows:
 | CTIA loop, least phase margin | >= 60 deg | 88.6 | 88.0 | 88.7 | `ctia_loop` |
 | offset drift, calibrated at 27 C, code held (stretch) | <= 3 mV | 1.40 mV | | | `drift` |
 | real-number model against transistors on conversion gain (model: Icarus) | <= 2 % | 0.73 % | 0.72 % | 0.81 % | `model` |
-| failed checks of the logic bench around the model (Icarus; 5,837 checks, 30 listed misses) | 0 | 0 | | | `logic` |
-| outputs unknown after reset, rst_n in every state (Icarus; 575 resets) | 0 | 0 | | | `logic` |
-| worst setup slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 87.69 ns | | | `flow` |
-| worst hold slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 0.183 ns | | | `flow` |
+| failed checks of the logic bench around the model (Icarus; 5,873 checks, 44 listed misses) | 0 | 0 | | | `logic` |
+| outputs unknown after reset, rst_n in every state (Icarus; 587 resets) | 0 | 0 | | | `logic` |
+| worst setup slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 87.84 ns | | | `flow` |
+| worst hold slack, slow and fast Liberty, 5 % derate (routed by the stock flow) | >= 0 ns | 0.188 ns | | | `flow` |
 | router violations of the routed logic | 0 | 0 | | | `flow` |
 
 The project's own rows (signoff/arclume.toml and signoff/parts/), as binding as the
@@ -71,6 +72,7 @@ The x4 rows run the same decks with `at` parameters (gain4 = 1).
 | model against transistors: offset before trim (G1) | <= 1 mV | 0.08 mV | 0.01 mV | 0.75 mV | `model` |
 | model against transistors: trim code (G1) | <= 1 | 0 | 0 | 1 | `model` |
 | calibration flags over the 20 seeds, power-up in x2 (G2) | 0 | 0 | | | `cal` |
+| calibration flags at ss, 3.0 V, 85 C: power-up in x2 over 8 seeds; x4 on demand, nominal and 8 seeds (G7) | 0 | | 0; 0 and 0 | | `cal` at 85 C |
 | glint (1 uA) read above the 4 nA frame, tint 25 (G5) | >= 0 mV | 377 mV | 341 mV | 417 mV | `glint` |
 | PD's lowest level under a 1 uA glint (G5) | >= -0.3 V | 0.150 V | 0.121 V | 0.192 V | `glint` |
 | next dark frame after the glint (G5) | <= 4 mV | 0.51 mV | 1.28 mV | 0.36 mV | `glint` |
@@ -79,14 +81,14 @@ The x4 rows run the same decks with `at` parameters (gain4 = 1).
 | x4: settling at ss, -40 C and 85 C | <= 400 ns | | 138.0 / 192.2 ns | | `settle` |
 | x4: charge-amplifier loop, least phase margin | >= 60 deg | 80.7 | 82.1 | 79.2 | `ota_loop` |
 | x4: offset before trim (reported) | - | 17.8 mV | 8.2 mV | 29.3 mV | `cal` |
-| x4: residual offset after a calibration on demand, worst of 20 seeds | <= 4 mV | 2.84 mV (mean 1.38) | | | `cal` |
+| x4: residual offset after a calibration on demand, worst of 20 seeds | <= 4 mV | 1.46 mV (mean 0.68) | | | `cal` |
 | x4: calibration flags over the 20 seeds | 0 | 0 | | | `cal` |
 | x4: gain ratio x4 / x2, measured (reported; never taken as 2) | - | 1.783 | | | `modes` |
 | x4: 0.4 fC signal over the ratio | 8..16.6 mV | 10.00 mV (17.84 mV in x4) | | | `modes` |
 | x4: read noise at OUT, 85 C (estimate), and over the ratio | <= 600 uV x ratio | 863.1 uV; 484.0 uV over 1.783 | | | `noise` |
 | x4: dark frame after a power-up calibration in x2, gain4 raised and a calibration on demand | <= 4 mV | 0.17 mV | 0.85 mV | 1.03 mV | `modes` |
 | x4: that calibration on demand flagged | 0 | 0 | 0 | 0 | `modes` |
-| cycles of a calibration on demand | <= 64 | 60 | 60 | 60 | `cal` |
+| cycles of a calibration on demand | <= 64 | 63 | 63 | 63 | `cal` |
 | model against transistors in x4: gain / offset before trim / code | <= 2 % / 1 mV / 1 | 1.29 % / 0.26 mV / 0 | 1.32 % / 0.09 mV / 0 | 1.35 % / 0.89 mV / 0 | `model` |
 | exposure: 4 nA at tint 25 against tint 100, off proportion | <= 1 % | 0.21 % | 0.88 % | 1.39 % | `frame` (**unmet**, pending) |
 | readout's own dark signal over 1 ms, x2 / x4 | <= 10 mV | 0.003 / 0.005 mV | 0.0001 / 0.0001 mV | 4.00 / 6.83 mV | `dark_leak` |
@@ -131,8 +133,8 @@ noise budget, the modes, overexposure, the model and its records, the logic and 
 crossings and the mismatch records are in `doc/datasheet.md`, `doc/model-records.md`, `doc/flow.md`,
 `doc/crossings.md`, `doc/mismatch.md` and `doc/long-frame.md`.
 
-Plots (drawn by `make plots PLOT_SPEC=build/sim/all/spec` from the waveforms of the run of commit
-fa45faa named above; drawn blocks extracted): the channel
+Plots (drawn by arclume/plot.py, as `make plots` does, from the waveforms of the runs named above:
+`cal` and `frame` of commit 97aadc8, `range` and `settle` of commit fa45faa; drawn blocks extracted): the channel
 at tt through power-up, calibration with the detector lit, a dark, a 40 pA and a 4 nA frame, 100 us
 of idle and one more 4 nA frame (`doc/img/frame_tt.png`); OUT above dark against charge at the three
 corners (`doc/img/range.png`); the charge amplifier's settling and the calibration at ss
@@ -154,17 +156,16 @@ logic, from their GDS (`make layout-png`, `make flow-png`): `doc/img/charge_amp.
                      # cds_clamp, charge_amp, level_shifter, trim_dac), then signoff/pending
 
 Both install the Python packages they import first (`make setup`, requirements.txt). `make test` is
-what `.ci/run` calls. A whole `make test` took 76 minutes 29 seconds on 8 cores (`.ci/run` on
-a clean clone of commit 043e431): the whole simulation of signoff/arclume.toml 70
-minutes, its planted faults 4 minutes, pytest 2 minutes, the drawn blocks' configurations under a
-minute each. That is over the project's 30 minutes: on the same benches less the range bench's logic
-the clean run of commit 3f479e4 took 25 minutes 41 seconds the same day, on a machine that ran pytest
-1.6 to 1.9 times faster (59 s against 95-112 s). The longest runs are the frame bench's (about 40
-minutes of the clock each; their time-out, 40 minutes in that run, is now 60): every whole-channel bench with the logic pays each clock
-edge in the transient (doc/notes/range-bench-time.md). The excess stands in `signoff/pending`. The
-`first_frame` bench, added since, is one run at ss of 32 us with the logic: 1.9 CPU-minutes alone
-on this machine, 3.1 with five other runs beside it.
-The benches of the run of commit fa45faa above took 176 CPU-minutes (23 minutes on 8 cores).
+what `.ci/run` calls. The last whole `.ci/run` before the check transfer's re-clamp (a clean clone
+of commit 2994ca8, 2026-12-24) took 28 minutes 43 seconds on 8 cores and 195 CPU-minutes, against
+the project's budget of 60 CPU-minutes; on a slower machine the run of commit 043e431 took 76 minutes
+29 seconds the day before. Every whole-channel bench with the logic pays each clock edge in the
+transient (doc/notes/range-bench-time.md); the longest are the frame bench's runs (about 40 minutes
+of the clock each on the slower machine; their time-out is 60). The excess stands in
+`signoff/pending`. The `first_frame` bench is one run at ss of 32 us with the logic: 1.9
+CPU-minutes alone on this machine, 3.1 with five other runs beside it. The `cal` rows at ss and 85 C
+(G7) add 9 runs of 1.7 to 2.1 minutes, about 17 CPU-minutes. The run of commit 97aadc8 named above
+took 24 minutes on 8 cores; the run of commit fa45faa 176 CPU-minutes (23 minutes on 8 cores).
 
 Other targets: `make layout` (the GDS of the drawn blocks, build/layout/), `make layout-png` (their
 pictures in doc/img/), `make plots` (the datasheet's curves from a whole sign-off run's waveforms),
