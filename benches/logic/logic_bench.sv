@@ -109,6 +109,8 @@
 module logic_bench;
   localparam real    TCLK  = 100.0;
   localparam integer FLEN  = 122;               // a frame at tint 100 to the earliest next one (N + 22)
+  localparam integer DONE  = 62;                // a calibration's cal_done edge: its first idle cycle
+  localparam integer CALN  = DONE + 7;          // edges a calibration is run and traced for
   localparam integer NM    = 9;                 // main lanes
   localparam integer NT    = 47;                // early lanes: release times
   localparam integer NP    = 6;                 // early lanes: climbs (4 and 5: listed misses)
@@ -574,7 +576,7 @@ module logic_bench;
           cal_rise = hc2 && !hc3;
           start_rise = start && !hs;
           gs = hg2;
-          free = (seg == 2) || (seg == 0 && kc >= 62) || (seg == 1 && kc >= nx + 21);
+          free = (seg == 2) || (seg == 0 && kc >= DONE) || (seg == 1 && kc >= nx + 21);
           pc = pc | cal_rise;
           ps = ps | start_rise;
           if (free) begin
@@ -588,10 +590,10 @@ module logic_bench;
             end else seg = 2;
           end else kc = kc + 1;
           if (seg == 0 && kc == 2) begin gx = gs; cx = gs ? c4x : c2x; end
-          if (seg == 0 && kc == 62) begin satx = (cx == 6'd0) || (cx == 6'd63); errx = 1'b0; end
-          dn = !(seg == 0 && kc < 62) && !pc && (gs == gx);
+          if (seg == 0 && kc == DONE) begin satx = (cx == 6'd0) || (cx == 6'd63); errx = 1'b0; end
+          dn = !(seg == 0 && kc < DONE) && !pc && (gs == gx);
           case (seg)
-            0:       want = (kc < 62) ? {want_cal(kc, cx, gx), 2'b00} : {want_idle(cx, gx, dn), satx, errx};
+            0:       want = (kc < DONE) ? {want_cal(kc, cx, gx), 2'b00} : {want_idle(cx, gx, dn), satx, errx};
             1:       want = {want_frame(kc, cx, gx, nx, dn), satx, errx};
             default: want = {want_idle(cx, gx, dn), satx, errx};
           endcase
@@ -621,7 +623,7 @@ module logic_bench;
         cal_p = cal_at(lx + 1);
         gain4_p = gain4_at(lx + 1);
         // judged once the background's last calibration has run and nothing is held
-        if (lx == X_END || (lx >= LAST + 63 && seg == 2 && !pc && !ps)) begin
+        if (lx == X_END || (lx >= LAST + DONE + 1 && seg == 2 && !pc && !ps)) begin
           check(bad == 0 && asleep_l[i] == 0 && done === 1'b1 && g4 === gain4_at(X_END) && lx < X_END,
                 $sformatf("mode [%s]: ran%s (C: a calibration, F: a frame, from that lane edge), idle at %0d, %0d edges off the table%s, cal_done %b, g4 %b, %0d latches asleep",
                           lane_name(i), story, lx, bad, pick(bad == 0, "", {", first at ", first}), done, g4, asleep_l[i]));
@@ -721,7 +723,7 @@ module logic_bench;
     for (int j = 0; j < n; j++) begin
       got = tr[k * DEPTH + ((e0 + j) % DEPTH)];
       case (kind)
-        K_CAL:   want = (j < 62) ? {want_cal(j, c, (j < 2) ? g0 : g1), 2'b00} : {want_idle(c, g1, dn), sat_f, err_f};
+        K_CAL:   want = (j < DONE) ? {want_cal(j, c, (j < 2) ? g0 : g1), 2'b00} : {want_idle(c, g1, dn), sat_f, err_f};
         K_FRAME: want = {want_frame(j, c, g1, nf, dn), sat_f, err_f};
         K_IDLE:  want = {want_idle(c, g1, dn), sat_f, err_f};
         default: want = {want_reset(), 2'b00};
@@ -888,14 +890,14 @@ module logic_bench;
   // set. A request (seen[e] after seen[e-1] low, e >= 1) up to edge 63 begins a frame at edge 63: the
   // calibration's results are then taken 10 ns after edge 62 and judge_cal compares 63 edges with the
   // table; else 10 ns after edge 65, and 69 edges.
-  integer cal_trace_n = 69;
+  integer cal_trace_n = CALN;
   task automatic release_run(input logic [255:0] seen, input integer n_edges);
     integer e_take;
-    bit fr63;
-    fr63 = 1'b0;
-    for (int e = 1; e <= 63; e++) if (seen[e] && !seen[e - 1]) fr63 = 1'b1;
-    e_take = fr63 ? 62 : 65;
-    cal_trace_n = fr63 ? 63 : 69;
+    bit fr_end;
+    fr_end = 1'b0;
+    for (int e = 1; e <= DONE + 1; e++) if (seen[e] && !seen[e - 1]) fr_end = 1'b1;
+    e_take = fr_end ? DONE : DONE + 3;
+    cal_trace_n = fr_end ? DONE + 1 : CALN;
     g_prev = 1'b0;
     g_cal = gain4_m;
     @(posedge clk);
@@ -917,7 +919,7 @@ module logic_bench;
     main_rst(1'b0);
     apply(off, reseed);
     #(hold_ns);
-    release_run('0, 69);
+    release_run('0, CALN);
   endtask
 
   // A calibration on demand: cal high 37 ns after an edge for three edges; the controller sees it at
@@ -925,7 +927,7 @@ module logic_bench;
   task automatic cal_run();
     g_prev = g4_v[0];
     g_cal = gain4_m;
-    cal_trace_n = 69;
+    cal_trace_n = CALN;
     @(posedge clk);
     #37;
     cal_m = 1'b1;
@@ -933,9 +935,9 @@ module logic_bench;
     after_edge(e_rel + 1, 37.0);
     t_rel = $realtime - 37.0;               // the edge of cycle 0
     cal_m = 1'b0;
-    after_edge(e_rel + 1 + 65, 10.0);
+    after_edge(e_rel + 1 + DONE + 3, 10.0);
     take();
-    after_edge(e_rel + 1 + 68, 25.0);
+    after_edge(e_rel + 1 + DONE + 6, 25.0);
   endtask
 
   // Judge lane k's last calibration (the whole of it: sequence, code, flags, residual); returns ok.
@@ -1138,7 +1140,7 @@ module logic_bench;
     // --- power-up: rst_n low 10 us from time 0 (the datasheet's hold), the model's own offset ---------
     apply(22.0e-3, 1'b0);
     #(10000.0 - $realtime);
-    release_run('0, 69);
+    release_run('0, CALN);
     judge_all("power-up");
 
     // --- known answers of the half-unit rounding (architecture, R1) ----------------------------------
@@ -1264,7 +1266,7 @@ module logic_bench;
     seen = '0;
     seen[5] = 1; seen[20] = 1; seen[30] = 1; seen[48] = 1; seen[60] = 1;
     fr_seen_now();
-    release_run(seen, 69);
+    release_run(seen, CALN);
     judge_all("start during calibration");
     judge_same_code("start during calibration, same code");
     e_frame = e_rel + 1 + 63;
@@ -1281,7 +1283,7 @@ module logic_bench;
     seen = '0;
     seen[62] = 1;
     fr_seen_now();
-    release_run(seen, 69);
+    release_run(seen, CALN);
     judge_all("start at the edge of cal_done");
     e_frame = e_rel + 1 + 63;
     wait_frame_cycle(FLEN);
@@ -1294,7 +1296,7 @@ module logic_bench;
     seen = '0;
     seen[63] = 1;
     fr_seen_now();
-    release_run(seen, 69);
+    release_run(seen, CALN);
     judge_all("start as cal_done rises");
     e_frame = e_rel + 1 + 63;
     wait_frame_cycle(FLEN);
@@ -1475,7 +1477,7 @@ module logic_bench;
     judge_reset("rst_n in x4 idle", e_mark, 5);
     apply(off_now, 1'b1);
     #1000;
-    release_run('0, 69);
+    release_run('0, CALN);
     judge_all("power-up calibration with gain4 high: x4 again");
     // gain4 back to 0: cal_done low, g4 held at 1; a calibration on demand back to x2
     @(posedge clk);
@@ -1504,7 +1506,7 @@ module logic_bench;
     judge_reset("rst_n in a frame (cycle 70)", e_mark, 5);
     apply(off_now, 1'b1);
     #1000;
-    release_run('0, 69);
+    release_run('0, CALN);
     judge_all("calibration after rst_n in a frame");
     judge_same_code("calibration after rst_n in a frame, same code");
 
@@ -1525,7 +1527,7 @@ module logic_bench;
     judge_reset("rst_n in a calibration (cycle 33)", e_mark, 4);
     apply(off_now, 1'b1);
     #1000;
-    release_run('0, 69);
+    release_run('0, CALN);
     judge_all("calibration after rst_n in a calibration");
     judge_same_code("calibration after rst_n in a calibration, same code");
 

@@ -63,6 +63,7 @@
 
 module reset_test;
   localparam real TCLK = 100.0;
+  localparam integer DONE = 62;                 // cal_done's edge after the release: the first idle cycle
 
   logic clk = 1'b0;
   always #(TCLK / 2) clk = ~clk;
@@ -143,7 +144,7 @@ module reset_test;
   always @(posedge clk) begin
     cyc = cyc + 1;
     #20;
-    if (rst_n === 1'b1 && (cyc - e_rel - 1 == 63 || cyc - e_rel - 1 == 64) && cal_end_due()) due = 2;
+    if (rst_n === 1'b1 && (cyc - e_rel - 1 == DONE + 1 || cyc - e_rel - 1 == DONE + 2) && cal_end_due()) due = 2;
     if (armed) check_now($sformatf("edge %0d after the release", cyc - e_rel - 1));
     if (due == 2) due = 0;
     if (armed && done_edge < 0 && cal_done === 1'b1 && rst_n === 1'b1) done_edge = cyc - e_rel - 1;
@@ -152,7 +153,7 @@ module reset_test;
   // idle is due at edges 63 and 64 once the calibration after the release ran through
   bit release_ran = 1'b0;
   function automatic bit cal_end_due();
-    return release_ran && done_edge == 62;
+    return release_ran && done_edge == DONE;
   endfunction
 
   // Frames: the clamp must stay open for the tint set (n_want cycles) until S3 opens.
@@ -182,12 +183,12 @@ module reset_test;
   task automatic finish_assertion();
     bit late;
     if (assertions == 0) return;
-    late = cal_end && (done_edge != 62);
+    late = cal_end && (done_edge != DONE);
     if (cur_unknown != 0 || cur_wrong != 0 || late) failures = failures + 1;
     $display("%s reset %0d: %s: %0d unknown output bits, %0d off the state due%s%s",
              pick(cur_unknown == 0 && cur_wrong == 0 && !late, "PASS", "FAIL"), assertions, cur_what,
              cur_unknown, cur_wrong,
-             pick(late, $sformatf(", cal_done at edge %0d after the release (want 62)", done_edge), ""),
+             pick(late, $sformatf(", cal_done at edge %0d after the release (want %0d)", done_edge, DONE), ""),
              pick(cur_first == "", "", {", first at ", cur_first}));
   endtask
 
@@ -222,7 +223,7 @@ module reset_test;
     #25;
     if (due == 1 && rst_n === 1'b1 && cyc - e_rel - 1 >= 17) due = 0;
     if (rst_n === 1'b1 && cyc - e_rel - 1 >= 0) release_ran = 1'b1;
-    if (rst_n === 1'b1 && cyc - e_rel - 1 >= 65) cal_end = 1'b1;
+    if (rst_n === 1'b1 && cyc - e_rel - 1 >= DONE + 3) cal_end = 1'b1;
   end
 
   function automatic real offsets(input integer k);
@@ -298,7 +299,7 @@ module reset_test;
     for (int on = 0; on < 2; on++) begin
       #10.0;                                          // 40 ns after the release: before edge 0
       reset_here($sformatf("calibration before edge 0 (synchroniser), between edges, held %0d edges", 1 + on), 1 + on);
-      for (int e = 0; e <= 65; e++) begin
+      for (int e = 0; e <= DONE + 3; e++) begin
         at_edge(e_rel + 1 + e, on[0]);
         reset_here(where("calibration edge", e, on[0]), 1 + (e % 3));
       end
@@ -306,8 +307,8 @@ module reset_test;
 
     // a calibration on demand: every edge 0..65 of it
     for (int on = 0; on < 2; on++)
-      for (int e = 0; e <= 65; e++) begin
-        cal_from(e_rel + 1 + 65, e0);
+      for (int e = 0; e <= DONE + 3; e++) begin
+        cal_from(e_rel + 1 + DONE + 3, e0);
         at_edge(e0 + e, on[0]);
         reset_here(where("calibration on demand, edge", e, on[0]), 1 + (e % 3));
       end
@@ -317,30 +318,30 @@ module reset_test;
       int ms [4];
       ms[0] = 1; ms[1] = 2; ms[2] = 5; ms[3] = 50;
       for (int a = 0; a < 4; a++) begin
-        at_edge(e_rel + 1 + 62 + ms[a], on[0]);
+        at_edge(e_rel + 1 + DONE + ms[a], on[0]);
         reset_here(where("idle cycle", ms[a], on[0]), 2);
       end
     end
     // idle with start high: held from a cycle before the assertion through the release, dropped at
     // calibration edge 30; and rising in the same time step as rst_n falls
     for (int on = 0; on < 2; on++) begin
-      after_edge(e_rel + 1 + 62 + 3, 10.0);
+      after_edge(e_rel + 1 + DONE + 3, 10.0);
       start = 1'b1;
-      at_edge(e_rel + 1 + 62 + 5, on[0]);
+      at_edge(e_rel + 1 + DONE + 5, on[0]);
       reset_here(where("idle with start high, idle cycle", 5, on[0]), 2);
       after_edge(e_rel + 1 + 30, 10.0);
       start = 1'b0;
     end
-    at_edge(e_rel + 1 + 62 + 4, 1'b1);
+    at_edge(e_rel + 1 + DONE + 4, 1'b1);
     start = 1'b1;
     reset_here("idle, start rising with rst_n falling, on the clock edge", 1);
     after_edge(cyc + 1, 10.0);
     start = 1'b0;
     // idle with cal high: risen in idle, held through the release (no request), dropped at edge 30
     for (int on = 0; on < 2; on++) begin
-      after_edge(e_rel + 1 + 62 + 3, 37.0);
+      after_edge(e_rel + 1 + DONE + 3, 37.0);
       cal = 1'b1;
-      at_edge(e_rel + 1 + 62 + 5, on[0]);
+      at_edge(e_rel + 1 + DONE + 5, on[0]);
       reset_here(where("idle with cal high, idle cycle", 5, on[0]), 2);
       after_edge(e_rel + 1 + 30, 37.0);
       cal = 1'b0;
@@ -349,7 +350,7 @@ module reset_test;
     // every frame cycle, between and on edges; frames start 2 cycles after cal_done
     for (int on = 0; on < 2; on++)
       for (int f = 0; f <= 131; f++) begin
-        frame_from(e_rel + 1 + 64, 1, e0);
+        frame_from(e_rel + 1 + DONE + 2, 1, e0);
         at_edge(e0 + f, on[0]);
         reset_here(where("frame cycle", f, on[0]), 1 + (f % 3));
       end
@@ -359,7 +360,7 @@ module reset_test;
       int fs [3];
       fs[0] = 10; fs[1] = 60; fs[2] = 121;
       for (int a = 0; a < 3; a++) begin
-        after_edge(e_rel + 1 + 64, 10.0);
+        after_edge(e_rel + 1 + DONE + 2, 10.0);
         start = 1'b1;
         n_want = 100;
         e0 = cyc + 1;
@@ -376,12 +377,12 @@ module reset_test;
       fl[7] = 10014; fl[8] = 10015; fl[9] = 10021;
       for (int a = 0; a < 10; a++) begin
         tint = 14'd10000;
-        frame_from(e_rel + 1 + 64, 1, e0);
+        frame_from(e_rel + 1 + DONE + 2, 1, e0);
         tint = 14'd100;
         at_edge(e0 + fl[a], 1'b0);
         reset_here(where("frame of tint 10000, frame cycle", fl[a], 1'b0), 2);
         tint = 14'd37;
-        frame_from(e_rel + 1 + 65, 1, e0);
+        frame_from(e_rel + 1 + DONE + 3, 1, e0);
         tint = 14'd100;
         after_edge(e0 + 70, 10.0);
       end
@@ -392,25 +393,25 @@ module reset_test;
       start_at(e_rel + 1 + 30);                                     // a start in a calibration
       at_edge(e_rel + 1 + 40, 1'b0);
       reset_here("a start held from calibration edge 30, rst_n at edge 40, between edges", 2);
-      frame_from(e_rel + 1 + 64, 1, e0);                            // a cal in a frame
+      frame_from(e_rel + 1 + DONE + 2, 1, e0);                            // a cal in a frame
       after_edge(e0 + 49, 37.0);
       cal = 1'b1;
       after_edge(e0 + 52, 37.0);
       cal = 1'b0;
       at_edge(e0 + 60, 1'b0);
       reset_here("a cal held from frame cycle 50, rst_n at frame cycle 60, between edges", 2);
-      frame_from(e_rel + 1 + 64, 1, e0);                            // a start in a frame
+      frame_from(e_rel + 1 + DONE + 2, 1, e0);                            // a start in a frame
       start_at(e0 + 50);
       at_edge(e0 + 60, 1'b0);
       reset_here("a start held from frame cycle 50, rst_n at frame cycle 60, between edges", 2);
-      cal_from(e_rel + 1 + 65, e0);                                 // a cal in a calibration on demand
+      cal_from(e_rel + 1 + DONE + 3, e0);                                 // a cal in a calibration on demand
       after_edge(e0 + 17, 37.0);
       cal = 1'b1;
       after_edge(e0 + 20, 37.0);
       cal = 1'b0;
       at_edge(e0 + 30, 1'b0);
       reset_here("a cal held from edge 20 of a calibration on demand, rst_n at its edge 30, between edges", 2);
-      frame_from(e_rel + 1 + 64, 1, e0);                            // a cal and a start in a frame
+      frame_from(e_rel + 1 + DONE + 2, 1, e0);                            // a cal and a start in a frame
       after_edge(e0 + 47, 37.0);
       cal = 1'b1;
       start_at(e0 + 50);
@@ -421,28 +422,28 @@ module reset_test;
     end
 
     // x4: gain4 high from idle on
-    after_edge(e_rel + 1 + 73, 37.0);
+    after_edge(e_rel + 1 + DONE + 11, 37.0);
     gain4 = 1'b1;
     for (int on = 0; on < 2; on++) begin
       int ce [4];
       ce[0] = 1; ce[1] = 2; ce[2] = 3; ce[3] = 30;
-      at_edge(e_rel + 1 + 75, on[0]);
+      at_edge(e_rel + 1 + DONE + 13, on[0]);
       reset_here(where("x4: idle after a calibration in x2, gain4 high, idle cycle", 13, on[0]), 2);
       for (int a = 0; a < 4; a++) begin
         at_edge(e_rel + 1 + ce[a], on[0]);
         reset_here(where("x4: calibration edge", ce[a], on[0]), 2);
       end
-      at_edge(e_rel + 1 + 62 + 5, on[0]);
+      at_edge(e_rel + 1 + DONE + 5, on[0]);
       reset_here(where("x4: idle cycle", 5, on[0]), 2);
-      frame_from(e_rel + 1 + 64, 1, e0);
+      frame_from(e_rel + 1 + DONE + 2, 1, e0);
       at_edge(e0 + 60, on[0]);
       reset_here(where("x4: frame cycle", 60, on[0]), 2);
     end
-    after_edge(e_rel + 1 + 65, 37.0);
+    after_edge(e_rel + 1 + DONE + 3, 37.0);
     gain4 = 1'b0;
 
     // release glitches: rst_n high for 20 ns, and for 1 ns, between two edges
-    after_edge(e_rel + 1 + 73, 37.0);
+    after_edge(e_rel + 1 + DONE + 11, 37.0);
     reset_here("idle cycle 11, between edges (before a release glitch)", 1);
     #20.0;
     reset_here("release glitch of 20 ns between edges", 2);
@@ -450,7 +451,7 @@ module reset_test;
     reset_here("release glitch of 1 ns between edges", 2);
 
     // the last calibration to its end
-    after_edge(e_rel + 1 + 73, 25.0);
+    after_edge(e_rel + 1 + DONE + 11, 25.0);
     finish_assertion();
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("reset_state_errors = %0d", reset_state_errors);
