@@ -233,7 +233,7 @@ the channel as built, by hand; nothing was simulated in the review. Each finding
      - ``dark_leak`` row dark_signal_1ms; ``frame`` row exposure_proportion (open, signoff/pending);
        ``make long-frame`` (doc/long-frame.md).
 
-Review of the drawn core and the model (G1-G7)
+Review of the drawn core and the model (G1-G8)
 ----------------------------------------------
 
 The channel with its core drawn was tried as a new user would (the datasheet's settings, then the
@@ -298,3 +298,9 @@ edges of them); each finding below is a case met that way.
      - B re-clamped six cycles after S1's share; cal_done 63 edges after release
        (doc/notes/check-reclamp.md).
      - ``cal``: calibration_flags_ss_hot and two x4 rows.
+   * - G8
+     - The pins tables named no reference source; the figures assume one.
+     - minor
+     - Both tables name the benches' 100 ohm with 100 pF at the pin; a weaker source: the datasheet's
+       Known limits.
+     - No row; the ``cal`` bench on a copy.

@@ -189,7 +189,7 @@ kit under `PDK_ROOT`.
 | AVDD, AVSS | 3.0-3.6 V analog supply |
 | DVDD, DVSS | 1.62-1.98 V supply of the level shifters' inputs and the decision's output |
 | PD | the CTIA input; the photodiode sits between PD and the detector common |
-| VPIX 0.45 V, VCDS 1.088 V, VCDS4 1.193 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.193 V | references, each from a source impedance with decoupling; VCDS4 is the clamp's reference in x4 |
+| VPIX 0.45 V, VCDS 1.088 V, VCDS4 1.193 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.193 V | references, each fed through 100 ohm with 100 pF of decoupling at the pin, as in every testbench of the channel; a weaker source is characterised only in the calibration (datasheet, Known limits); VCDS4 is the clamp's reference in x4 |
 | IBIAS | 5 uA into the pin |
 | RST_PIX SEL CLAMP S1 S2 S3 LATCH TRIM5..0 HALF | 1.8 V controls from `arclume_ctrl`, active high |
 | G4 | 1.8 V, from `arclume_ctrl`'s gain register: 1 = x4 |

@@ -121,7 +121,7 @@ A frame of exposure N = tint (cycles from the edge that takes start; N taken int
 | AVDD, AVSS | 3.0-3.6 V analog supply |
 | DVDD, DVSS | 1.62-1.98 V supply of the level shifters' inputs and the decision's output |
 | PD | the CTIA input; the photodiode (100 fF bench model) sits between PD and the detector common |
-| VPIX 0.45 V, VCDS 1.088 V, VCDS4 1.193 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.193 V | references, each from a source impedance with decoupling; VCDS4 is the clamp's reference in x4 (VBIAS - (VBIAS - VREF) / 4, set so that the x4 dark level before trim lies on the same side of VREF as x2's, +7..+27 mV) |
+| VPIX 0.45 V, VCDS 1.088 V, VCDS4 1.193 V, VBIAS 1.30 V, VREF 0.90 V, VSTEP 0.193 V | references, each fed through 100 ohm with 100 pF of decoupling at the pin, as in every testbench of the channel; a weaker source is characterised only in the calibration (Known limits); VCDS4 is the clamp's reference in x4 (VBIAS - (VBIAS - VREF) / 4, set so that the x4 dark level before trim lies on the same side of VREF as x2's, +7..+27 mV) |
 | IBIAS | 5 uA into the pin |
 | RST_PIX SEL CLAMP S1 S2 S3 LATCH TRIM5..0 HALF | 1.8 V controls from arclume_ctrl, active high |
 | G4 | 1.8 V, from arclume_ctrl's gain register: 1 = x4 (second C1 bank, CL out, VCDS4) |
@@ -510,6 +510,11 @@ figures above are the stock flow's own.
   slew-limited climb, but not every exponential settling: a front end settling with a time constant
   near 2 us, released early, can end unflagged up to 10 mV off (doc/notes/check-transfer-decaying-climb.md;
   listed misses of the logic bench). The channel asks rst_n low 10 us after the supplies.
+- References: every figure is measured with each reference fed through 100 ohm with 100 pF at its
+  pin. Fed through 1 kohm with 10 pF (the `cal` bench on a copy of commit 80709b6 with that source,
+  schematic), both calibrations, x2 at power-up and x4 on demand, raised no flag: nominal devices at
+  tt and ss, each also at 85 C, and ff; 20 seeds at ss and 8 at ss, 85 C (residual at most 2.01 mV).
+  No other figure was run with that source.
 - The routed logic's layout is the stock flow's: signoff runs no DRC or LVS on it, and the figures
   of the Logic section are the flow's own.
 - Thin margins, each met in the run named at the top: the model's trim code at ff (1 of 1) and its
