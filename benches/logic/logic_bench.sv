@@ -116,7 +116,11 @@ module logic_bench;
   localparam integer NP    = 6;                 // early lanes: climbs (4 and 5: listed misses)
   localparam integer NO    = 2;                 // early lanes: pre-trim offsets
   localparam integer NE    = NT * NP * NO;
-  localparam integer NS    = 183;               // mode lanes: states
+  localparam integer S_CAL = DONE + 2;          // mode lanes, last state: power-up calibration, edges 0..DONE+1
+  localparam integer S_DEM = S_CAL + DONE + 2;  //   calibration on demand, its edges 0..DONE+1
+  localparam integer S_F10 = S_DEM + 41;        //   frame at tint 10, its cycles 0..40
+  localparam integer S_F100 = S_F10 + 12;       //   frame at tint 100, twelve cycles (x_seen)
+  localparam integer NS    = S_F100 + 2;        // mode lanes: states (rst_n low first, idle last)
   localparam integer NX    = 4 * NS;            // mode lanes: four kinds of request in each state
   localparam integer XM    = NM + NE;           // the first mode lane
   localparam integer NL    = NM + NE + NX;
@@ -285,10 +289,10 @@ module logic_bench;
     f100[6] = 113; f100[7] = 114; f100[8] = 115; f100[9] = 118; f100[10] = 121; f100[11] = 122;
     s = (i - XM) / 4;
     if (s == 0) return -1;                       // rst_n low
-    if (s <= 64) return s - 1;                   // power-up calibration, edges 0..63
-    if (s <= 128) return 70 + (s - 65);          // calibration on demand from lane edge 70: its 0..63
-    if (s <= 169) return 140 + (s - 129);        // frame at tint 10 from lane edge 140: its 0..40
-    if (s <= 181) return 190 + f100[s - 170];    // frame at tint 100 from lane edge 190
+    if (s <= S_CAL) return s - 1;                          // power-up calibration
+    if (s <= S_DEM) return 70 + (s - S_CAL - 1);           // calibration on demand from lane edge 70
+    if (s <= S_F10) return 140 + (s - S_DEM - 1);          // frame at tint 10 from lane edge 140
+    if (s <= S_F100) return 190 + f100[s - S_F10 - 1];     // frame at tint 100 from lane edge 190
     return 340;                                  // idle
   endfunction
   function automatic string x_state(input integer i);
@@ -296,10 +300,10 @@ module logic_bench;
     s = (i - XM) / 4;
     l = x_seen(i);
     if (s == 0) return "with rst_n low (high at the release)";
-    if (s <= 64) return $sformatf("at power-up calibration edge %0d", l);
-    if (s <= 128) return $sformatf("at edge %0d of a calibration on demand", l - 70);
-    if (s <= 169) return $sformatf("at frame cycle %0d (tint 10)", l - 140);
-    if (s <= 181) return $sformatf("at frame cycle %0d (tint 100)", l - 190);
+    if (s <= S_CAL) return $sformatf("at power-up calibration edge %0d", l);
+    if (s <= S_DEM) return $sformatf("at edge %0d of a calibration on demand", l - 70);
+    if (s <= S_F10) return $sformatf("at frame cycle %0d (tint 10)", l - 140);
+    if (s <= S_F100) return $sformatf("at frame cycle %0d (tint 100)", l - 190);
     return "in idle";
   endfunction
   function automatic string x_kind_name(input integer i);
@@ -522,7 +526,7 @@ module logic_bench;
       // 10 ns, cal and gain4 37 ns after edge m - 1. cal and gain4 reach the logic two edges after
       // they are sampled (their synchronisers): a cal high at samples L-2..L is seen at edge L.
       localparam integer KIND = (i - XM) % 4;
-      localparam bit     LONG = ((i - XM) / 4) >= 170;            // states in the tint 100 frame, idle
+      localparam bit     LONG = ((i - XM) / 4) > S_F10;           // states in the tint 100 frame, idle
       localparam integer LAST = LONG ? 360 : 200;                 // the background's last calibration
       integer   sn;                               // the state's edge (x_seen)
       function automatic bit start_at(input integer m);
@@ -1269,7 +1273,7 @@ module logic_bench;
     release_run(seen, CALN);
     judge_all("start during calibration");
     judge_same_code("start during calibration, same code");
-    e_frame = e_rel + 1 + 63;
+    e_frame = e_rel + 1 + DONE + 1;
     wait_frame_cycle(FLEN);
     judge_frame("start during calibration: held, its frame from cycle 63", FLEN, 0.0, 100);
     repeat (200) @(posedge clk);
@@ -1281,11 +1285,11 @@ module logic_bench;
     apply(off_now, 1'b1);
     #1000;
     seen = '0;
-    seen[62] = 1;
+    seen[DONE] = 1;
     fr_seen_now();
     release_run(seen, CALN);
     judge_all("start at the edge of cal_done");
-    e_frame = e_rel + 1 + 63;
+    e_frame = e_rel + 1 + DONE + 1;
     wait_frame_cycle(FLEN);
     judge_frame("start seen at the edge where cal_done rises: held, a frame from cycle 63", FLEN, 0.0, 100);
 
@@ -1294,11 +1298,11 @@ module logic_bench;
     apply(off_now, 1'b1);
     #1000;
     seen = '0;
-    seen[63] = 1;
+    seen[DONE + 1] = 1;
     fr_seen_now();
     release_run(seen, CALN);
     judge_all("start as cal_done rises");
-    e_frame = e_rel + 1 + 63;
+    e_frame = e_rel + 1 + DONE + 1;
     wait_frame_cycle(FLEN);
     judge_frame("frame started in the cycle cal_done rose", FLEN, 0.0, 100);
 
@@ -1308,11 +1312,11 @@ module logic_bench;
     apply(off_now, 1'b1);
     #1000;
     seen = '0;
-    for (int e = 30; e <= 82; e++) seen[e] = 1;
+    for (int e = 30; e <= DONE + 20; e++) seen[e] = 1;
     fr_seen_now();
     release_run(seen, 100);
     judge_all("start held across the end of calibration");
-    e_frame = e_rel + 1 + 63;
+    e_frame = e_rel + 1 + DONE + 1;
     wait_frame_cycle(FLEN);
     judge_frame("start held across the end of calibration: one frame from cycle 63", FLEN, 0.0, 100);
     repeat (200) @(posedge clk);
