@@ -156,10 +156,11 @@ logic, from their GDS (`make layout-png`, `make flow-png`): `doc/img/charge_amp.
                      # cds_clamp, charge_amp, level_shifter, trim_dac), then signoff/pending
 
 Both install the Python packages they import first (`make setup`, requirements.txt). `make test` is
-what `.ci/run` calls. The last whole `.ci/run` before the check transfer's re-clamp (a clean clone
-of commit 2994ca8, 2026-12-24) took 28 minutes 43 seconds on 8 cores and 195 CPU-minutes, against
-the project's budget of 60 CPU-minutes; on a slower machine the run of commit 043e431 took 76 minutes
-29 seconds the day before. Every whole-channel bench with the logic pays each clock edge in the
+what `.ci/run` calls. The last whole `.ci/run` (a clean clone of commit 959c58b, 2026-12-24) took
+34 minutes 53 seconds on 8 cores and 239 CPU-minutes, against the project's budget of 60
+CPU-minutes; the same benches took 191 CPU-minutes (27 minutes 39 seconds) at commit df25966 earlier
+that day on the same machine, and 195 before the check transfer's re-clamp (commit 2994ca8); on a
+slower machine the run of commit 043e431 took 76 minutes 29 seconds the day before. Every whole-channel bench with the logic pays each clock edge in the
 transient (doc/notes/range-bench-time.md); the longest are the frame bench's runs (about 40 minutes
 of the clock each on the slower machine; their time-out is 60). The excess stands in
 `signoff/pending`. The `first_frame` bench is one run at ss of 32 us with the logic: 1.9
